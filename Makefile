@@ -1,0 +1,35 @@
+LEAVES := bandgap_core error_amp startup output_buffer power_down
+CONFIG := signoff/safestartref.toml
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists rtl test wakeup signoff clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(LEAVES:%=build/%.spice)
+
+build/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@
+
+# SEQUENCER IMAGE FOR D_COSIM
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# CHECKS
+test:
+	python3 -m pytest -q tests
+
+wakeup: all
+	signoff sim $(CONFIG) wakeup --corner typical
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

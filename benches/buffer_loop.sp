@@ -1,0 +1,51 @@
+safestartref loop gain of the output buffer, broken at its inverting input
+
+.include $ROOT/netlist/bandgap.spice
+
+* SUPPLY AND HELD PINS
+vdd vdd 0 {vdd}
+rpd pd_pin 0 10k
+rkick kick 0 10k
+vfastchg fastchg_source 0 0
+rfastchg fastchg_source fastchg 1k
+
+* BLOCKS
+xpdn vdd 0 pd_pin pd pdb pgate a b vbg y power_down
+xbg vdd 0 pd pdb pgate a b vbg ibuf bandgap
+xstart vdd 0 pgate a kick pd pdb startup
+xbuf vdd 0 vbg x y ibuf fastchg pd pdb output_buffer
+cload y 0 {cload}
+rload y 0 100k
+
+* PROBE
+vinj x y dc 0 ac 1
+iinj 0 y dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x) v(y) i(vinj) v(vdd)
+op
+let level = v(vdd)
+
+* normal mode
+ac dec 40 10 1g
+wrdata loop_normal_v.txt v(x) v(y)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 1g
+wrdata loop_normal_i.txt i(vinj)
+
+* boosted mode
+alter @vfastchg[dc] = $&level
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 40 10 1g
+wrdata loop_boost_v.txt v(x) v(y)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 1g
+wrdata loop_boost_i.txt i(vinj)
+.endc
+.end

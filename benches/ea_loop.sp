@@ -1,0 +1,37 @@
+safestartref loop gain of the core loop, broken at pgate
+
+* The macro's blocks are placed here one by one, as in the macro top, so that
+* the error amplifier's output (y) can be parted from the core's pgate (x).
+
+* SUPPLY AND HELD PINS
+vdd vdd 0 {vdd}
+rpd pd_pin 0 10k
+rkick kick 0 10k
+rfastchg fastchg 0 10k
+
+* BLOCKS
+xpdn vdd 0 pd_pin pd pdb x a b vbg vref power_down
+xcore vdd 0 x a b vbg ibias ibuf bandgap_core
+xamp vdd 0 b a y ibias pd pdb error_amp
+xstart vdd 0 x a kick pd pdb startup
+xbuf vdd 0 vbg vref vref ibuf fastchg pd pdb output_buffer
+cload vref 0 10p
+rload vref 0 100k
+
+* PROBE
+vinj x y dc 0 ac 1
+iinj 0 y dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x) v(y) i(vinj)
+ac dec 40 10 1g
+wrdata loop_core_v.txt v(x) v(y)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 1g
+wrdata loop_core_i.txt i(vinj)
+.endc
+.end

@@ -1,0 +1,29 @@
+safestartref start-up from a supply ramp, start-up circuit alone
+
+.include $ROOT/netlist/bandgap.spice
+.include $ROOT/netlist/safestartref.spice
+.include $ROOT/benches/core_current.inc
+
+* SUPPLY RAMP AND HELD PINS
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+rpd pd 0 10k
+rkick kick 0 10k
+rfastchg fastchg 0 10k
+
+* MACRO AND LOAD
+xdut vdd 0 pd kick fastchg vref safestartref
+cload vref 0 10p
+rload vref 0 100k
+
+.tran 10n {ramp+30u}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vdd) v(xdut.vbg) i(vr3_replica)
+run
+let core = v(xdut.vbg) * (-i(vr3_replica)) / 0.6
+wrdata ramp.txt v(vref) v(vdd) core
+.endc
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed against the specification by working concrete cases through it, before any
+design work. Each finding below is a failing case of the plan as first written, the fix now in the
+design, and the run that covers it. A later reading of the plan added R12 and R13. Nothing in the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The VREF spread budget (8 and 64 emitter units, 100 um2 amplifier devices, no buffer term,
+       offset weighted 4.5 V/V) totals 1.22 to 1.31% against 1.333%, so a 30-sample run fails
+       with a probability of 20 to 40%.
+     - serious
+     - 16 and 128 emitter units, amplifier pair and load at 200 um2, mirrors at 200 um2 and gm/Id
+       near 10, buffer pair at 100 um2 or more, budget of 0.90% with the loop weights.
+     - ``vref_spread`` row (30 samples). The run that turns each mismatch source on alone is not
+       built yet.
+   * - R2
+     - A start-up that senses the mirror current lets go inside the dead zone below about 45% of
+       nominal current, and the core can stall at a partial current with VREF near 0.15 V.
+     - serious
+     - The start-up compares V(a) with a ``pgate`` copy into a scaled replica of R2, so it senses
+       the bipolar current, and pulls ``pgate`` harder than the amplifier while the difference is
+       small.
+     - ``vref_spread`` row, the project's ``core_current`` rows at every corner, ``ramp_startup``
+       row, and the ``ramp`` bench with mismatch samples at slow_cold.
+   * - R3
+     - A bias-boosted fast-charge needs about 95 mV more VSG in the output PMOS, so VREF jumps
+       about 95 mV when FASTCHG falls and recovers after READY.
+     - serious
+     - The boost switches in extra fingers at the same current density in both stages, with idle
+       gates parked off.
+     - ``wakeup_time`` row (last exit from the band), ``fastchg_step_mv`` printed by ``wakeup``,
+       ``buffer_margin`` row in both modes.
+   * - R4
+     - A kick held for the whole count and overridden by the amplifier leaves a 5 to 8% current step
+       when KICK is released, with VREF out of band after READY.
+     - serious
+     - KICK only strengthens the start-up's own gated path, which is off once the core runs, and
+       READY rises four cycles after KICK and FASTCHG fall.
+     - ``wakeup_time`` and ``vref_corners`` rows, ``vref_at_ready_v`` printed by ``wakeup``.
+   * - R5
+     - A sequence started by a synchronised falling edge of PD never starts after a 60 ns PD pulse
+       between clock edges, after a clock stopped while PD is high, or after a reset released with
+       PD already low.
+     - serious
+     - The state follows the level of the synchronised PD, raw PD sets both synchroniser flops
+       asynchronously, reset leaves the state off with the synchroniser set, and a count of zero is
+       defined.
+     - The logic bench with these cases is not built yet (``sequencer_bench`` is pending).
+   * - R6
+     - The slow pole of the core loop is ``pgate`` (8 to 14 pF of mirror gate), not the collector
+       nodes, so core settling is near 2.6 us, and the current buffer's complex pair near 6 MHz can
+       leave 1 to 4 dB of gain margin.
+     - minor
+     - Wake-up budget rebuilt on the ``pgate`` pole. ``ea_loop`` prints the gain margin and the
+       loop-gain peak above crossover, and the common-gate device is sized to damp the pair.
+     - ``error_amp_margin`` row, with ``gain_margin_core_db`` and ``peak_core_db`` printed.
+   * - R7
+     - With an NMOS second stage, a supply step needs an input offset of about dVDD/A1 to hold the
+       first-stage output, weighted 5.9 V/V onto VREF.
+     - minor
+     - PMOS common-source second stage, so both stages refer to VDD, with channel lengths set for a
+       first-stage gain of 600 at fast_hot.
+     - ``supply_rejection`` row.
+   * - R8
+     - R1 of 54 kohm, R2 of 450 kohm and R3 of 240 kohm give 0.567 V.
+     - minor
+     - Ratios set by simulation (R3 near 255 kohm).
+     - ``vref_typical`` and ``tempco`` rows.
+   * - R9
+     - At fast_hot the input pair's VGS falls about 65 mV and an NMOS cascode on the output side
+       leaves the first stage near triode.
+     - minor
+     - The common-gate device of the current buffer sits on the PMOS load side, keeping at least
+       0.32 V on the first-stage output.
+     - ``supply_rejection`` and ``error_amp_margin`` rows at fast_hot.
+   * - R10
+     - A bias-boosted buffer with 100 pF loses margin (58 to 46 to 50 degrees), because the pair's
+       gm rises more than gm2.
+     - minor
+     - Constant-density boost (R3), and ``buffer_loop`` runs both modes.
+     - ``buffer_margin`` row, lower of the two modes.
+   * - R11
+     - Q2 collector-to-substrate leakage at 125 C (about 85 pA a unit) is a branch error of about
+       0.2% of VREF with 128 units.
+     - minor
+     - Counted in the tempco runs at the hot corners; the array is resized if it dominates.
+     - ``tempco`` row at slow_hot and fast_hot.
+   * - R12
+     - After a 100 ns PD pulse the core stops, but the start-up's replica node keeps its charge
+       through about 2 Mohm for 1 to 2 us, reads as a running core, and keeps the start-up and KICK
+       off while the sequencer counts on.
+     - serious
+     - The replica node is clamped to VSS in power-down inside the start-up, as are a, b and vbg
+       in the power-down cell, so the start-up sees a dead core on every release.
+     - ``wakeup_pulse`` bench: wake-up after a 100 ns PD pulse, held to the same 8 us by the
+       project's ``wakeup_after_pulse`` row.
+   * - R13
+     - READY can rise before VREF has settled with every row passing, and a 6-bit count
+       (3 + 63 + 4 cycles, 7.0 us) cannot cover a wake-up that the 8 us row allows.
+     - minor
+     - ``cycles`` is widened to seven bits (up to 13.4 us), and ``wakeup`` prints READY's rise
+       minus VREF's last entry into the band, which the project's ``ready_after_settling`` row holds
+       positive at every corner.
+     - ``ready_after_settling`` row.

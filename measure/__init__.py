@@ -1,0 +1,1 @@
+"""Figures of the safestartref benches, computed from the tables that the decks write."""
