@@ -11,8 +11,8 @@ rfastchg fastchg_source fastchg 1k
 
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb pgate a b vbg y power_down
-xbg vdd 0 pd pdb pgate a b vbg ibuf bandgap
-xstart vdd 0 pgate a kick pd pdb startup
+xbg vdd 0 pd pdb pgate a b vbg ibuf core_ok bandgap
+xstart vdd 0 pgate a kick pd pdb core_ok startup
 xbuf vdd 0 vbg x y ibuf fastchg pd pdb output_buffer
 cload y 0 {cload}
 rload y 0 100k

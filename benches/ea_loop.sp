@@ -12,8 +12,8 @@ rfastchg fastchg 0 10k
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb x a b vbg vref power_down
 xcore vdd 0 x a b vbg ibias ibuf bandgap_core
-xamp vdd 0 b a y ibias pd pdb error_amp
-xstart vdd 0 x a kick pd pdb startup
+xamp vdd 0 b a y ibias pd pdb core_ok error_amp
+xstart vdd 0 x a kick pd pdb core_ok startup
 xbuf vdd 0 vbg vref vref ibuf fastchg pd pdb output_buffer
 cload vref 0 10p
 rload vref 0 100k

@@ -3,7 +3,7 @@ safestartref wake-up from power-down, sequencer through d_cosim
 .include $ROOT/netlist/bandgap.spice
 .include $ROOT/netlist/safestartref.spice
 
-.param cycles=40
+.param cycles=80
 .param release=2u
 .param pd_pulse=0
 .param pulse_at=12u

@@ -24,12 +24,13 @@ def margins(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")
-    if gain[0].real <= 0:
-        raise MeasureError("the loop gain is not positive at the lowest frequency: the feedback is not negative")
     below = np.nonzero(magnitude < 1)[0]
     if not below.size:
         raise MeasureError("the loop gain never falls below 1")
+    # A loop that is positive at DC starts at -180 degrees, so its margin comes out at zero or below.
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    if phase[0] > 90.0:
+        phase -= 360.0
     k = below[0]
     fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossover = np.exp(np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1])))

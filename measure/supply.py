@@ -18,9 +18,9 @@ def rejection_db(vdd, vref):
 
 
 def compute(folder):
-    table = read(folder / "supply.txt", ["v-sweep", "v(vref)", "core"])
+    table = read(folder / "supply.txt", ["supply", "vref", "core"])
     return {
-        "psrr_db": float(rejection_db(table["v-sweep"], table["v(vref)"])),
+        "psrr_db": float(rejection_db(table["supply"], table["vref"])),
         "core_min_ua": float(table["core"].min()) * 1e6,
         "core_max_ua": float(table["core"].max()) * 1e6,
     }

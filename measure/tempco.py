@@ -17,8 +17,8 @@ def box_ppm(temperature, vref):
 
 
 def compute(folder):
-    table = read(folder / "tempco.txt", ["temp-sweep", "v(vref)", "core"])
-    temperature, vref, core = table["temp-sweep"], table["v(vref)"], table["core"]
+    table = read(folder / "tempco.txt", ["temperature", "vref", "core"])
+    temperature, vref, core = table["temperature"], table["vref"], table["core"]
     return {
         "tc_ppm": box_ppm(temperature, vref),
         "vref_min_v": float(vref.min()),

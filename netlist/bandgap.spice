@@ -1,8 +1,8 @@
 * bandgap core with its error amplifier
 
-.subckt bandgap VDD VSS pd pdb pgate a b vbg ibuf
+.subckt bandgap VDD VSS pd pdb pgate a b vbg ibuf core_ok
 * core
 xcore VDD VSS pgate a b vbg ibias ibuf bandgap_core
 * error amplifier
-xamp VDD VSS b a pgate ibias pd pdb error_amp
+xamp VDD VSS b a pgate ibias pd pdb core_ok error_amp
 .ends bandgap

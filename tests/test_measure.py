@@ -190,11 +190,10 @@ def test_phase_margin_of_two_poles():
     assert 40 < found["pm_deg"] < 60
 
 
-def test_positive_feedback_is_refused():
+def test_positive_feedback_has_no_margin():
     frequency = np.logspace(0, 9, 200)
     vx, vy, ivinj, _ = two_pole_runs(frequency, z_out=1.0)
-    with pytest.raises(MeasureError):
-        loop_gain.margins(frequency, -loop_gain.loop_gain(vx, vy, ivinj))
+    assert loop_gain.margins(frequency, -loop_gain.loop_gain(vx, vy, ivinj))["pm_deg"] < 0
 
 
 @pytest.mark.parametrize("order", [(3e5, 3e6), (3e6, 3e5)])
@@ -214,3 +213,14 @@ def test_lower_margin_of_two_modes_in_both_orders(tmp_path, order):
 def test_loop_without_tables_fails(tmp_path):
     with pytest.raises(MeasureError):
         loop_gain.compute(tmp_path)
+
+
+def test_wakeup_follows_the_last_release():
+    time = np.linspace(0, 32e-6, 32001)
+    pd = np.where((time < 2e-6) | ((time > 12e-6) & (time < 12.1e-6)), 1.2, 0.0)
+    since = np.where(time > 12.1e-6, time - 12.1e-6, 0.0)
+    vref = np.where(time > 12.1e-6, 0.6 * (1 - 0.5 * np.exp(-since / 0.5e-6)), 0.6)
+    fastchg = np.where((time > 12.4e-6) & (time < 18e-6), 1.2, 0.0)
+    ready = np.where(time > 18.4e-6, 1.2, 0.0)
+    found = wakeup.figures(time, vref, pd, fastchg, ready)
+    assert found["wakeup_us"] == pytest.approx(0.5 * math.log(100), rel=0.01)

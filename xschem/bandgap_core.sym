@@ -8,32 +8,32 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
-T {VDD} -55 -6 0 0 0.15 0.15 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout}
-T {VSS} -55 14 0 0 0.15 0.15 {}
+T {VDD} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
 L 4 -80 20 -60 20 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=pgate dir=in}
-T {pgate} -55 34 0 0 0.15 0.15 {}
+T {VSS} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=pgate dir=in}
 L 4 -80 40 -60 40 {}
-B 5 57.5 -2.5 62.5 2.5 {name=a dir=out}
-T {a} 55 -6 0 1 0.15 0.15 {}
+T {pgate} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=a dir=out}
 L 4 60 0 80 0 {}
-B 5 57.5 17.5 62.5 22.5 {name=b dir=out}
-T {b} 55 14 0 1 0.15 0.15 {}
+T {a} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=b dir=out}
 L 4 60 20 80 20 {}
-B 5 57.5 37.5 62.5 42.5 {name=vbg dir=out}
-T {vbg} 55 34 0 1 0.15 0.15 {}
+T {b} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vbg dir=out}
 L 4 60 40 80 40 {}
-B 5 57.5 57.5 62.5 62.5 {name=ibias dir=out}
-T {ibias} 55 54 0 1 0.15 0.15 {}
+T {vbg} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=ibias dir=out}
 L 4 60 60 80 60 {}
-B 5 57.5 77.5 62.5 82.5 {name=ibuf dir=out}
-T {ibuf} 55 74 0 1 0.15 0.15 {}
+T {ibias} 55 54 0 1 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=ibuf dir=out}
 L 4 60 80 80 80 {}
+T {ibuf} 55 74 0 1 0.15 0.15 {}
 T {@symname} -50 -45 0 0 0.2 0.2 {}
 T {@name} -50 -65 0 0 0.2 0.2 {}

@@ -4,156 +4,214 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=out}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=ibias}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=pd}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=pdb}
-T {NMOS bias unit, ibias diode is two units} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNBIAS l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l9 lab=ibias}
-C {lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 20 330 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNTAIL l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 180 300 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 220 330 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 220 300 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNSINK l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 380 300 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 420 330 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 420 300 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNVCAS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l21 lab=vcas}
-C {lab_pin.sym} 580 300 0 0 {name=l22 lab=nbias}
-C {lab_pin.sym} 620 330 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 300 0 1 {name=l24 lab=VSS}
-T {bias filter, ibias follows pgate and would feed the sink forward} 800 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNRF l=50u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l25 lab=ibias}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=pdb}
-C {lab_pin.sym} 820 330 0 1 {name=l27 lab=nbias}
-C {lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNCF l=25u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l30 lab=nbias}
-C {lab_pin.sym} 1020 330 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1020 300 0 1 {name=l32 lab=VSS}
-T {input pair, 200 um2 for offset, narrow so gm1 stays below the cascode gm} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=50u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l33 lab=x1}
-C {lab_pin.sym} -20 100 0 0 {name=l34 lab=inn}
-C {lab_pin.sym} 20 130 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 20 100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=50u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l37 lab=o1}
-C {lab_pin.sym} 180 100 0 0 {name=l38 lab=inp}
-C {lab_pin.sym} 220 130 0 1 {name=l39 lab=tail}
-C {lab_pin.sym} 220 100 0 1 {name=l40 lab=VSS}
-T {PMOS load, 200 um2, long L for first-stage gain} 0 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP3 l=20u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 1 {name=l41 lab=z1}
-C {lab_pin.sym} -20 -300 0 0 {name=l42 lab=x1}
-C {lab_pin.sym} 20 -330 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 20 -300 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP4 l=20u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -270 0 1 {name=l45 lab=y}
-C {lab_pin.sym} 180 -300 0 0 {name=l46 lab=x1}
-C {lab_pin.sym} 220 -330 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 220 -300 0 1 {name=l48 lab=VDD}
-T {common gate, Cc returns at y, gm damps the pair} 400 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPC3 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l49 lab=x1}
-C {lab_pin.sym} -20 -100 0 0 {name=l50 lab=vcas}
-C {lab_pin.sym} 20 -130 0 1 {name=l51 lab=z1}
-C {lab_pin.sym} 20 -100 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPC4 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -70 0 1 {name=l53 lab=o1}
-C {lab_pin.sym} 180 -100 0 0 {name=l54 lab=vcas}
-C {lab_pin.sym} 220 -130 0 1 {name=l55 lab=y}
-C {lab_pin.sym} 220 -100 0 1 {name=l56 lab=VDD}
-T {cascode gate, narrow long diode} 800 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPVCAS l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -270 0 1 {name=l57 lab=vcas}
-C {lab_pin.sym} 780 -300 0 0 {name=l58 lab=vcas}
-C {lab_pin.sym} 820 -330 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 820 -300 0 1 {name=l60 lab=VDD}
-T {second stage, VSG near the load so x1 and o1 sit level} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -270 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1080 -300 0 0 {name=l62 lab=o1}
-C {lab_pin.sym} 1120 -330 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 1120 -300 0 1 {name=l64 lab=VDD}
-T {Cc from out to y} 1100 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -50 0 0 {name=CC model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -80 0 1 {name=l65 lab=out}
-C {lab_pin.sym} 1100 -20 0 1 {name=l66 lab=y}
-T {C1 to VDD, slows the current-buffer pair} 1300 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -50 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -80 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1300 -20 0 1 {name=l68 lab=o1}
-T {power-down clamps, all bias off} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MSBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 620 0 1 {name=l69 lab=ibias}
-C {lab_pin.sym} -20 650 0 0 {name=l70 lab=pd}
-C {lab_pin.sym} 20 680 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 20 650 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=MSNBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 620 0 1 {name=l73 lab=nbias}
-C {lab_pin.sym} 1380 650 0 0 {name=l74 lab=pd}
-C {lab_pin.sym} 1420 680 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1420 650 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MSTAIL l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 620 0 1 {name=l77 lab=tail}
-C {lab_pin.sym} 180 650 0 0 {name=l78 lab=pd}
-C {lab_pin.sym} 220 680 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 220 650 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 650 0 0 {name=MSO1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 680 0 1 {name=l81 lab=o1}
-C {lab_pin.sym} 380 650 0 0 {name=l82 lab=pdb}
-C {lab_pin.sym} 420 620 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 420 650 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 650 0 0 {name=MSX1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 680 0 1 {name=l85 lab=x1}
-C {lab_pin.sym} 580 650 0 0 {name=l86 lab=pdb}
-C {lab_pin.sym} 620 620 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 620 650 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 650 0 0 {name=MSY l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 680 0 1 {name=l89 lab=y}
-C {lab_pin.sym} 780 650 0 0 {name=l90 lab=pdb}
-C {lab_pin.sym} 820 620 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 820 650 0 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 650 0 0 {name=MSZ1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 680 0 1 {name=l93 lab=z1}
-C {lab_pin.sym} 980 650 0 0 {name=l94 lab=pdb}
-C {lab_pin.sym} 1020 620 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 1020 650 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=MSVCAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 680 0 1 {name=l97 lab=vcas}
-C {lab_pin.sym} 1180 650 0 0 {name=l98 lab=pdb}
-C {lab_pin.sym} 1220 620 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 1220 650 0 1 {name=l100 lab=VDD}
-T {estimated wire loads} 1500 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 1 {name=l101 lab=o1}
-C {lab_pin.sym} 1500 -270 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 -300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 1 {name=l103 lab=y}
-C {lab_pin.sym} 1620 -270 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1740 -300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1740 -330 0 1 {name=l105 lab=x1}
-C {lab_pin.sym} 1740 -270 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1860 -300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1860 -330 0 1 {name=l107 lab=tail}
-C {lab_pin.sym} 1860 -270 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1980 -300 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1980 -330 0 1 {name=l109 lab=out}
-C {lab_pin.sym} 1980 -270 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l111 lab=ibias}
-C {lab_pin.sym} 2100 -270 0 1 {name=l112 lab=VSS}
+T {Typed out by xschem/error_amp.py: edit the script, not this file} -700 -800 0 0 0.3 0.3 {}
+C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 -460 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -700 -420 0 0 {name=p3 lab=inp}
+C {ipin.sym} -700 -380 0 0 {name=p4 lab=inn}
+C {opin.sym} -700 -340 0 0 {name=p5 lab=out}
+C {ipin.sym} -700 -300 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -700 -260 0 0 {name=p7 lab=pd}
+C {ipin.sym} -700 -220 0 0 {name=p8 lab=pdb}
+C {ipin.sym} -700 -180 0 0 {name=p9 lab=core_ok}
+T {NMOS bias unit, ibias diode is two units} 0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -404 0 0 {name=MNBIAS l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -434 0 1 {name=l10 lab=ibias}
+C {lab_pin.sym} 20 -404 0 0 {name=l11 lab=ibias}
+C {lab_pin.sym} 60 -374 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 60 -404 0 1 {name=l13 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -404 0 0 {name=MNTAIL l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -434 0 1 {name=l14 lab=tail}
+C {lab_pin.sym} 240 -404 0 0 {name=l15 lab=nbias}
+C {lab_pin.sym} 280 -374 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 280 -404 0 1 {name=l17 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -404 0 0 {name=MNSINK l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -434 0 1 {name=l18 lab=out}
+C {lab_pin.sym} 460 -404 0 0 {name=l19 lab=nbias}
+C {lab_pin.sym} 500 -374 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 500 -404 0 1 {name=l21 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -404 0 0 {name=MNVCAS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -434 0 1 {name=l22 lab=vcas}
+C {lab_pin.sym} 680 -404 0 0 {name=l23 lab=nbias}
+C {lab_pin.sym} 720 -374 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 720 -404 0 1 {name=l25 lab=VSS}
+T {bias filter, ibias follows pgate and would
+feed the sink forward} 1000 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -378 0 0 {name=MNRF l=50u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -408 0 1 {name=l26 lab=ibias}
+C {lab_pin.sym} 1020 -378 0 0 {name=l27 lab=pdb}
+C {lab_pin.sym} 1060 -348 0 1 {name=l28 lab=nbias}
+C {lab_pin.sym} 1060 -378 0 1 {name=l29 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -378 0 0 {name=MNCF l=25u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -408 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1240 -378 0 0 {name=l31 lab=nbias}
+C {lab_pin.sym} 1280 -348 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1280 -378 0 1 {name=l33 lab=VSS}
+T {input pair, 200 um2 for offset, narrow so
+gm1 stays below the cascode gm} 1560 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -378 0 0 {name=MN1 l=50u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -408 0 1 {name=l34 lab=x1}
+C {lab_pin.sym} 1580 -378 0 0 {name=l35 lab=inn}
+C {lab_pin.sym} 1620 -348 0 1 {name=l36 lab=tail}
+C {lab_pin.sym} 1620 -378 0 1 {name=l37 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -378 0 0 {name=MN2 l=50u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -408 0 1 {name=l38 lab=o1}
+C {lab_pin.sym} 1800 -378 0 0 {name=l39 lab=inp}
+C {lab_pin.sym} 1840 -348 0 1 {name=l40 lab=tail}
+C {lab_pin.sym} 1840 -378 0 1 {name=l41 lab=VSS}
+T {PMOS load, 200 um2, long L for first-stage
+gain} 2120 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -378 0 0 {name=MP3 l=20u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -348 0 1 {name=l42 lab=z1}
+C {lab_pin.sym} 2140 -378 0 0 {name=l43 lab=x1}
+C {lab_pin.sym} 2180 -408 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 2180 -378 0 1 {name=l45 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -378 0 0 {name=MP4 l=20u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 -348 0 1 {name=l46 lab=y}
+C {lab_pin.sym} 2360 -378 0 0 {name=l47 lab=x1}
+C {lab_pin.sym} 2400 -408 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 2400 -378 0 1 {name=l49 lab=VDD}
+T {common gate, Cc returns at y, gm damps the
+pair} 2680 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -378 0 0 {name=MPC3 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 -348 0 1 {name=l50 lab=x1}
+C {lab_pin.sym} 2700 -378 0 0 {name=l51 lab=vcas}
+C {lab_pin.sym} 2740 -408 0 1 {name=l52 lab=z1}
+C {lab_pin.sym} 2740 -378 0 1 {name=l53 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -378 0 0 {name=MPC4 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 -348 0 1 {name=l54 lab=o1}
+C {lab_pin.sym} 2920 -378 0 0 {name=l55 lab=vcas}
+C {lab_pin.sym} 2960 -408 0 1 {name=l56 lab=y}
+C {lab_pin.sym} 2960 -378 0 1 {name=l57 lab=VDD}
+T {cascode gate, narrow long diode} 3240 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -404 0 0 {name=MPVCAS l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3300 -374 0 1 {name=l58 lab=vcas}
+C {lab_pin.sym} 3260 -404 0 0 {name=l59 lab=vcas}
+C {lab_pin.sym} 3300 -434 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 3300 -404 0 1 {name=l61 lab=VDD}
+T {second stage, VSG near the load so x1 and o1
+sit level} 0 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 34 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 64 0 1 {name=l62 lab=out}
+C {lab_pin.sym} 20 34 0 0 {name=l63 lab=o1}
+C {lab_pin.sym} 60 4 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 60 34 0 1 {name=l65 lab=VDD}
+T {Cc from out to y} 428 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 468 8 0 0 {name=CC model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {lab_pin.sym} 468 -22 0 1 {name=l66 lab=out}
+C {lab_pin.sym} 468 38 0 1 {name=l67 lab=y}
+T {C1 to VDD, slows the current-buffer pair} 768 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 808 8 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 808 -22 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 808 38 0 1 {name=l69 lab=o1}
+T {power-down clamps, all bias off} 1168 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1208 8 0 0 {name=MSBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1228 -22 0 1 {name=l70 lab=ibias}
+C {lab_pin.sym} 1188 8 0 0 {name=l71 lab=pd}
+C {lab_pin.sym} 1228 38 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 1228 8 0 1 {name=l73 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1428 8 0 0 {name=MSNBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1448 -22 0 1 {name=l74 lab=nbias}
+C {lab_pin.sym} 1408 8 0 0 {name=l75 lab=pd}
+C {lab_pin.sym} 1448 38 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1448 8 0 1 {name=l77 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1648 8 0 0 {name=MSTAIL l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1668 -22 0 1 {name=l78 lab=tail}
+C {lab_pin.sym} 1628 8 0 0 {name=l79 lab=pd}
+C {lab_pin.sym} 1668 38 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 1668 8 0 1 {name=l81 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1868 8 0 0 {name=MSO1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1888 38 0 1 {name=l82 lab=o1}
+C {lab_pin.sym} 1848 8 0 0 {name=l83 lab=pdb}
+C {lab_pin.sym} 1888 -22 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 1888 8 0 1 {name=l85 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2088 8 0 0 {name=MSX1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2108 38 0 1 {name=l86 lab=x1}
+C {lab_pin.sym} 2068 8 0 0 {name=l87 lab=pdb}
+C {lab_pin.sym} 2108 -22 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 2108 8 0 1 {name=l89 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2308 8 0 0 {name=MSY l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2328 38 0 1 {name=l90 lab=y}
+C {lab_pin.sym} 2288 8 0 0 {name=l91 lab=pdb}
+C {lab_pin.sym} 2328 -22 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 2328 8 0 1 {name=l93 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2528 8 0 0 {name=MSZ1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2548 38 0 1 {name=l94 lab=z1}
+C {lab_pin.sym} 2508 8 0 0 {name=l95 lab=pdb}
+C {lab_pin.sym} 2548 -22 0 1 {name=l96 lab=VDD}
+C {lab_pin.sym} 2548 8 0 1 {name=l97 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2748 8 0 0 {name=MSVCAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2768 38 0 1 {name=l98 lab=vcas}
+C {lab_pin.sym} 2728 8 0 0 {name=l99 lab=pdb}
+C {lab_pin.sym} 2768 -22 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 2768 8 0 1 {name=l101 lab=VDD}
+T {okb for the hand-over ties} 3048 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3088 8 0 0 {name=MOKI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3108 38 0 1 {name=l102 lab=okb}
+C {lab_pin.sym} 3068 8 0 0 {name=l103 lab=core_ok}
+C {lab_pin.sym} 3108 -22 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 3108 8 0 1 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3308 8 0 0 {name=MOKN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3328 -22 0 1 {name=l106 lab=okb}
+C {lab_pin.sym} 3288 8 0 0 {name=l107 lab=core_ok}
+C {lab_pin.sym} 3328 38 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 3328 8 0 1 {name=l109 lab=VSS}
+T {o1 on pgate while the core starts} 0 324 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 420 0 0 {name=MTOP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 450 0 1 {name=l110 lab=o1}
+C {lab_pin.sym} 20 420 0 0 {name=l111 lab=core_ok}
+C {lab_pin.sym} 60 390 0 1 {name=l112 lab=out}
+C {lab_pin.sym} 60 420 0 1 {name=l113 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 420 0 0 {name=MTON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 390 0 1 {name=l114 lab=o1}
+C {lab_pin.sym} 240 420 0 0 {name=l115 lab=okb}
+C {lab_pin.sym} 280 450 0 1 {name=l116 lab=out}
+C {lab_pin.sym} 280 420 0 1 {name=l117 lab=VSS}
+T {x1 on pgate while the core starts, same
+current density as the mirror} 560 324 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 446 0 0 {name=MTXP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 476 0 1 {name=l118 lab=x1}
+C {lab_pin.sym} 580 446 0 0 {name=l119 lab=core_ok}
+C {lab_pin.sym} 620 416 0 1 {name=l120 lab=out}
+C {lab_pin.sym} 620 446 0 1 {name=l121 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 446 0 0 {name=MTXN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 416 0 1 {name=l122 lab=x1}
+C {lab_pin.sym} 800 446 0 0 {name=l123 lab=okb}
+C {lab_pin.sym} 840 476 0 1 {name=l124 lab=out}
+C {lab_pin.sym} 840 446 0 1 {name=l125 lab=VSS}
+T {y on z1 so Cc holds its operating charge} 1120 324 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 420 0 0 {name=MTYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 450 0 1 {name=l126 lab=y}
+C {lab_pin.sym} 1140 420 0 0 {name=l127 lab=core_ok}
+C {lab_pin.sym} 1180 390 0 1 {name=l128 lab=z1}
+C {lab_pin.sym} 1180 420 0 1 {name=l129 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 420 0 0 {name=MTYN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 390 0 1 {name=l130 lab=y}
+C {lab_pin.sym} 1360 420 0 0 {name=l131 lab=okb}
+C {lab_pin.sym} 1400 450 0 1 {name=l132 lab=z1}
+C {lab_pin.sym} 1400 420 0 1 {name=l133 lab=VSS}
+T {filter bypass while starting} 1680 324 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 420 0 0 {name=MBYP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 390 0 1 {name=l134 lab=nbias}
+C {lab_pin.sym} 1700 420 0 0 {name=l135 lab=okb}
+C {lab_pin.sym} 1740 450 0 1 {name=l136 lab=ibias}
+C {lab_pin.sym} 1740 420 0 1 {name=l137 lab=VSS}
+T {estimated wire loads} 2020 324 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2060 420 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2060 390 0 1 {name=l138 lab=o1}
+C {lab_pin.sym} 2060 450 0 1 {name=l139 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2220 420 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2220 390 0 1 {name=l140 lab=y}
+C {lab_pin.sym} 2220 450 0 1 {name=l141 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2380 420 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2380 390 0 1 {name=l142 lab=x1}
+C {lab_pin.sym} 2380 450 0 1 {name=l143 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2540 420 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2540 390 0 1 {name=l144 lab=tail}
+C {lab_pin.sym} 2540 450 0 1 {name=l145 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 420 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2700 390 0 1 {name=l146 lab=out}
+C {lab_pin.sym} 2700 450 0 1 {name=l147 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2860 420 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2860 390 0 1 {name=l148 lab=ibias}
+C {lab_pin.sym} 2860 450 0 1 {name=l149 lab=VSS}

@@ -4,244 +4,324 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=out}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=ibias}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=fastchg}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=pd}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=pdb}
-T {bias mirror, ibias diode is two units} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNBIAS w=2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for ibias, two units} -40 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 270 0 1 {name=l10 lab=ibias}
-C {lab_pin.sym} -20 300 0 0 {name=l11 lab=ibias}
-C {lab_pin.sym} 20 330 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l13 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNTAIL w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one unit, half of ibias} 160 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 270 0 1 {name=l14 lab=tail}
-C {lab_pin.sym} 180 300 0 0 {name=l15 lab=ibias}
-C {lab_pin.sym} 220 330 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 220 300 0 1 {name=l17 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNSINK w=20u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {twenty units, 23 uA sink} 360 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 270 0 1 {name=l18 lab=out}
-C {lab_pin.sym} 380 300 0 0 {name=l19 lab=ibias}
-C {lab_pin.sym} 420 330 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 420 300 0 1 {name=l21 lab=VSS}
-T {input pair, 100 um2 each against offset on VREF} 0 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MNINP w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {100 um2 for offset, weak inversion at 0.6 V} -40 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -90 0 1 {name=l22 lab=x}
-C {lab_pin.sym} -20 -60 0 0 {name=l23 lab=inp}
-C {lab_pin.sym} 20 -30 0 1 {name=l24 lab=tail}
-C {lab_pin.sym} 20 -60 0 1 {name=l25 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MNINN w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MNINP} 160 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -90 0 1 {name=l26 lab=mirror}
-C {lab_pin.sym} 180 -60 0 0 {name=l27 lab=inn}
-C {lab_pin.sym} 220 -30 0 1 {name=l28 lab=tail}
-C {lab_pin.sym} 220 -60 0 1 {name=l29 lab=VSS}
-T {PMOS load, same density as MPOUT so x and mirror sit level} 0 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MPDIODE w=7.2u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {43 um2 for offset, VSG of MPOUT} -40 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -490 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} -20 -460 0 0 {name=l31 lab=mirror}
-C {lab_pin.sym} 20 -430 0 1 {name=l32 lab=mirror}
-C {lab_pin.sym} 20 -460 0 1 {name=l33 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -460 0 0 {name=MPLOAD w=7.2u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches MPDIODE} 160 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -490 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 180 -460 0 0 {name=l35 lab=mirror}
-C {lab_pin.sym} 220 -430 0 1 {name=l36 lab=x}
-C {lab_pin.sym} 220 -460 0 1 {name=l37 lab=VDD}
-T {output stage, gm near 0.5 mS for 100 pF} 600 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -460 0 0 {name=MPOUT w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {moderate inversion, gm near 0.5 mS} 560 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -490 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 580 -460 0 0 {name=l39 lab=x}
-C {lab_pin.sym} 620 -430 0 1 {name=l40 lab=out}
-C {lab_pin.sym} 620 -460 0 1 {name=l41 lab=VDD}
-T {boost fingers, three units each at the normal density} 1000 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -460 0 0 {name=MPDIODEB w=21.6u l=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {three load units} 960 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 -490 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 980 -460 0 0 {name=l43 lab=lboost}
-C {lab_pin.sym} 1020 -430 0 1 {name=l44 lab=mirror}
-C {lab_pin.sym} 1020 -460 0 1 {name=l45 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -460 0 0 {name=MPLOADB w=21.6u l=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {three load units} 1160 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -490 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 1180 -460 0 0 {name=l47 lab=lboost}
-C {lab_pin.sym} 1220 -430 0 1 {name=l48 lab=x}
-C {lab_pin.sym} 1220 -460 0 1 {name=l49 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -460 0 0 {name=MPOUTB w=95u l=0.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPOUT density with 6 uA load counted} 1360 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 -490 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1380 -460 0 0 {name=l51 lab=oboost}
-C {lab_pin.sym} 1420 -430 0 1 {name=l52 lab=obout}
-C {lab_pin.sym} 1420 -460 0 1 {name=l53 lab=VDD}
-T {boost sinks, MNSINKB drain isolated by MNDSW} 1000 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNTAILB w=3u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three tail units} 960 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 270 0 1 {name=l54 lab=tail}
-C {lab_pin.sym} 980 300 0 0 {name=l55 lab=nboost}
-C {lab_pin.sym} 1020 330 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 1020 300 0 1 {name=l57 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNSINKB w=60u l=2u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sixty units, matches MPOUTB} 1160 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 270 0 1 {name=l58 lab=obout}
-C {lab_pin.sym} 1180 300 0 0 {name=l59 lab=nboost}
-C {lab_pin.sym} 1220 330 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 1220 300 0 1 {name=l61 lab=VSS}
-T {boost switches, park pulls of 1u length set the release timing} 1800 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=MPLSW w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small, 0.2u against leakage into mirror} 1760 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 -490 0 1 {name=l62 lab=mirror}
-C {lab_pin.sym} 1780 -460 0 0 {name=l63 lab=fastchg_b}
-C {lab_pin.sym} 1820 -430 0 1 {name=l64 lab=lboost}
-C {lab_pin.sym} 1820 -460 0 1 {name=l65 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -460 0 0 {name=MPLPARK w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, load off with the tail} 1960 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 -490 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 1980 -460 0 0 {name=l67 lab=fastchg_d}
-C {lab_pin.sym} 2020 -430 0 1 {name=l68 lab=lboost}
-C {lab_pin.sym} 2020 -460 0 1 {name=l69 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -460 0 0 {name=MPOSW w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long against leakage into x} 2160 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2220 -490 0 1 {name=l70 lab=x}
-C {lab_pin.sym} 2180 -460 0 0 {name=l71 lab=fastchg_b}
-C {lab_pin.sym} 2220 -430 0 1 {name=l72 lab=oboost}
-C {lab_pin.sym} 2220 -460 0 1 {name=l73 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -460 0 0 {name=MPDSW w=20u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cancels MNDSW charge on out} 2360 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2420 -490 0 1 {name=l74 lab=out}
-C {lab_pin.sym} 2380 -460 0 0 {name=l75 lab=fastchg_b}
-C {lab_pin.sym} 2420 -430 0 1 {name=l76 lab=obout}
-C {lab_pin.sym} 2420 -460 0 1 {name=l77 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -460 0 0 {name=MPOPARK w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak, after MPOSW opens} 2560 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2620 -490 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 2580 -460 0 0 {name=l79 lab=fastchg_d}
-C {lab_pin.sym} 2620 -430 0 1 {name=l80 lab=oboost}
-C {lab_pin.sym} 2620 -460 0 1 {name=l81 lab=VDD}
-T {boost switches, MNDSW opens first on the raw fastchg edge} 1800 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNBSW w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {small, little charge on ibias} 1760 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 270 0 1 {name=l82 lab=nboost}
-C {lab_pin.sym} 1780 300 0 0 {name=l83 lab=fastchg}
-C {lab_pin.sym} 1820 330 0 1 {name=l84 lab=ibias}
-C {lab_pin.sym} 1820 300 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNBPARK w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, tail off with the load} 1960 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 270 0 1 {name=l86 lab=nboost}
-C {lab_pin.sym} 1980 300 0 0 {name=l87 lab=fastchg_b}
-C {lab_pin.sym} 2020 330 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 2020 300 0 1 {name=l89 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MNDSW w=20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {low Ron, drain pole clear of GBW} 2160 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2220 270 0 1 {name=l90 lab=obout}
-C {lab_pin.sym} 2180 300 0 0 {name=l91 lab=fastchg}
-C {lab_pin.sym} 2220 330 0 1 {name=l92 lab=out}
-C {lab_pin.sym} 2220 300 0 1 {name=l93 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MNDPARK w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak, parks isolated drains} 2360 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2420 270 0 1 {name=l94 lab=obout}
-C {lab_pin.sym} 2380 300 0 0 {name=l95 lab=fastchg_b}
-C {lab_pin.sym} 2420 330 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 2420 300 0 1 {name=l97 lab=VSS}
-T {fastchg complement and delayed copy} 3000 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -460 0 0 {name=MPINV1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum inverter} 2960 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3020 -490 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 2980 -460 0 0 {name=l99 lab=fastchg}
-C {lab_pin.sym} 3020 -430 0 1 {name=l100 lab=fastchg_b}
-C {lab_pin.sym} 3020 -460 0 1 {name=l101 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -460 0 0 {name=MNINV1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum inverter} 3160 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3220 -490 0 1 {name=l102 lab=fastchg_b}
-C {lab_pin.sym} 3180 -460 0 0 {name=l103 lab=fastchg}
-C {lab_pin.sym} 3220 -430 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 3220 -460 0 1 {name=l105 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -460 0 0 {name=MPINV2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum inverter} 3360 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3420 -490 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 3380 -460 0 0 {name=l107 lab=fastchg_b}
-C {lab_pin.sym} 3420 -430 0 1 {name=l108 lab=fastchg_d}
-C {lab_pin.sym} 3420 -460 0 1 {name=l109 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -460 0 0 {name=MNINV2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum inverter} 3560 -410 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3620 -490 0 1 {name=l110 lab=fastchg_d}
-C {lab_pin.sym} 3580 -460 0 0 {name=l111 lab=fastchg_b}
-C {lab_pin.sym} 3620 -430 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 3620 -460 0 1 {name=l113 lab=VSS}
-T {power-down clamps, tail to VDD keeps the pair out of leakage} 3000 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MNPDBIAS w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum switch} 2960 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3020 270 0 1 {name=l114 lab=ibias}
-C {lab_pin.sym} 2980 300 0 0 {name=l115 lab=pd}
-C {lab_pin.sym} 3020 330 0 1 {name=l116 lab=VSS}
-C {lab_pin.sym} 3020 300 0 1 {name=l117 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=MPPDTAIL w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum switch} 3160 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3220 270 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 3180 300 0 0 {name=l119 lab=pdb}
-C {lab_pin.sym} 3220 330 0 1 {name=l120 lab=tail}
-C {lab_pin.sym} 3220 300 0 1 {name=l121 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 300 0 0 {name=MPPDX w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum switch} 3360 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3420 270 0 1 {name=l122 lab=VDD}
-C {lab_pin.sym} 3380 300 0 0 {name=l123 lab=pdb}
-C {lab_pin.sym} 3420 330 0 1 {name=l124 lab=x}
-C {lab_pin.sym} 3420 300 0 1 {name=l125 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 300 0 0 {name=MPPDMIR w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum switch} 3560 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3620 270 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 3580 300 0 0 {name=l127 lab=pdb}
-C {lab_pin.sym} 3620 330 0 1 {name=l128 lab=mirror}
-C {lab_pin.sym} 3620 300 0 1 {name=l129 lab=VDD}
-T {nulling resistor near 2/gm2, four rppd units} 600 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RZ1 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l130 lab=x}
-C {lab_pin.sym} 600 30 0 1 {name=l131 lab=rz1}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RZ2 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 -30 0 1 {name=l132 lab=rz1}
-C {lab_pin.sym} 720 30 0 1 {name=l133 lab=rz2}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RZ3 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -30 0 1 {name=l134 lab=rz2}
-C {lab_pin.sym} 840 30 0 1 {name=l135 lab=rz3}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RZ4 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 -30 0 1 {name=l136 lab=rz3}
-C {lab_pin.sym} 960 30 0 1 {name=l137 lab=comp}
-T {Cc near 5 pF, sets GBW near 350 kHz} 600 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=l138 lab=comp}
-C {lab_pin.sym} 600 330 0 1 {name=l139 lab=out}
-T {estimated wire loads} 4000 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 -300 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4000 -330 0 1 {name=l140 lab=x}
-C {lab_pin.sym} 4000 -270 0 1 {name=l141 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4120 -300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4120 -330 0 1 {name=l142 lab=mirror}
-C {lab_pin.sym} 4120 -270 0 1 {name=l143 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4240 -300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4240 -330 0 1 {name=l144 lab=tail}
-C {lab_pin.sym} 4240 -270 0 1 {name=l145 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4360 -300 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4360 -330 0 1 {name=l146 lab=ibias}
-C {lab_pin.sym} 4360 -270 0 1 {name=l147 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4480 -300 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4480 -330 0 1 {name=l148 lab=nboost}
-C {lab_pin.sym} 4480 -270 0 1 {name=l149 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4600 -300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4600 -330 0 1 {name=l150 lab=obout}
-C {lab_pin.sym} 4600 -270 0 1 {name=l151 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4720 -300 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4720 -330 0 1 {name=l152 lab=lboost}
-C {lab_pin.sym} 4720 -270 0 1 {name=l153 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4840 -300 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4840 -330 0 1 {name=l154 lab=oboost}
-C {lab_pin.sym} 4840 -270 0 1 {name=l155 lab=VSS}
+T {Typed out by xschem/output_buffer.py: edit the script, not this file} -700 -800 0 0 0.3 0.3 {}
+C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 -460 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -700 -420 0 0 {name=p3 lab=inp}
+C {ipin.sym} -700 -380 0 0 {name=p4 lab=inn}
+C {opin.sym} -700 -340 0 0 {name=p5 lab=out}
+C {ipin.sym} -700 -300 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -700 -260 0 0 {name=p7 lab=fastchg}
+C {ipin.sym} -700 -220 0 0 {name=p8 lab=pd}
+C {ipin.sym} -700 -180 0 0 {name=p9 lab=pdb}
+T {bias mirror, ibias diode is two units} 0 -500 0 0 0.3 0.3 {}
+T {diode for ibias, two units} 0 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -344 0 0 {name=MNBIAS l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -374 0 1 {name=l10 lab=ibias}
+C {lab_pin.sym} 20 -344 0 0 {name=l11 lab=ibias}
+C {lab_pin.sym} 60 -314 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 60 -344 0 1 {name=l13 lab=VSS}
+T {one unit, half of ibias} 340 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -344 0 0 {name=MNTAIL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -374 0 1 {name=l14 lab=tailfoot}
+C {lab_pin.sym} 360 -344 0 0 {name=l15 lab=ibias}
+C {lab_pin.sym} 400 -314 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 400 -344 0 1 {name=l17 lab=VSS}
+T {twenty units, 23 uA sink} 680 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -344 0 0 {name=MNSINK l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -374 0 1 {name=l18 lab=out}
+C {lab_pin.sym} 700 -344 0 0 {name=l19 lab=ibias}
+C {lab_pin.sym} 740 -314 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 740 -344 0 1 {name=l21 lab=VSS}
+T {short, stacks tail leakage in power-down} 1020 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -344 0 0 {name=MNTAILSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -374 0 1 {name=l22 lab=tail}
+C {lab_pin.sym} 1040 -344 0 0 {name=l23 lab=pdb}
+C {lab_pin.sym} 1080 -314 0 1 {name=l24 lab=tailfoot}
+C {lab_pin.sym} 1080 -344 0 1 {name=l25 lab=VSS}
+T {input pair, 150 um2 each against offset on VREF} 0 -54 0 0 0.3 0.3 {}
+T {150 um2 for offset, weak inversion at 0.6 V} 0 6 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 102 0 0 {name=MNINP l=10u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 72 0 1 {name=l26 lab=x}
+C {lab_pin.sym} 20 102 0 0 {name=l27 lab=inp}
+C {lab_pin.sym} 60 132 0 1 {name=l28 lab=tail}
+C {lab_pin.sym} 60 102 0 1 {name=l29 lab=VSS}
+T {matches MNINP} 421 6 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 461 102 0 0 {name=MNINN l=10u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 481 72 0 1 {name=l30 lab=mirror}
+C {lab_pin.sym} 441 102 0 0 {name=l31 lab=inn}
+C {lab_pin.sym} 481 132 0 1 {name=l32 lab=tail}
+C {lab_pin.sym} 481 102 0 1 {name=l33 lab=VSS}
+T {PMOS load, same density as MPOUT so x and mirror sit level} 0 392 0 0 0.3 0.3 {}
+T {43 um2 for offset, VSG of MPOUT} 0 452 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 548 0 0 {name=MPDIODE l=6u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 578 0 1 {name=l34 lab=mirror}
+C {lab_pin.sym} 20 548 0 0 {name=l35 lab=mirror}
+C {lab_pin.sym} 60 518 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 60 548 0 1 {name=l37 lab=VDD}
+T {matches MPDIODE} 340 452 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 548 0 0 {name=MPLOAD l=6u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 578 0 1 {name=l38 lab=x}
+C {lab_pin.sym} 360 548 0 0 {name=l39 lab=mirror}
+C {lab_pin.sym} 400 518 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 400 548 0 1 {name=l41 lab=VDD}
+T {output stage, gm near 0.5 mS for 100 pF} 0 838 0 0 0.3 0.3 {}
+T {moderate inversion, gm near 0.5 mS} 0 898 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 994 0 0 {name=MPOUT l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1024 0 1 {name=l42 lab=outp}
+C {lab_pin.sym} 20 994 0 0 {name=l43 lab=x}
+C {lab_pin.sym} 60 964 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 60 994 0 1 {name=l45 lab=VDD}
+T {MPBSER scaled, equal drop keeps density} 358 898 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 398 994 0 0 {name=MPSER l=0.3u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 418 1024 0 1 {name=l46 lab=out}
+C {lab_pin.sym} 378 994 0 0 {name=l47 lab=pd}
+C {lab_pin.sym} 418 964 0 1 {name=l48 lab=outp}
+C {lab_pin.sym} 418 994 0 1 {name=l49 lab=VDD}
+T {weak, stack node to VDD} 751 898 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 791 994 0 0 {name=MPPDOUTP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 811 1024 0 1 {name=l50 lab=outp}
+C {lab_pin.sym} 771 994 0 0 {name=l51 lab=pdb}
+C {lab_pin.sym} 811 964 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 811 994 0 1 {name=l53 lab=VDD}
+T {boost fingers, three units each at the normal density} 0 1284 0 0 0.3 0.3 {}
+T {three load units} 0 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1440 0 0 {name=MPDIODEB l=6u w=21.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1470 0 1 {name=l54 lab=mirror}
+C {lab_pin.sym} 20 1440 0 0 {name=l55 lab=lboost}
+C {lab_pin.sym} 60 1410 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 60 1440 0 1 {name=l57 lab=VDD}
+T {three load units} 340 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1440 0 0 {name=MPLOADB l=6u w=21.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 1 {name=l58 lab=x}
+C {lab_pin.sym} 360 1440 0 0 {name=l59 lab=lboost}
+C {lab_pin.sym} 400 1410 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 400 1440 0 1 {name=l61 lab=VDD}
+T {MPOUT density with 25 uA sink and 6 uA load} 680 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MPOUTB l=0.5u w=97u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1470 0 1 {name=l62 lab=obp}
+C {lab_pin.sym} 700 1440 0 0 {name=l63 lab=oboost}
+C {lab_pin.sym} 740 1410 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 740 1440 0 1 {name=l65 lab=VDD}
+T {stacks MPOUTB leakage, drop under 0.15 V} 1101 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1141 1440 0 0 {name=MPBSER l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1161 1470 0 1 {name=l66 lab=obout}
+C {lab_pin.sym} 1121 1440 0 0 {name=l67 lab=fastchg_b}
+C {lab_pin.sym} 1161 1410 0 1 {name=l68 lab=obp}
+C {lab_pin.sym} 1161 1440 0 1 {name=l69 lab=VDD}
+T {weak, idle drain to VDD} 1501 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1541 1440 0 0 {name=MPBPARK l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1561 1470 0 1 {name=l70 lab=obp}
+C {lab_pin.sym} 1521 1440 0 0 {name=l71 lab=fastchg_d}
+C {lab_pin.sym} 1561 1410 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 1561 1440 0 1 {name=l73 lab=VDD}
+T {boost sinks, MNSINKB drain isolated by MNDSW} 0 1730 0 0 0.3 0.3 {}
+T {three tail units} 0 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1886 0 0 {name=MNTAILB l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1856 0 1 {name=l74 lab=tailfoot}
+C {lab_pin.sym} 20 1886 0 0 {name=l75 lab=nboost}
+C {lab_pin.sym} 60 1916 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 60 1886 0 1 {name=l77 lab=VSS}
+T {sixty units, matches MPOUTB} 340 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1886 0 0 {name=MNSINKB l=2u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 1856 0 1 {name=l78 lab=obout}
+C {lab_pin.sym} 360 1886 0 0 {name=l79 lab=nboost}
+C {lab_pin.sym} 400 1916 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 400 1886 0 1 {name=l81 lab=VSS}
+T {boost switches, park pulls of 1u length set the release timing} 0 2176 0 0 0.3 0.3 {}
+T {small, 0.2u against leakage into mirror} 0 2236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2332 0 0 {name=MPLSW l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2362 0 1 {name=l82 lab=lboost}
+C {lab_pin.sym} 20 2332 0 0 {name=l83 lab=fastchg_b}
+C {lab_pin.sym} 60 2302 0 1 {name=l84 lab=mirror}
+C {lab_pin.sym} 60 2332 0 1 {name=l85 lab=VDD}
+T {weak, load off with the tail} 393 2236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 433 2332 0 0 {name=MPLPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 453 2362 0 1 {name=l86 lab=lboost}
+C {lab_pin.sym} 413 2332 0 0 {name=l87 lab=fastchg_d}
+C {lab_pin.sym} 453 2302 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 453 2332 0 1 {name=l89 lab=VDD}
+T {its charge on x offsets the mirror transient
+at release} 733 2236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 773 2358 0 0 {name=MPOSW l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 793 2388 0 1 {name=l90 lab=oboost}
+C {lab_pin.sym} 753 2358 0 0 {name=l91 lab=fastchg_b}
+C {lab_pin.sym} 793 2328 0 1 {name=l92 lab=x}
+C {lab_pin.sym} 793 2358 0 1 {name=l93 lab=VDD}
+T {matches MNDSW, keeps obout on out until
+MPBSER opens} 1161 2236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1201 2358 0 0 {name=MPDSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1221 2388 0 1 {name=l94 lab=obout}
+C {lab_pin.sym} 1181 2358 0 0 {name=l95 lab=fastchg_b}
+C {lab_pin.sym} 1221 2328 0 1 {name=l96 lab=out}
+C {lab_pin.sym} 1221 2358 0 1 {name=l97 lab=VDD}
+T {weak, after MPOSW opens} 1554 2236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1594 2332 0 0 {name=MPOPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1614 2362 0 1 {name=l98 lab=oboost}
+C {lab_pin.sym} 1574 2332 0 0 {name=l99 lab=fastchg_d}
+C {lab_pin.sym} 1614 2302 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 1614 2332 0 1 {name=l101 lab=VDD}
+T {boost switches, MNDSW opens first on the raw fastchg edge} 0 2648 0 0 0.3 0.3 {}
+T {small, little charge on ibias} 0 2708 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 2804 0 0 {name=MNBSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 2774 0 1 {name=l102 lab=nboost}
+C {lab_pin.sym} 20 2804 0 0 {name=l103 lab=fastchg}
+C {lab_pin.sym} 60 2834 0 1 {name=l104 lab=ibias}
+C {lab_pin.sym} 60 2804 0 1 {name=l105 lab=VSS}
+T {weak, tail off with the load} 340 2708 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 2804 0 0 {name=MNBPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 2774 0 1 {name=l106 lab=nboost}
+C {lab_pin.sym} 360 2804 0 0 {name=l107 lab=fastchg_b}
+C {lab_pin.sym} 400 2834 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 400 2804 0 1 {name=l109 lab=VSS}
+T {small, little charge on out} 680 2708 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2804 0 0 {name=MNDSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2774 0 1 {name=l110 lab=obout}
+C {lab_pin.sym} 700 2804 0 0 {name=l111 lab=fastchg}
+C {lab_pin.sym} 740 2834 0 1 {name=l112 lab=out}
+C {lab_pin.sym} 740 2804 0 1 {name=l113 lab=VSS}
+T {weak, parks isolated drains} 1020 2708 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 2804 0 0 {name=MNDPARK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2774 0 1 {name=l114 lab=obout}
+C {lab_pin.sym} 1040 2804 0 0 {name=l115 lab=fastchg_b}
+C {lab_pin.sym} 1080 2834 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1080 2804 0 1 {name=l117 lab=VSS}
+T {fastchg complement and delayed copy} 0 3094 0 0 0.3 0.3 {}
+T {minimum inverter} 0 3154 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3250 0 0 {name=MPINV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 3280 0 1 {name=l118 lab=fastchg_b}
+C {lab_pin.sym} 20 3250 0 0 {name=l119 lab=fastchg}
+C {lab_pin.sym} 60 3220 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 60 3250 0 1 {name=l121 lab=VDD}
+T {minimum inverter} 340 3154 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3250 0 0 {name=MNINV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 3220 0 1 {name=l122 lab=fastchg_b}
+C {lab_pin.sym} 360 3250 0 0 {name=l123 lab=fastchg}
+C {lab_pin.sym} 400 3280 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 400 3250 0 1 {name=l125 lab=VSS}
+T {0.3u against leakage} 680 3154 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3250 0 0 {name=MPINV2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 3280 0 1 {name=l126 lab=fastchg_d}
+C {lab_pin.sym} 700 3250 0 0 {name=l127 lab=fastchg_b}
+C {lab_pin.sym} 740 3220 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 740 3250 0 1 {name=l129 lab=VDD}
+T {minimum inverter} 1020 3154 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3250 0 0 {name=MNINV2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 3220 0 1 {name=l130 lab=fastchg_d}
+C {lab_pin.sym} 1040 3250 0 0 {name=l131 lab=fastchg_b}
+C {lab_pin.sym} 1080 3280 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 1080 3250 0 1 {name=l133 lab=VSS}
+T {bias detector, MPHOLD keeps MPOUT off until ibias flows} 0 3540 0 0 0.3 0.3 {}
+T {mirrors the ibias diode one to one} 0 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3696 0 0 {name=MNSENSE l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 3666 0 1 {name=l134 lab=sense}
+C {lab_pin.sym} 20 3696 0 0 {name=l135 lab=ibias}
+C {lab_pin.sym} 60 3726 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 60 3696 0 1 {name=l137 lab=VSS}
+T {long, 0.13 to 0.29 uA sets the trip} 358 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 398 3696 0 0 {name=MPSENSE l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 418 3726 0 1 {name=l138 lab=sense}
+C {lab_pin.sym} 378 3696 0 0 {name=l139 lab=pd}
+C {lab_pin.sym} 418 3666 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 418 3696 0 1 {name=l141 lab=VDD}
+T {sense low in power-down} 723 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 763 3696 0 0 {name=MNSENSEPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 783 3666 0 1 {name=l142 lab=sense}
+C {lab_pin.sym} 743 3696 0 0 {name=l143 lab=pd}
+C {lab_pin.sym} 783 3726 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 783 3696 0 1 {name=l145 lab=VSS}
+T {0.3u against leakage} 1063 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1103 3696 0 0 {name=MPSINV l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1123 3726 0 1 {name=l146 lab=hold}
+C {lab_pin.sym} 1083 3696 0 0 {name=l147 lab=sense}
+C {lab_pin.sym} 1123 3666 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 1123 3696 0 1 {name=l149 lab=VDD}
+T {short NMOS leaks least} 1403 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1443 3696 0 0 {name=MNSINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1463 3666 0 1 {name=l150 lab=hold}
+C {lab_pin.sym} 1423 3696 0 0 {name=l151 lab=sense}
+C {lab_pin.sym} 1463 3726 0 1 {name=l152 lab=VSS}
+C {lab_pin.sym} 1463 3696 0 1 {name=l153 lab=VSS}
+T {long, under 1 nA into x at fast_hot} 1743 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1783 3696 0 0 {name=MPHOLD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1803 3726 0 1 {name=l154 lab=x}
+C {lab_pin.sym} 1763 3696 0 0 {name=l155 lab=hold}
+C {lab_pin.sym} 1803 3666 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 1803 3696 0 1 {name=l157 lab=VDD}
+T {power-down clamps, tail to VDD keeps the pair out of leakage} 0 3986 0 0 0.3 0.3 {}
+T {minimum switch} 0 4046 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 4142 0 0 {name=MNPDBIAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 4112 0 1 {name=l158 lab=ibias}
+C {lab_pin.sym} 20 4142 0 0 {name=l159 lab=pd}
+C {lab_pin.sym} 60 4172 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 60 4142 0 1 {name=l161 lab=VSS}
+T {minimum switch} 340 4046 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 4142 0 0 {name=MPPDTAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 4172 0 1 {name=l162 lab=tail}
+C {lab_pin.sym} 360 4142 0 0 {name=l163 lab=pdb}
+C {lab_pin.sym} 400 4112 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 400 4142 0 1 {name=l165 lab=VDD}
+T {long, like MPHOLD} 680 4046 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4142 0 0 {name=MPPDX l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4172 0 1 {name=l166 lab=x}
+C {lab_pin.sym} 700 4142 0 0 {name=l167 lab=pdb}
+C {lab_pin.sym} 740 4112 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 740 4142 0 1 {name=l169 lab=VDD}
+T {minimum switch} 1020 4046 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 4142 0 0 {name=MPPDMIR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 4172 0 1 {name=l170 lab=mirror}
+C {lab_pin.sym} 1040 4142 0 0 {name=l171 lab=pdb}
+C {lab_pin.sym} 1080 4112 0 1 {name=l172 lab=VDD}
+C {lab_pin.sym} 1080 4142 0 1 {name=l173 lab=VDD}
+T {Miller compensation} 0 4432 0 0 0.3 0.3 {}
+T {nulling resistor near 2/gm2, 4 rppd units} 0 4492 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 4588 0 0 {name=RZ1 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 4558 0 1 {name=l174 lab=x}
+C {lab_pin.sym} 40 4618 0 1 {name=l175 lab=rz1}
+C {sg13g2_pr/rppd.sym} 200 4588 0 0 {name=RZ2 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4558 0 1 {name=l176 lab=rz1}
+C {lab_pin.sym} 200 4618 0 1 {name=l177 lab=rz2}
+C {sg13g2_pr/rppd.sym} 360 4588 0 0 {name=RZ3 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4558 0 1 {name=l178 lab=rz2}
+C {lab_pin.sym} 360 4618 0 1 {name=l179 lab=rz3}
+C {sg13g2_pr/rppd.sym} 520 4588 0 0 {name=RZ4 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4558 0 1 {name=l180 lab=rz3}
+C {lab_pin.sym} 520 4618 0 1 {name=l181 lab=comp}
+T {Cc near 5 pF, sets GBW near 350 kHz} 760 4492 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 4588 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 4558 0 1 {name=l182 lab=comp}
+C {lab_pin.sym} 800 4618 0 1 {name=l183 lab=out}
+T {estimated wire loads} 1125 4492 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1165 4588 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1165 4558 0 1 {name=l184 lab=x}
+C {lab_pin.sym} 1165 4618 0 1 {name=l185 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1325 4588 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1325 4558 0 1 {name=l186 lab=mirror}
+C {lab_pin.sym} 1325 4618 0 1 {name=l187 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1485 4588 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1485 4558 0 1 {name=l188 lab=tail}
+C {lab_pin.sym} 1485 4618 0 1 {name=l189 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1645 4588 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1645 4558 0 1 {name=l190 lab=ibias}
+C {lab_pin.sym} 1645 4618 0 1 {name=l191 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1805 4588 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1805 4558 0 1 {name=l192 lab=nboost}
+C {lab_pin.sym} 1805 4618 0 1 {name=l193 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1965 4588 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1965 4558 0 1 {name=l194 lab=obout}
+C {lab_pin.sym} 1965 4618 0 1 {name=l195 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2125 4588 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2125 4558 0 1 {name=l196 lab=lboost}
+C {lab_pin.sym} 2125 4618 0 1 {name=l197 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2285 4588 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2285 4558 0 1 {name=l198 lab=oboost}
+C {lab_pin.sym} 2285 4618 0 1 {name=l199 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2445 4588 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2445 4558 0 1 {name=l200 lab=obp}
+C {lab_pin.sym} 2445 4618 0 1 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2605 4588 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2605 4558 0 1 {name=l202 lab=outp}
+C {lab_pin.sym} 2605 4618 0 1 {name=l203 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2765 4588 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2765 4558 0 1 {name=l204 lab=sense}
+C {lab_pin.sym} 2765 4618 0 1 {name=l205 lab=VSS}

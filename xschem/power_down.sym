@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 200 60 200 {}
-L 4 -60 -20 -60 200 {}
-L 4 60 -20 60 200 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -20,26 +20,26 @@ T {VSS} -55 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=PDIN dir=in}
 L 4 -80 40 -60 40 {}
 T {PDIN} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=pd dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=pd dir=out}
+L 4 60 0 80 0 {}
+T {pd} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=pdb dir=out}
+L 4 60 20 80 20 {}
+T {pdb} 55 14 0 1 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=pgate dir=inout}
 L 4 -80 60 -60 60 {}
-T {pd} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=pdb dir=out}
+T {pgate} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=a dir=inout}
 L 4 -80 80 -60 80 {}
-T {pdb} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=pgate dir=inout}
+T {a} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=b dir=inout}
 L 4 -80 100 -60 100 {}
-T {pgate} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=a dir=inout}
+T {b} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbg dir=inout}
 L 4 -80 120 -60 120 {}
-T {a} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=b dir=inout}
+T {vbg} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vref dir=inout}
 L 4 -80 140 -60 140 {}
-T {b} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vbg dir=inout}
-L 4 -80 160 -60 160 {}
-T {vbg} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vref dir=inout}
-L 4 -80 180 -60 180 {}
-T {vref} -55 174 0 0 0.15 0.15 {}
-T {@symname} -50 205 0 0 0.2 0.2 {}
-T {@name} -50 -40 0 0 0.2 0.2 {}
+T {vref} -55 134 0 0 0.15 0.15 {}
+T {@symname} -50 -45 0 0 0.2 0.2 {}
+T {@name} -50 -65 0 0 0.2 0.2 {}

@@ -32,5 +32,8 @@ T {pd} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=pdb dir=in}
 L 4 -80 120 -60 120 {}
 T {pdb} -55 114 0 0 0.15 0.15 {}
-T {@symname} -50 145 0 0 0.2 0.2 {}
-T {@name} -50 -40 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=core_ok dir=out}
+L 4 60 0 80 0 {}
+T {core_ok} 55 -6 0 1 0.15 0.15 {}
+T {@symname} -50 -45 0 0 0.2 0.2 {}
+T {@name} -50 -65 0 0 0.2 0.2 {}

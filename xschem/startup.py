@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+from sheet import Sheet
+
+START = dict(
+    copy_w="2.5u", copy_l="10u", rep_units=72, rep_w="0.5u", rep_l="85u",
+    bias_w="1u", bias_l="10u", tail_w="1u", tail_l="4u", pair_w="2u", pair_l="1u",
+    load_w="1u", load_l="1u", gain_w="4u",
+    pu_w="0.15u", pu_l="10u", enable_w="0.5u", enable_l="0.5u",
+    delay_w="0.15u", delay_l="20u", reset_w="0.5u", cap_w="6u",
+    logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
+    pre_w="40u", pre_l="10u", pre_ng=8, pre_units=32, pre_res_w="1u", pre_res_l="17u",
+    switch_w="2u", gate_w="4u", switch_l="0.13u",
+)
+
+PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "inout"), ("a", "in"),
+         ("KICK", "in"), ("pd", "in"), ("pdb", "in"), ("core_ok", "out")]
+
+WIRE_LOADS = [("CW0", "rep"), ("CW1", "out"), ("CW3", "xa"), ("CW4", "xr"), ("CW5", "tail"), ("CW7", "core_ok")]
+
+
+def startup(p):
+    s = Sheet("startup", PORTS)
+
+    # REPLICA OF R2
+    s.group("one eighth of a mirror device, same L")
+    s.mos("pmos", "MCOPY", p["copy_w"], p["copy_l"], 1, "rep", "pgate", "VDD")
+    s.group(f"replica, {p['rep_units']} rppd units, 0.90 of 8 times R2 so a dead core reads below a",
+            columns=24)
+    s.chain("RREP", "r", "rep", "VSS", p["rep_units"], p["rep_w"], p["rep_l"])
+    s.group("replica clamp in power-down")
+    s.mos("nmos", "MRCL", p["enable_w"], p["enable_l"], 1, "rep", "pd", "VSS")
+
+    # COMPARATOR, a AGAINST rep
+    s.group("tail copy near 120 nA")
+    s.mos("pmos", "MBIAS", p["bias_w"], p["bias_l"], 1, "nb", "pgate", "VDD")
+    s.group("tail mirror, long L")
+    s.mos("nmos", "MNB", p["tail_w"], p["tail_l"], 1, "nb", "nb", "VSS")
+    s.mos("nmos", "MNT", p["tail_w"], p["tail_l"], 1, "tail", "nb", "VSS")
+    s.group("input pair, weak inversion, gate only on a")
+    s.mos("nmos", "MNA", p["pair_w"], p["pair_l"], 1, "xa", "a", "tail")
+    s.mos("nmos", "MNR", p["pair_w"], p["pair_l"], 1, "xr", "rep", "tail")
+    s.group("load diodes, short for speed")
+    s.mos("pmos", "MPA", p["load_w"], p["load_l"], 1, "xa", "xa", "VDD")
+    s.mos("pmos", "MPR", p["load_w"], p["load_l"], 1, "xr", "xr", "VDD")
+    s.group("a side sources into out, 1 to 4 so out slews fast")
+    s.mos("pmos", "MPA2", p["gain_w"], p["load_l"], 1, "out", "xa", "VDD")
+    s.group("rep side mirrored down")
+    s.mos("pmos", "MPR2", p["load_w"], p["load_l"], 1, "xm", "xr", "VDD")
+    s.mos("nmos", "MNM", p["load_w"], p["load_l"], 1, "xm", "xm", "VSS")
+    s.group("rep side sinks from out, 1 to 4")
+    s.mos("nmos", "MNM2", p["gain_w"], p["load_l"], 1, "out", "xm", "VSS")
+
+    # DEFAULT TO DEAD
+    s.group("off in power-down")
+    s.mos("pmos", "MPE", p["enable_w"], p["enable_l"], 1, "pu", "pd", "VDD")
+    s.group("weak pull-up, fades as rep rises, so out reads dead when no current flows")
+    s.mos("pmos", "MPU", p["pu_w"], p["pu_l"], 1, "out", "rep", "pu")
+    s.group("comparator output to dead in power-down")
+    s.mos("pmos", "MOCL", p["enable_w"], p["enable_l"], 1, "out", "pdb", "VDD")
+
+    # core_ok DELAY
+    s.group("starved charge, rise delay near 1.5 us")
+    s.mos("pmos", "MDS1", p["delay_w"], p["delay_l"], 1, "ds", "pd", "VDD")
+    s.group("charge while the comparator says running")
+    s.mos("pmos", "MDS2", p["logic_w"], p["logic_l"], 1, "d", "out", "ds")
+    s.group("fast reset when the core drops out")
+    s.mos("nmos", "MDN", p["reset_w"], p["logic_l"], 1, "d", "out", "VSS")
+    s.group("delay capacitor")
+    s.mos("nmos", "MDC", p["cap_w"], p["cap_w"], 1, "VSS", "d", "VSS")
+    s.group("square up core_ok")
+    s.mos("pmos", "MDI1P", p["logic_w"], p["logic_l"], 1, "di", "d", "VDD")
+    s.mos("nmos", "MDI1N", p["logic_w"], p["logic_l"], 1, "di", "d", "VSS")
+    s.mos("pmos", "MDI2P", p["logic_w"], p["logic_l"], 1, "core_ok", "di", "VDD")
+    s.mos("nmos", "MDI2N", p["logic_w"], p["logic_l"], 1, "core_ok", "di", "VSS")
+    s.group("okb")
+    s.mos("pmos", "MOP2", p["logic_wp"], p["logic_l"], 1, "okb", "core_ok", "VDD")
+    s.mos("nmos", "MON2", p["logic_w"], p["logic_l"], 1, "okb", "core_ok", "VSS")
+
+    # PRE-BIAS OF pgate
+    s.group("pre-bias diode, two mirror units at the core density")
+    s.mos("pmos", "MPRE", p["pre_w"], p["pre_l"], p["pre_ng"], "pre", "pre", "VDD")
+    s.group(f"{p['pre_units']} units set 4.8 uA, pgate near its operating point", columns=16)
+    s.chain("RPRE", "p", "pre", "pen", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
+    s.group("pre-bias on only while starting, off in power-down")
+    s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okb", "pen2")
+    s.mos("nmos", "MPEN2", p["switch_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
+    s.group("pre-bias onto pgate")
+    s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okb", "pre")
+    s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "core_ok", "pre")
+
+    # KICK LEG
+    s.group("KICK leg, same target, twice the drive", columns=16)
+    s.mos("pmos", "MPREK", p["pre_w"], p["pre_l"], p["pre_ng"], "prek", "prek", "VDD")
+    s.chain("RPREK", "k", "prek", "ken", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
+    s.group("KICK leg enable")
+    s.mos("nmos", "MKEN1", p["switch_w"], p["switch_l"], 1, "ken", "KICK", "ken2")
+    s.mos("nmos", "MKEN2", p["switch_w"], p["switch_l"], 1, "ken2", "okb", "pen2")
+    s.group("KICK leg onto pre")
+    s.mos("nmos", "MKTG", p["gate_w"], p["switch_l"], 1, "prek", "KICK", "pre")
+
+    s.group("estimated wire loads")
+    for name, net in WIRE_LOADS:
+        s.wire_load(name, net, "5f")
+    s.save()
+
+
+if __name__ == "__main__":
+    startup(START)

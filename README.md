@@ -1,0 +1,87 @@
+# safestartref
+
+safestartref is a sub-1 V bandgap reference hard macro for IHP SG13G2. It delivers a buffered 0.6 V
+(VREF) that wakes from power-down to within 0.5% of its final value in 8 us, so that supervisors and
+regulators can duty-cycle their reference. It runs from 1.08 to 1.32 V on sg13_lv devices, from
+-40 to 125 C, with a 10 MHz sequencer clock.
+
+```
+             VDD                                                   VDDD
+              |                                                      |
+  PD ----+--> power_down --- pd/pdb to every block, clamps on pgate, a, b, vbg, VREF
+         |
+  KICK ---------> startup ----------+ pgate (pulls low while the core is off)
+                      | core_ok     |
+               +------+------------ bandgap ---------------------+
+               | error_amp  (a, b) -> pgate                       |
+               | bandgap_core  pgate -> mirrors -> Q1/Q2, R1 R2 R3 | vbg 0.6 V, ibuf
+               +--------------------------------------------------+
+                                    | vbg, ibuf
+  FASTCHG ------> output_buffer ----+----> VREF (10 pF || 100 kohm)
+
+  sequencer (rtl/sequencer.sv, VDDD): clk, rst_n, pd, cycles[6:0] -> kick, fastchg, ready
+```
+
+The core is a current-mode (Banba) bandgap with 16 and 128 npn13G2 emitter units and rppd
+resistors. Its error amplifier is a two-stage Miller amplifier whose compensation capacitor returns
+through a PMOS common-gate current buffer, which removes the right-half-plane zero at a few
+microamps. A self-biased start-up compares node a with a replica of R2 fed from `pgate`, and holds
+the amplifier's second stage off (`core_ok` low) until the core runs. A plain two-stage Miller buffer
+drives VREF, and the power-down cell clamps every node to a rail.
+
+## Results
+
+The table is filled from `signoff run signoff/safestartref.toml`; every figure is from the
+schematic (transistor level, with estimated wire loads), none from an extracted layout yet.
+
+RESULTS_TABLE
+
+Rows not yet met stand in `signoff/pending` with their reasons, which CI prints.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | analog supply |
+| VSS | ground | 0 V | analog and substrate ground |
+| PD | input | VDD CMOS | power-down, active high |
+| KICK | input | VDD CMOS | start-up kick from the sequencer |
+| FASTCHG | input | VDD CMOS | output fast-charge from the sequencer |
+| VREF | output | 0.6 V | buffered reference, 10 pF in parallel with 100 kohm |
+
+The sequencer has `clk` (10 MHz), `rst_n`, `pd` (asynchronous), `cycles[6:0]` (static pins), and the
+outputs `kick`, `fastchg` and `ready`. Once the synchronised `pd` is low, `kick` and `fastchg` are
+asserted for `cycles` clock cycles and `ready` rises four cycles after they fall. The benches use
+`cycles` = 40.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | the five analog leaves, schematics and symbols |
+| `netlist/` | the hand-written levels `bandgap` (core and amplifier) and `safestartref` (top) |
+| `rtl/` | the sequencer |
+| `benches/` | ngspice decks, one a bench |
+| `measure/` | the figures computed from the tables that the decks write |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurements, planted faults (`tests/faults/`) |
+| `doc/` | design review and design failures |
+
+## Tools
+
+The project needs the `signoff` command, which judges every row of the specification on the
+project's benches. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list. It also needs xschem, ngspice (with d_cosim and Icarus Verilog's
+libvvp), Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+On a fresh machine, the whole-macro wake-up at the typical corner, with the sequencer acting through
+d_cosim, is run and its figures printed by
+
+    make wakeup
+
+and the tests by
+
+    make test
+
+`bash .ci/run` installs what is missing, builds the netlists and the sequencer image, runs the tests
+and the whole sign-off.
