@@ -5,17 +5,26 @@ safestartref loop gain of the output buffer, broken at its inverting input
 * SUPPLY AND HELD PINS
 vdd vdd 0 {vdd}
 rpd pd_pin 0 10k
-rkick kick 0 10k
 vfastchg fastchg_source 0 0
 rfastchg fastchg_source fastchg 1k
+
+* HANDED-OVER START-UP
+* The start-up is left out and core_ok is held high, as after every wake-up,
+* because the operating point of the whole macro does not converge in ngspice.
+* Its load on pgate is two small gates (about 35 um2) against the mirror's 1000 um2.
+vcore_ok core_ok 0 {vdd}
 
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb pgate a b vbg y power_down
 xbg vdd 0 pd pdb pgate a b vbg ibuf core_ok bandgap
-xstart vdd 0 pgate a kick pd pdb core_ok startup
 xbuf vdd 0 vbg x y ibuf fastchg pd pdb output_buffer
 cload y 0 {cload}
 rload y 0 100k
+
+* OPERATING POINT
+* Nodesets steer the operating point to the running core; without them the
+* solver can settle in the start-up's hand-over state.
+.nodeset v(pgate)=0.70 v(a)=0.59 v(b)=0.59 v(vbg)=0.60 v(y)=0.60
 
 * PROBE
 vinj x y dc 0 ac 1
@@ -28,6 +37,7 @@ set wr_vecnames
 save v(x) v(y) i(vinj) v(vdd)
 op
 let level = v(vdd)
+set high = "$&level"
 
 * normal mode
 ac dec 40 10 1g
@@ -38,7 +48,7 @@ ac dec 40 10 1g
 wrdata loop_normal_i.txt i(vinj)
 
 * boosted mode
-alter @vfastchg[dc] = $&level
+alter @vfastchg[dc] = $high
 alter @vinj[acmag]=1
 alter @iinj[acmag]=0
 ac dec 40 10 1g

@@ -6,17 +6,26 @@ safestartref loop gain of the core loop, broken at pgate
 * SUPPLY AND HELD PINS
 vdd vdd 0 {vdd}
 rpd pd_pin 0 10k
-rkick kick 0 10k
 rfastchg fastchg 0 10k
+
+* HANDED-OVER START-UP
+* The start-up is left out and core_ok is held high, as after every wake-up,
+* because the operating point of the whole macro does not converge in ngspice.
+* Its load on pgate is two small gates (about 35 um2) against the mirror's 1000 um2.
+vcore_ok core_ok 0 {vdd}
 
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb x a b vbg vref power_down
 xcore vdd 0 x a b vbg ibias ibuf bandgap_core
 xamp vdd 0 b a y ibias pd pdb core_ok error_amp
-xstart vdd 0 x a kick pd pdb core_ok startup
 xbuf vdd 0 vbg vref vref ibuf fastchg pd pdb output_buffer
 cload vref 0 10p
 rload vref 0 100k
+
+* OPERATING POINT
+* Nodesets steer the operating point to the running core; without them the
+* solver can settle in the start-up's hand-over state.
+.nodeset v(x)=0.70 v(y)=0.70 v(a)=0.59 v(b)=0.59 v(vbg)=0.60 v(vref)=0.60
 
 * PROBE
 vinj x y dc 0 ac 1

@@ -35,7 +35,8 @@ def margins(frequency, gain):
     fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossover = np.exp(np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1])))
     phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    result = {"pm_deg": 180.0 + phase_at, "ugf_hz": crossover, "dc_gain_db": 20 * np.log10(magnitude[0])}
+    margin = (180.0 + phase_at + 180.0) % 360.0 - 180.0
+    result = {"pm_deg": margin, "ugf_hz": crossover, "dc_gain_db": 20 * np.log10(magnitude[0])}
 
     above = slice(k, None)
     result["peak_db"] = float(20 * np.log10(magnitude[above].max()))

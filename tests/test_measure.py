@@ -224,3 +224,11 @@ def test_wakeup_follows_the_last_release():
     ready = np.where(time > 18.4e-6, 1.2, 0.0)
     found = wakeup.figures(time, vref, pd, fastchg, ready)
     assert found["wakeup_us"] == pytest.approx(0.5 * math.log(100), rel=0.01)
+
+
+def test_phase_lead_at_crossover_is_no_margin():
+    frequency = np.logspace(0, 9, 2000)
+    magnitude = 10.0 / np.maximum(frequency / 1e3, 1.0)
+    phase = np.radians(112.0) * np.minimum(frequency / 5e3, 1.0)
+    found = loop_gain.margins(frequency, magnitude * np.exp(1j * phase))
+    assert found["pm_deg"] == pytest.approx(-68.0, abs=0.5)

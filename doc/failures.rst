@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures
+are from schematic simulations at the corner named.
+
+Macro and benches
+-----------------
+
+**PD and pd were one node.** SPICE names are case-blind, so a port PD and an internal net pd short
+together. The power-down cell sat with pd at 0.43 V. Fix: the cell's input is PDIN, and the top
+names its buffered nets ``pd_int`` and ``pdb_int``.
+
+**The sequencer counted twice a clock edge.** In d_cosim an adc_bridge with a band between
+``in_low`` and ``in_high`` hands Icarus an unknown level on each slow clock edge, and 0 to X reads as
+a rising edge, so 5 counts lasted 2 cycles. Fix: one threshold (``in_low`` equal to ``in_high``).
+
+**DC sweeps of the macro found states that a transient never reaches.** A temperature sweep from
+-40 C gave VREF 11 mV low from -35 C on, and its size depended on the step, while a release from
+power-down settled at 0.596 V at every temperature. The start-up's switches and the npn13G2
+self-heating node leave the operating point poorly conditioned (gmin and source stepping both
+fail). Fix: the ``tempco`` and ``supply`` benches wake the macro from power-down at each point and
+average VREF at the end of the transient.
+
+Core and error amplifier
+------------------------
+
+**The plan's first-stage gain of 600 is out of reach with plain sg13_lv NMOS.** Their intrinsic gain
+is 30 to 60 at any length from 1 to 50 um, and the first stage reaches 83 to 101. Supply rejection
+still measures 57.8 dB at typical, because both stages refer to VDD. Not fixed; a cascoded pair
+would be needed for 600.
+
+**The bias path fed pgate back positively.** ``ibias`` follows pgate, and through the sink mirror it
+pushed current straight back onto pgate, giving a loop-gain peak at 3 to 5 MHz and a negative phase
+margin. An unfiltered cascode bias (``vcas``) does the same through Cc (phase margin -136 degrees).
+Fix: the sink and ``vcas`` take their bias through a long-channel RC filter (MNRF, MNCF).
+
+**The current-buffer pole pair was underdamped** (damping near 0.13, peak above 0 dB at slow_hot
+and fast_hot). Fix: C1 of 0.94 pF from VDD to o1, a narrow input pair so gm1 stays well below the
+common-gate device's gm, and Cc of 4.5 pF.
+
+**The temperature coefficient first came out at 58 ppm/C.** Fix: R2 from 102 to 98 units and R3
+from 57 to 56 units.
+
+**The amplifier latched the core off after a start.** It is biased only by the core. After the
+start-up pulled pgate down the core overshot to twice its current, MP5 then drove pgate to VDD,
+the core current and with it the amplifier's bias went to zero, and o1 was left low with nothing to
+pull it up. A 5 uA start-up pull could not beat MP5, and a 60 uA pull gave a relaxation oscillation.
+Holding o1 at VDD while the start-up acts did not cure it, because o1, x1 and the node y behind Cc
+then start far from their operating points and take microseconds to slew back with a 0.6 uA
+branch current: the core overshoots at every hand-over.
+Fix: while ``core_ok`` is low the start-up drives pgate from a pre-bias diode of the mirror's own
+current density (``pgate`` reaches its operating point about 2 us after release), the amplifier's
+o1 and x1 are tied to pgate (the same current density, so their operating level), y is tied to its
+twin z1 so that Cc holds its operating charge, and the bias filter is bypassed. ``core_ok`` rises
+about 1.5 us after the comparator sees the core running.
+
+**The start-up's replica lagged the core by about 0.45 us.** The 3.2 Mohm string of narrow rppd
+has a distributed RC, so with a current pull the comparator let go only after the core reached
+twice its current. With the pre-bias, which aims at the operating point, a late release no longer
+overshoots.
+
+Start-up and power-down
+-----------------------
+
+**Switches leaked at fast_hot.** Long NMOS leak about 30 nA/um at ff and 125 C. Fix: every off
+switch returns to a rail node at the opposite supply, so it is reverse biased (pgate leakage 53 pA
+or less).
+
+**A one-stage comparator could not pull its output below its tail,** about 0.6 V. Fix: a
+symmetrical OTA with a rail-to-rail output.
+
+Output buffer
+-------------
+
+**An offset of 3.6 mV came from the load.** A strong-inversion load put 0.16 V between the pair's
+drains. Fix: the load runs at the output PMOS's current density, so both drains sit within 10 mV.
+
+**Releasing the boost threw VREF by up to 3.7 mV.** The boost PMOS and NMOS fingers turned off about
+1 ns apart on the output. Fix: the boost fingers have their own drain node, whose transmission gate
+to the output opens first, and then their gates are parked.
+
+**With no bias the output went to 1.16 V.** The buffer is biased only by the core, so while the
+core is off the output PMOS gate floated low. Fix: a copy of the bias diode against a weak pull-up
+drives a clamp that holds that gate at VDD until 5 to 10% of the nominal bias flows.
+
+**Power-down current was 311 nA at fast_hot.** Long NMOS tail units leaked under the tail pull-up,
+and the output fingers leaked into their clamped drains. Fix: a stacked tail switch and series
+PMOS switches that are off in power-down (43 nA now).
