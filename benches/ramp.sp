@@ -15,7 +15,7 @@ xdut vdd 0 pd kick fastchg vref safestartref
 cload vref 0 10p
 rload vref 0 100k
 
-.tran 10n {ramp+30u}
+.tran {ramp/1000} {ramp+30u}
 
 .control
 set num_threads=1

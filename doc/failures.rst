@@ -22,6 +22,15 @@ self-heating node leave the operating point poorly conditioned (gmin and source 
 fail). Fix: the ``tempco`` and ``supply`` benches wake the macro from power-down at each point and
 average VREF at the end of the transient.
 
+**A 1 ms supply ramp stopped with "timestep too small" in a Q2 unit.** The npn13G2's self-heating
+node stalls near zero current, and the bipolars sit there for most of a slow ramp. Fix: the
+schematic turns self-heating off (``selft=0``) on every emitter unit; at 60 nA a unit it is below
+1 mK. A scratch run showed the whole macro's operating point converging with that and an
+``rshunt`` of 1e12 ohm, which the benches do not use: the loop benches leave the start-up out
+instead (see ``ea_loop``).
+The ramp bench also steps at a thousandth of the ramp instead of 10 ns, which had made a 1 ms
+ramp take over 20 minutes.
+
 Core and error amplifier
 ------------------------
 

@@ -120,8 +120,11 @@ class Sheet:
         self.add(kind, name, f"l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X",
                  {"D": drain, "G": gate, "S": source, "B": body})
 
+    # The kit's symbol passes Nx alone, so the format is given here to switch off
+    # self-heating: at 60 nA a unit it is below 1 mK, and its thermal node stalls
+    # the solver near zero current on slow supply ramps.
     def npn(self, name, collector, base, emitter, substrate="VSS"):
-        self.add("npn", name, "model=npn13G2 spiceprefix=X Nx=1",
+        self.add("npn", name, 'model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"',
                  {"C": collector, "B": base, "E": emitter, "S": substrate})
 
     def rppd(self, name, plus, minus, w, l):
