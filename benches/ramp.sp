@@ -15,7 +15,7 @@ xdut vdd 0 pd kick fastchg vref safestartref
 cload vref 0 10p
 rload vref 0 100k
 
-.tran {ramp/1000} {ramp+30u}
+.tran {ramp/1000} {ramp+30u} 0 0.2u
 
 .control
 set num_threads=1

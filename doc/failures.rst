@@ -72,6 +72,18 @@ overshoots.
 Start-up and power-down
 -----------------------
 
+**The macro drew 0.59 uA in power-down at fast_hot** (limit 0.5 uA): 178 nA through the pgate
+clamp into the amplifier's sink (a 16 um wide, 4 um long NMOS with 1.32 V across it), 269 nA in
+the start-up, mostly its comparator's output NMOS with its drain held at VDD and the pre-bias
+enable switch. At ff and 125 C long NMOS leak more than short ones. Fix: short, narrow NMOS
+switches off in power-down under the sink and the comparator's output device, and a narrower
+pre-bias enable; 190 nA in all now.
+
+**On a 1 ms supply ramp at slow_cold the start-up and the core cycle** with a period near 4 us while
+VDD passes 0.65 to 0.8 V, below the operating range. The comparator has too little headroom there
+to hold its decision. The core settles once VDD is higher, and the ramp bench limits ngspice's
+step to 0.2 us so that it follows the cycling.
+
 **Switches leaked at fast_hot.** Long NMOS leak about 30 nA/um at ff and 125 C. Fix: every off
 switch returns to a rail node at the opposite supply, so it is reverse biased (pgate leakage 53 pA
 or less).
@@ -92,6 +104,14 @@ to the output opens first, and then their gates are parked.
 **With no bias the output went to 1.16 V.** The buffer is biased only by the core, so while the
 core is off the output PMOS gate floated low. Fix: a copy of the bias diode against a weak pull-up
 drives a clamp that holds that gate at VDD until 5 to 10% of the nominal bias flows.
+
+**Releasing FASTCHG threw vbg up by 60 mV and VREF by 13 to 23 mV.** The boost switched in
+first-stage tail and load fingers but no input-pair fingers, so the pair's source moved with the
+4 to 1 change of tail current and its 150 um2 gates kicked the high-impedance vbg node (R3 of
+250 kohm). With the wake-up row read at the last exit from the band, this step alone set the
+wake-up time near 9 us at every corner. Fix: the first stage is no longer boosted, only the
+output stage; the excursion is now 0.5 mV and the boosted margin with 100 pF rose from 44 to
+55 degrees at typical.
 
 **Power-down current was 311 nA at fast_hot.** Long NMOS tail units leaked under the tail pull-up,
 and the output fingers leaked into their clamped drains. Fix: a stacked tail switch and series

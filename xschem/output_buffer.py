@@ -7,10 +7,10 @@ SIZES = {  # w, l, ng
     "MNINP": ("15u", "10u", 3), "MNINN": ("15u", "10u", 3),
     "MPDIODE": ("7.2u", "6u", 1), "MPLOAD": ("7.2u", "6u", 1),
     "MPOUT": ("40u", "0.5u", 8), "MPSER": ("3.36u", "0.3u", 1), "MPPDOUTP": ("0.3u", "0.3u", 1),
-    "MPDIODEB": ("21.6u", "6u", 3), "MPLOADB": ("21.6u", "6u", 3), "MPOUTB": ("97u", "0.5u", 19),
+    "MPOUTB": ("97u", "0.5u", 19),
     "MPBSER": ("8u", "0.3u", 2), "MPBPARK": ("0.3u", "0.3u", 1),
-    "MNTAILB": ("3u", "2u", 3), "MNSINKB": ("60u", "2u", 60),
-    "MPLSW": ("0.5u", "0.2u", 1), "MPLPARK": ("0.3u", "1u", 1), "MPOSW": ("4u", "0.5u", 1),
+    "MNSINKB": ("60u", "2u", 60),
+    "MPOSW": ("4u", "0.5u", 1),
     "MPDSW": ("4u", "0.13u", 1), "MPOPARK": ("0.3u", "1u", 1),
     "MNBSW": ("0.5u", "0.13u", 1), "MNBPARK": ("0.3u", "1u", 1), "MNDSW": ("4u", "0.13u", 1),
     "MNDPARK": ("0.3u", "0.5u", 1),
@@ -48,20 +48,15 @@ SECTIONS = [
         ("MPSER", "pmos", "out pd outp VDD", "MPBSER scaled, equal drop keeps density"),
         ("MPPDOUTP", "pmos", "outp pdb VDD VDD", "weak, stack node to VDD"),
     ]),
-    ("boost fingers, three units each at the normal density", [
-        ("MPDIODEB", "pmos", "mirror lboost VDD VDD", "three load units"),
-        ("MPLOADB", "pmos", "x lboost VDD VDD", "three load units"),
+    ("boost fingers of the output stage alone, at the normal density", [
         ("MPOUTB", "pmos", "obp oboost VDD VDD", "MPOUT density with 25 uA sink and 6 uA load"),
         ("MPBSER", "pmos", "obout fastchg_b obp VDD", "stacks MPOUTB leakage, drop under 0.15 V"),
         ("MPBPARK", "pmos", "obp fastchg_d VDD VDD", "weak, idle drain to VDD"),
     ]),
-    ("boost sinks, MNSINKB drain isolated by MNDSW", [
-        ("MNTAILB", "nmos", "tailfoot nboost VSS VSS", "three tail units"),
+    ("boost sink, drain isolated by MNDSW; the first stage is not boosted, so its tail never steps under vbg", [
         ("MNSINKB", "nmos", "obout nboost VSS VSS", "sixty units, matches MPOUTB"),
     ]),
     ("boost switches, park pulls of 1u length set the release timing", [
-        ("MPLSW", "pmos", "lboost fastchg_b mirror VDD", "small, 0.2u against leakage into mirror"),
-        ("MPLPARK", "pmos", "lboost fastchg_d VDD VDD", "weak, load off with the tail"),
         ("MPOSW", "pmos", "oboost fastchg_b x VDD", "its charge on x offsets the mirror transient at release"),
         ("MPDSW", "pmos", "obout fastchg_b out VDD", "matches MNDSW, keeps obout on out until MPBSER opens"),
         ("MPOPARK", "pmos", "oboost fastchg_d VDD VDD", "weak, after MPOSW opens"),
@@ -95,7 +90,7 @@ SECTIONS = [
 ]
 
 WIRE_LOADS = [("x", "10f"), ("mirror", "5f"), ("tail", "5f"), ("ibias", "10f"),
-              ("nboost", "5f"), ("obout", "5f"), ("lboost", "5f"), ("oboost", "5f"),
+              ("nboost", "5f"), ("obout", "5f"), ("oboost", "5f"),
               ("obp", "5f"), ("outp", "5f"), ("sense", "2f")]
 
 

@@ -9,7 +9,7 @@ START = dict(
     delay_w="0.15u", delay_l="20u", reset_w="0.5u", cap_w="6u",
     logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
     pre_w="40u", pre_l="10u", pre_ng=8, pre_units=32, pre_res_w="1u", pre_res_l="17u",
-    switch_w="2u", gate_w="4u", switch_l="0.13u",
+    switch_w="2u", gate_w="4u", switch_l="0.13u", leak_w="0.5u",
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "inout"), ("a", "in"),
@@ -48,7 +48,9 @@ def startup(p):
     s.mos("pmos", "MPR2", p["load_w"], p["load_l"], 1, "xm", "xr", "VDD")
     s.mos("nmos", "MNM", p["load_w"], p["load_l"], 1, "xm", "xm", "VSS")
     s.group("rep side sinks from out, 1 to 4")
-    s.mos("nmos", "MNM2", p["gain_w"], p["load_l"], 1, "out", "xm", "VSS")
+    s.mos("nmos", "MNM2", p["gain_w"], p["load_l"], 1, "out", "xm", "m2foot")
+    s.group("stacks its leakage from out, held high in power-down")
+    s.mos("nmos", "MSM2", p["leak_w"], p["switch_l"], 1, "m2foot", "pdb", "VSS")
 
     # DEFAULT TO DEAD
     s.group("off in power-down")
@@ -81,9 +83,9 @@ def startup(p):
     s.mos("pmos", "MPRE", p["pre_w"], p["pre_l"], p["pre_ng"], "pre", "pre", "VDD")
     s.group(f"{p['pre_units']} units set 4.8 uA, pgate near its operating point", columns=16)
     s.chain("RPRE", "p", "pre", "pen", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
-    s.group("pre-bias on only while starting, off in power-down")
+    s.group("pre-bias on only while starting, off in power-down, MPEN2 narrow against leakage at 125 C")
     s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okb", "pen2")
-    s.mos("nmos", "MPEN2", p["switch_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
+    s.mos("nmos", "MPEN2", p["leak_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
     s.group("pre-bias onto pgate")
     s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okb", "pre")
     s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "core_ok", "pre")

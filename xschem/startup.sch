@@ -304,346 +304,354 @@ T {rep side sinks from out, 1 to 4} 3348 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3388 754 0 0 {name=MNM2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3408 724 0 1 {name=l201 lab=out}
 C {lab_pin.sym} 3368 754 0 0 {name=l202 lab=xm}
-C {lab_pin.sym} 3408 784 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 3408 784 0 1 {name=l203 lab=m2foot}
 C {lab_pin.sym} 3408 754 0 1 {name=l204 lab=VSS}
-T {off in power-down} 0 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1166 0 0 {name=MPE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1196 0 1 {name=l205 lab=pu}
-C {lab_pin.sym} 20 1166 0 0 {name=l206 lab=pd}
-C {lab_pin.sym} 60 1136 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 60 1166 0 1 {name=l208 lab=VDD}
+T {stacks its leakage from out, held high in
+power-down} 0 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1192 0 0 {name=MSM2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1162 0 1 {name=l205 lab=m2foot}
+C {lab_pin.sym} 20 1192 0 0 {name=l206 lab=pdb}
+C {lab_pin.sym} 60 1222 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 60 1192 0 1 {name=l208 lab=VSS}
+T {off in power-down} 407 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 447 1166 0 0 {name=MPE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 467 1196 0 1 {name=l209 lab=pu}
+C {lab_pin.sym} 427 1166 0 0 {name=l210 lab=pd}
+C {lab_pin.sym} 467 1136 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 467 1166 0 1 {name=l212 lab=VDD}
 T {weak pull-up, fades as rep rises, so out
-reads dead when no current flows} 340 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1192 0 0 {name=MPU l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 1222 0 1 {name=l209 lab=out}
-C {lab_pin.sym} 360 1192 0 0 {name=l210 lab=rep}
-C {lab_pin.sym} 400 1162 0 1 {name=l211 lab=pu}
-C {lab_pin.sym} 400 1192 0 1 {name=l212 lab=VDD}
-T {comparator output to dead in power-down} 740 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1166 0 0 {name=MOCL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1196 0 1 {name=l213 lab=out}
-C {lab_pin.sym} 760 1166 0 0 {name=l214 lab=pdb}
-C {lab_pin.sym} 800 1136 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 800 1166 0 1 {name=l216 lab=VDD}
-T {starved charge, rise delay near 1.5 us} 1133 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1173 1166 0 0 {name=MDS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1193 1196 0 1 {name=l217 lab=ds}
-C {lab_pin.sym} 1153 1166 0 0 {name=l218 lab=pd}
-C {lab_pin.sym} 1193 1136 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 1193 1166 0 1 {name=l220 lab=VDD}
-T {charge while the comparator says running} 1519 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1559 1166 0 0 {name=MDS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1579 1196 0 1 {name=l221 lab=d}
-C {lab_pin.sym} 1539 1166 0 0 {name=l222 lab=out}
-C {lab_pin.sym} 1579 1136 0 1 {name=l223 lab=ds}
-C {lab_pin.sym} 1579 1166 0 1 {name=l224 lab=VDD}
-T {fast reset when the core drops out} 1919 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1959 1166 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1979 1136 0 1 {name=l225 lab=d}
-C {lab_pin.sym} 1939 1166 0 0 {name=l226 lab=out}
-C {lab_pin.sym} 1979 1196 0 1 {name=l227 lab=VSS}
-C {lab_pin.sym} 1979 1166 0 1 {name=l228 lab=VSS}
-T {delay capacitor} 2277 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2317 1166 0 0 {name=MDC l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2337 1136 0 1 {name=l229 lab=VSS}
-C {lab_pin.sym} 2297 1166 0 0 {name=l230 lab=d}
-C {lab_pin.sym} 2337 1196 0 1 {name=l231 lab=VSS}
-C {lab_pin.sym} 2337 1166 0 1 {name=l232 lab=VSS}
-T {square up core_ok} 2617 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2657 1166 0 0 {name=MDI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2677 1196 0 1 {name=l233 lab=di}
-C {lab_pin.sym} 2637 1166 0 0 {name=l234 lab=d}
-C {lab_pin.sym} 2677 1136 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 2677 1166 0 1 {name=l236 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2877 1166 0 0 {name=MDI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2897 1136 0 1 {name=l237 lab=di}
-C {lab_pin.sym} 2857 1166 0 0 {name=l238 lab=d}
-C {lab_pin.sym} 2897 1196 0 1 {name=l239 lab=VSS}
-C {lab_pin.sym} 2897 1166 0 1 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3097 1166 0 0 {name=MDI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3117 1196 0 1 {name=l241 lab=core_ok}
-C {lab_pin.sym} 3077 1166 0 0 {name=l242 lab=di}
-C {lab_pin.sym} 3117 1136 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 3117 1166 0 1 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3317 1166 0 0 {name=MDI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3337 1136 0 1 {name=l245 lab=core_ok}
-C {lab_pin.sym} 3297 1166 0 0 {name=l246 lab=di}
-C {lab_pin.sym} 3337 1196 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 3337 1166 0 1 {name=l248 lab=VSS}
-T {okb} 0 1482 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1578 0 0 {name=MOP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1608 0 1 {name=l249 lab=okb}
-C {lab_pin.sym} 20 1578 0 0 {name=l250 lab=core_ok}
-C {lab_pin.sym} 60 1548 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} 60 1578 0 1 {name=l252 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1578 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1548 0 1 {name=l253 lab=okb}
-C {lab_pin.sym} 240 1578 0 0 {name=l254 lab=core_ok}
-C {lab_pin.sym} 280 1608 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 280 1578 0 1 {name=l256 lab=VSS}
+reads dead when no current flows} 747 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 787 1192 0 0 {name=MPU l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 807 1222 0 1 {name=l213 lab=out}
+C {lab_pin.sym} 767 1192 0 0 {name=l214 lab=rep}
+C {lab_pin.sym} 807 1162 0 1 {name=l215 lab=pu}
+C {lab_pin.sym} 807 1192 0 1 {name=l216 lab=VDD}
+T {comparator output to dead in power-down} 1147 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1187 1166 0 0 {name=MOCL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1207 1196 0 1 {name=l217 lab=out}
+C {lab_pin.sym} 1167 1166 0 0 {name=l218 lab=pdb}
+C {lab_pin.sym} 1207 1136 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 1207 1166 0 1 {name=l220 lab=VDD}
+T {starved charge, rise delay near 1.5 us} 1540 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1166 0 0 {name=MDS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 1196 0 1 {name=l221 lab=ds}
+C {lab_pin.sym} 1560 1166 0 0 {name=l222 lab=pd}
+C {lab_pin.sym} 1600 1136 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 1600 1166 0 1 {name=l224 lab=VDD}
+T {charge while the comparator says running} 1926 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1966 1166 0 0 {name=MDS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1986 1196 0 1 {name=l225 lab=d}
+C {lab_pin.sym} 1946 1166 0 0 {name=l226 lab=out}
+C {lab_pin.sym} 1986 1136 0 1 {name=l227 lab=ds}
+C {lab_pin.sym} 1986 1166 0 1 {name=l228 lab=VDD}
+T {fast reset when the core drops out} 2326 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2366 1166 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2386 1136 0 1 {name=l229 lab=d}
+C {lab_pin.sym} 2346 1166 0 0 {name=l230 lab=out}
+C {lab_pin.sym} 2386 1196 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 2386 1166 0 1 {name=l232 lab=VSS}
+T {delay capacitor} 2684 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2724 1166 0 0 {name=MDC l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2744 1136 0 1 {name=l233 lab=VSS}
+C {lab_pin.sym} 2704 1166 0 0 {name=l234 lab=d}
+C {lab_pin.sym} 2744 1196 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 2744 1166 0 1 {name=l236 lab=VSS}
+T {square up core_ok} 0 1482 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1578 0 0 {name=MDI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1608 0 1 {name=l237 lab=di}
+C {lab_pin.sym} 20 1578 0 0 {name=l238 lab=d}
+C {lab_pin.sym} 60 1548 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 60 1578 0 1 {name=l240 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1578 0 0 {name=MDI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1548 0 1 {name=l241 lab=di}
+C {lab_pin.sym} 240 1578 0 0 {name=l242 lab=d}
+C {lab_pin.sym} 280 1608 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 280 1578 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1578 0 0 {name=MDI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1608 0 1 {name=l245 lab=core_ok}
+C {lab_pin.sym} 460 1578 0 0 {name=l246 lab=di}
+C {lab_pin.sym} 500 1548 0 1 {name=l247 lab=VDD}
+C {lab_pin.sym} 500 1578 0 1 {name=l248 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1578 0 0 {name=MDI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1548 0 1 {name=l249 lab=core_ok}
+C {lab_pin.sym} 680 1578 0 0 {name=l250 lab=di}
+C {lab_pin.sym} 720 1608 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 720 1578 0 1 {name=l252 lab=VSS}
+T {okb} 1000 1482 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1578 0 0 {name=MOP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1608 0 1 {name=l253 lab=okb}
+C {lab_pin.sym} 1020 1578 0 0 {name=l254 lab=core_ok}
+C {lab_pin.sym} 1060 1548 0 1 {name=l255 lab=VDD}
+C {lab_pin.sym} 1060 1578 0 1 {name=l256 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1578 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1548 0 1 {name=l257 lab=okb}
+C {lab_pin.sym} 1240 1578 0 0 {name=l258 lab=core_ok}
+C {lab_pin.sym} 1280 1608 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 1280 1578 0 1 {name=l260 lab=VSS}
 T {pre-bias diode, two mirror units at the core
-density} 560 1482 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1604 0 0 {name=MPRE l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1634 0 1 {name=l257 lab=pre}
-C {lab_pin.sym} 580 1604 0 0 {name=l258 lab=pre}
-C {lab_pin.sym} 620 1574 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 620 1604 0 1 {name=l260 lab=VDD}
+density} 1560 1482 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1604 0 0 {name=MPRE l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1634 0 1 {name=l261 lab=pre}
+C {lab_pin.sym} 1580 1604 0 0 {name=l262 lab=pre}
+C {lab_pin.sym} 1620 1574 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 1620 1604 0 1 {name=l264 lab=VDD}
 T {32 units set 4.8 uA, pgate near its
-operating point} 988 1482 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1028 1604 0 0 {name=RPRE0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1028 1574 0 1 {name=l261 lab=pre}
-C {lab_pin.sym} 1028 1634 0 1 {name=l262 lab=p1}
-C {sg13g2_pr/rppd.sym} 1188 1604 0 0 {name=RPRE1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1188 1574 0 1 {name=l263 lab=p1}
-C {lab_pin.sym} 1188 1634 0 1 {name=l264 lab=p2}
-C {sg13g2_pr/rppd.sym} 1348 1604 0 0 {name=RPRE2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1348 1574 0 1 {name=l265 lab=p2}
-C {lab_pin.sym} 1348 1634 0 1 {name=l266 lab=p3}
-C {sg13g2_pr/rppd.sym} 1508 1604 0 0 {name=RPRE3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1508 1574 0 1 {name=l267 lab=p3}
-C {lab_pin.sym} 1508 1634 0 1 {name=l268 lab=p4}
-C {sg13g2_pr/rppd.sym} 1668 1604 0 0 {name=RPRE4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1668 1574 0 1 {name=l269 lab=p4}
-C {lab_pin.sym} 1668 1634 0 1 {name=l270 lab=p5}
-C {sg13g2_pr/rppd.sym} 1828 1604 0 0 {name=RPRE5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1828 1574 0 1 {name=l271 lab=p5}
-C {lab_pin.sym} 1828 1634 0 1 {name=l272 lab=p6}
-C {sg13g2_pr/rppd.sym} 1988 1604 0 0 {name=RPRE6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1988 1574 0 1 {name=l273 lab=p6}
-C {lab_pin.sym} 1988 1634 0 1 {name=l274 lab=p7}
-C {sg13g2_pr/rppd.sym} 2148 1604 0 0 {name=RPRE7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2148 1574 0 1 {name=l275 lab=p7}
-C {lab_pin.sym} 2148 1634 0 1 {name=l276 lab=p8}
-C {sg13g2_pr/rppd.sym} 2308 1604 0 0 {name=RPRE8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2308 1574 0 1 {name=l277 lab=p8}
-C {lab_pin.sym} 2308 1634 0 1 {name=l278 lab=p9}
-C {sg13g2_pr/rppd.sym} 2468 1604 0 0 {name=RPRE9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2468 1574 0 1 {name=l279 lab=p9}
-C {lab_pin.sym} 2468 1634 0 1 {name=l280 lab=p10}
-C {sg13g2_pr/rppd.sym} 2628 1604 0 0 {name=RPRE10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2628 1574 0 1 {name=l281 lab=p10}
-C {lab_pin.sym} 2628 1634 0 1 {name=l282 lab=p11}
-C {sg13g2_pr/rppd.sym} 2788 1604 0 0 {name=RPRE11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2788 1574 0 1 {name=l283 lab=p11}
-C {lab_pin.sym} 2788 1634 0 1 {name=l284 lab=p12}
-C {sg13g2_pr/rppd.sym} 2948 1604 0 0 {name=RPRE12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2948 1574 0 1 {name=l285 lab=p12}
-C {lab_pin.sym} 2948 1634 0 1 {name=l286 lab=p13}
-C {sg13g2_pr/rppd.sym} 3108 1604 0 0 {name=RPRE13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3108 1574 0 1 {name=l287 lab=p13}
-C {lab_pin.sym} 3108 1634 0 1 {name=l288 lab=p14}
-C {sg13g2_pr/rppd.sym} 3268 1604 0 0 {name=RPRE14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3268 1574 0 1 {name=l289 lab=p14}
-C {lab_pin.sym} 3268 1634 0 1 {name=l290 lab=p15}
-C {sg13g2_pr/rppd.sym} 3428 1604 0 0 {name=RPRE15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3428 1574 0 1 {name=l291 lab=p15}
-C {lab_pin.sym} 3428 1634 0 1 {name=l292 lab=p16}
-C {sg13g2_pr/rppd.sym} 1028 1784 0 0 {name=RPRE16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1028 1754 0 1 {name=l293 lab=p16}
-C {lab_pin.sym} 1028 1814 0 1 {name=l294 lab=p17}
-C {sg13g2_pr/rppd.sym} 1188 1784 0 0 {name=RPRE17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1188 1754 0 1 {name=l295 lab=p17}
-C {lab_pin.sym} 1188 1814 0 1 {name=l296 lab=p18}
-C {sg13g2_pr/rppd.sym} 1348 1784 0 0 {name=RPRE18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1348 1754 0 1 {name=l297 lab=p18}
-C {lab_pin.sym} 1348 1814 0 1 {name=l298 lab=p19}
-C {sg13g2_pr/rppd.sym} 1508 1784 0 0 {name=RPRE19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1508 1754 0 1 {name=l299 lab=p19}
-C {lab_pin.sym} 1508 1814 0 1 {name=l300 lab=p20}
-C {sg13g2_pr/rppd.sym} 1668 1784 0 0 {name=RPRE20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1668 1754 0 1 {name=l301 lab=p20}
-C {lab_pin.sym} 1668 1814 0 1 {name=l302 lab=p21}
-C {sg13g2_pr/rppd.sym} 1828 1784 0 0 {name=RPRE21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1828 1754 0 1 {name=l303 lab=p21}
-C {lab_pin.sym} 1828 1814 0 1 {name=l304 lab=p22}
-C {sg13g2_pr/rppd.sym} 1988 1784 0 0 {name=RPRE22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1988 1754 0 1 {name=l305 lab=p22}
-C {lab_pin.sym} 1988 1814 0 1 {name=l306 lab=p23}
-C {sg13g2_pr/rppd.sym} 2148 1784 0 0 {name=RPRE23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2148 1754 0 1 {name=l307 lab=p23}
-C {lab_pin.sym} 2148 1814 0 1 {name=l308 lab=p24}
-C {sg13g2_pr/rppd.sym} 2308 1784 0 0 {name=RPRE24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2308 1754 0 1 {name=l309 lab=p24}
-C {lab_pin.sym} 2308 1814 0 1 {name=l310 lab=p25}
-C {sg13g2_pr/rppd.sym} 2468 1784 0 0 {name=RPRE25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2468 1754 0 1 {name=l311 lab=p25}
-C {lab_pin.sym} 2468 1814 0 1 {name=l312 lab=p26}
-C {sg13g2_pr/rppd.sym} 2628 1784 0 0 {name=RPRE26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2628 1754 0 1 {name=l313 lab=p26}
-C {lab_pin.sym} 2628 1814 0 1 {name=l314 lab=p27}
-C {sg13g2_pr/rppd.sym} 2788 1784 0 0 {name=RPRE27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2788 1754 0 1 {name=l315 lab=p27}
-C {lab_pin.sym} 2788 1814 0 1 {name=l316 lab=p28}
-C {sg13g2_pr/rppd.sym} 2948 1784 0 0 {name=RPRE28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2948 1754 0 1 {name=l317 lab=p28}
-C {lab_pin.sym} 2948 1814 0 1 {name=l318 lab=p29}
-C {sg13g2_pr/rppd.sym} 3108 1784 0 0 {name=RPRE29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3108 1754 0 1 {name=l319 lab=p29}
-C {lab_pin.sym} 3108 1814 0 1 {name=l320 lab=p30}
-C {sg13g2_pr/rppd.sym} 3268 1784 0 0 {name=RPRE30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3268 1754 0 1 {name=l321 lab=p30}
-C {lab_pin.sym} 3268 1814 0 1 {name=l322 lab=p31}
-C {sg13g2_pr/rppd.sym} 3428 1784 0 0 {name=RPRE31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3428 1754 0 1 {name=l323 lab=p31}
-C {lab_pin.sym} 3428 1814 0 1 {name=l324 lab=pen}
+operating point} 0 1894 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 2016 0 0 {name=RPRE0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1986 0 1 {name=l265 lab=pre}
+C {lab_pin.sym} 40 2046 0 1 {name=l266 lab=p1}
+C {sg13g2_pr/rppd.sym} 200 2016 0 0 {name=RPRE1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1986 0 1 {name=l267 lab=p1}
+C {lab_pin.sym} 200 2046 0 1 {name=l268 lab=p2}
+C {sg13g2_pr/rppd.sym} 360 2016 0 0 {name=RPRE2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1986 0 1 {name=l269 lab=p2}
+C {lab_pin.sym} 360 2046 0 1 {name=l270 lab=p3}
+C {sg13g2_pr/rppd.sym} 520 2016 0 0 {name=RPRE3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1986 0 1 {name=l271 lab=p3}
+C {lab_pin.sym} 520 2046 0 1 {name=l272 lab=p4}
+C {sg13g2_pr/rppd.sym} 680 2016 0 0 {name=RPRE4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1986 0 1 {name=l273 lab=p4}
+C {lab_pin.sym} 680 2046 0 1 {name=l274 lab=p5}
+C {sg13g2_pr/rppd.sym} 840 2016 0 0 {name=RPRE5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1986 0 1 {name=l275 lab=p5}
+C {lab_pin.sym} 840 2046 0 1 {name=l276 lab=p6}
+C {sg13g2_pr/rppd.sym} 1000 2016 0 0 {name=RPRE6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1986 0 1 {name=l277 lab=p6}
+C {lab_pin.sym} 1000 2046 0 1 {name=l278 lab=p7}
+C {sg13g2_pr/rppd.sym} 1160 2016 0 0 {name=RPRE7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 1986 0 1 {name=l279 lab=p7}
+C {lab_pin.sym} 1160 2046 0 1 {name=l280 lab=p8}
+C {sg13g2_pr/rppd.sym} 1320 2016 0 0 {name=RPRE8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 1986 0 1 {name=l281 lab=p8}
+C {lab_pin.sym} 1320 2046 0 1 {name=l282 lab=p9}
+C {sg13g2_pr/rppd.sym} 1480 2016 0 0 {name=RPRE9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 1986 0 1 {name=l283 lab=p9}
+C {lab_pin.sym} 1480 2046 0 1 {name=l284 lab=p10}
+C {sg13g2_pr/rppd.sym} 1640 2016 0 0 {name=RPRE10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 1986 0 1 {name=l285 lab=p10}
+C {lab_pin.sym} 1640 2046 0 1 {name=l286 lab=p11}
+C {sg13g2_pr/rppd.sym} 1800 2016 0 0 {name=RPRE11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1986 0 1 {name=l287 lab=p11}
+C {lab_pin.sym} 1800 2046 0 1 {name=l288 lab=p12}
+C {sg13g2_pr/rppd.sym} 1960 2016 0 0 {name=RPRE12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 1986 0 1 {name=l289 lab=p12}
+C {lab_pin.sym} 1960 2046 0 1 {name=l290 lab=p13}
+C {sg13g2_pr/rppd.sym} 2120 2016 0 0 {name=RPRE13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 1986 0 1 {name=l291 lab=p13}
+C {lab_pin.sym} 2120 2046 0 1 {name=l292 lab=p14}
+C {sg13g2_pr/rppd.sym} 2280 2016 0 0 {name=RPRE14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 1986 0 1 {name=l293 lab=p14}
+C {lab_pin.sym} 2280 2046 0 1 {name=l294 lab=p15}
+C {sg13g2_pr/rppd.sym} 2440 2016 0 0 {name=RPRE15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 1986 0 1 {name=l295 lab=p15}
+C {lab_pin.sym} 2440 2046 0 1 {name=l296 lab=p16}
+C {sg13g2_pr/rppd.sym} 40 2196 0 0 {name=RPRE16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 2166 0 1 {name=l297 lab=p16}
+C {lab_pin.sym} 40 2226 0 1 {name=l298 lab=p17}
+C {sg13g2_pr/rppd.sym} 200 2196 0 0 {name=RPRE17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2166 0 1 {name=l299 lab=p17}
+C {lab_pin.sym} 200 2226 0 1 {name=l300 lab=p18}
+C {sg13g2_pr/rppd.sym} 360 2196 0 0 {name=RPRE18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2166 0 1 {name=l301 lab=p18}
+C {lab_pin.sym} 360 2226 0 1 {name=l302 lab=p19}
+C {sg13g2_pr/rppd.sym} 520 2196 0 0 {name=RPRE19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2166 0 1 {name=l303 lab=p19}
+C {lab_pin.sym} 520 2226 0 1 {name=l304 lab=p20}
+C {sg13g2_pr/rppd.sym} 680 2196 0 0 {name=RPRE20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 2166 0 1 {name=l305 lab=p20}
+C {lab_pin.sym} 680 2226 0 1 {name=l306 lab=p21}
+C {sg13g2_pr/rppd.sym} 840 2196 0 0 {name=RPRE21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 2166 0 1 {name=l307 lab=p21}
+C {lab_pin.sym} 840 2226 0 1 {name=l308 lab=p22}
+C {sg13g2_pr/rppd.sym} 1000 2196 0 0 {name=RPRE22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2166 0 1 {name=l309 lab=p22}
+C {lab_pin.sym} 1000 2226 0 1 {name=l310 lab=p23}
+C {sg13g2_pr/rppd.sym} 1160 2196 0 0 {name=RPRE23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 2166 0 1 {name=l311 lab=p23}
+C {lab_pin.sym} 1160 2226 0 1 {name=l312 lab=p24}
+C {sg13g2_pr/rppd.sym} 1320 2196 0 0 {name=RPRE24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 2166 0 1 {name=l313 lab=p24}
+C {lab_pin.sym} 1320 2226 0 1 {name=l314 lab=p25}
+C {sg13g2_pr/rppd.sym} 1480 2196 0 0 {name=RPRE25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 2166 0 1 {name=l315 lab=p25}
+C {lab_pin.sym} 1480 2226 0 1 {name=l316 lab=p26}
+C {sg13g2_pr/rppd.sym} 1640 2196 0 0 {name=RPRE26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 2166 0 1 {name=l317 lab=p26}
+C {lab_pin.sym} 1640 2226 0 1 {name=l318 lab=p27}
+C {sg13g2_pr/rppd.sym} 1800 2196 0 0 {name=RPRE27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2166 0 1 {name=l319 lab=p27}
+C {lab_pin.sym} 1800 2226 0 1 {name=l320 lab=p28}
+C {sg13g2_pr/rppd.sym} 1960 2196 0 0 {name=RPRE28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 2166 0 1 {name=l321 lab=p28}
+C {lab_pin.sym} 1960 2226 0 1 {name=l322 lab=p29}
+C {sg13g2_pr/rppd.sym} 2120 2196 0 0 {name=RPRE29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 2166 0 1 {name=l323 lab=p29}
+C {lab_pin.sym} 2120 2226 0 1 {name=l324 lab=p30}
+C {sg13g2_pr/rppd.sym} 2280 2196 0 0 {name=RPRE30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2280 2166 0 1 {name=l325 lab=p30}
+C {lab_pin.sym} 2280 2226 0 1 {name=l326 lab=p31}
+C {sg13g2_pr/rppd.sym} 2440 2196 0 0 {name=RPRE31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2440 2166 0 1 {name=l327 lab=p31}
+C {lab_pin.sym} 2440 2226 0 1 {name=l328 lab=pen}
 T {pre-bias on only while starting, off in
-power-down} 0 2074 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 2196 0 0 {name=MPEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 2166 0 1 {name=l325 lab=pen}
-C {lab_pin.sym} 20 2196 0 0 {name=l326 lab=okb}
-C {lab_pin.sym} 60 2226 0 1 {name=l327 lab=pen2}
-C {lab_pin.sym} 60 2196 0 1 {name=l328 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2196 0 0 {name=MPEN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2166 0 1 {name=l329 lab=pen2}
-C {lab_pin.sym} 240 2196 0 0 {name=l330 lab=pdb}
-C {lab_pin.sym} 280 2226 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 280 2196 0 1 {name=l332 lab=VSS}
-T {pre-bias onto pgate} 560 2074 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2170 0 0 {name=MTGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2140 0 1 {name=l333 lab=pgate}
-C {lab_pin.sym} 580 2170 0 0 {name=l334 lab=okb}
-C {lab_pin.sym} 620 2200 0 1 {name=l335 lab=pre}
-C {lab_pin.sym} 620 2170 0 1 {name=l336 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 2170 0 0 {name=MTGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 2200 0 1 {name=l337 lab=pgate}
-C {lab_pin.sym} 800 2170 0 0 {name=l338 lab=core_ok}
-C {lab_pin.sym} 840 2140 0 1 {name=l339 lab=pre}
-C {lab_pin.sym} 840 2170 0 1 {name=l340 lab=VDD}
+power-down, MPEN2 narrow against leakage at
+125 C} 2680 1894 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 2042 0 0 {name=MPEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2740 2012 0 1 {name=l329 lab=pen}
+C {lab_pin.sym} 2700 2042 0 0 {name=l330 lab=okb}
+C {lab_pin.sym} 2740 2072 0 1 {name=l331 lab=pen2}
+C {lab_pin.sym} 2740 2042 0 1 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2042 0 0 {name=MPEN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 2012 0 1 {name=l333 lab=pen2}
+C {lab_pin.sym} 2920 2042 0 0 {name=l334 lab=pdb}
+C {lab_pin.sym} 2960 2072 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 2960 2042 0 1 {name=l336 lab=VSS}
+T {pre-bias onto pgate} 3240 1894 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1990 0 0 {name=MTGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3300 1960 0 1 {name=l337 lab=pgate}
+C {lab_pin.sym} 3260 1990 0 0 {name=l338 lab=okb}
+C {lab_pin.sym} 3300 2020 0 1 {name=l339 lab=pre}
+C {lab_pin.sym} 3300 1990 0 1 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1990 0 0 {name=MTGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 2020 0 1 {name=l341 lab=pgate}
+C {lab_pin.sym} 3480 1990 0 0 {name=l342 lab=core_ok}
+C {lab_pin.sym} 3520 1960 0 1 {name=l343 lab=pre}
+C {lab_pin.sym} 3520 1990 0 1 {name=l344 lab=VDD}
 T {KICK leg, same target, twice the drive} 0 2486 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 2582 0 0 {name=MPREK l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2612 0 1 {name=l341 lab=prek}
-C {lab_pin.sym} 20 2582 0 0 {name=l342 lab=prek}
-C {lab_pin.sym} 60 2552 0 1 {name=l343 lab=VDD}
-C {lab_pin.sym} 60 2582 0 1 {name=l344 lab=VDD}
+C {lab_pin.sym} 60 2612 0 1 {name=l345 lab=prek}
+C {lab_pin.sym} 20 2582 0 0 {name=l346 lab=prek}
+C {lab_pin.sym} 60 2552 0 1 {name=l347 lab=VDD}
+C {lab_pin.sym} 60 2582 0 1 {name=l348 lab=VDD}
 C {sg13g2_pr/rppd.sym} 260 2582 0 0 {name=RPREK0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2552 0 1 {name=l345 lab=prek}
-C {lab_pin.sym} 260 2612 0 1 {name=l346 lab=k1}
+C {lab_pin.sym} 260 2552 0 1 {name=l349 lab=prek}
+C {lab_pin.sym} 260 2612 0 1 {name=l350 lab=k1}
 C {sg13g2_pr/rppd.sym} 480 2582 0 0 {name=RPREK1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2552 0 1 {name=l347 lab=k1}
-C {lab_pin.sym} 480 2612 0 1 {name=l348 lab=k2}
+C {lab_pin.sym} 480 2552 0 1 {name=l351 lab=k1}
+C {lab_pin.sym} 480 2612 0 1 {name=l352 lab=k2}
 C {sg13g2_pr/rppd.sym} 700 2582 0 0 {name=RPREK2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2552 0 1 {name=l349 lab=k2}
-C {lab_pin.sym} 700 2612 0 1 {name=l350 lab=k3}
+C {lab_pin.sym} 700 2552 0 1 {name=l353 lab=k2}
+C {lab_pin.sym} 700 2612 0 1 {name=l354 lab=k3}
 C {sg13g2_pr/rppd.sym} 920 2582 0 0 {name=RPREK3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2552 0 1 {name=l351 lab=k3}
-C {lab_pin.sym} 920 2612 0 1 {name=l352 lab=k4}
+C {lab_pin.sym} 920 2552 0 1 {name=l355 lab=k3}
+C {lab_pin.sym} 920 2612 0 1 {name=l356 lab=k4}
 C {sg13g2_pr/rppd.sym} 1140 2582 0 0 {name=RPREK4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2552 0 1 {name=l353 lab=k4}
-C {lab_pin.sym} 1140 2612 0 1 {name=l354 lab=k5}
+C {lab_pin.sym} 1140 2552 0 1 {name=l357 lab=k4}
+C {lab_pin.sym} 1140 2612 0 1 {name=l358 lab=k5}
 C {sg13g2_pr/rppd.sym} 1360 2582 0 0 {name=RPREK5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2552 0 1 {name=l355 lab=k5}
-C {lab_pin.sym} 1360 2612 0 1 {name=l356 lab=k6}
+C {lab_pin.sym} 1360 2552 0 1 {name=l359 lab=k5}
+C {lab_pin.sym} 1360 2612 0 1 {name=l360 lab=k6}
 C {sg13g2_pr/rppd.sym} 1580 2582 0 0 {name=RPREK6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2552 0 1 {name=l357 lab=k6}
-C {lab_pin.sym} 1580 2612 0 1 {name=l358 lab=k7}
+C {lab_pin.sym} 1580 2552 0 1 {name=l361 lab=k6}
+C {lab_pin.sym} 1580 2612 0 1 {name=l362 lab=k7}
 C {sg13g2_pr/rppd.sym} 1800 2582 0 0 {name=RPREK7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2552 0 1 {name=l359 lab=k7}
-C {lab_pin.sym} 1800 2612 0 1 {name=l360 lab=k8}
+C {lab_pin.sym} 1800 2552 0 1 {name=l363 lab=k7}
+C {lab_pin.sym} 1800 2612 0 1 {name=l364 lab=k8}
 C {sg13g2_pr/rppd.sym} 2020 2582 0 0 {name=RPREK8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2552 0 1 {name=l361 lab=k8}
-C {lab_pin.sym} 2020 2612 0 1 {name=l362 lab=k9}
+C {lab_pin.sym} 2020 2552 0 1 {name=l365 lab=k8}
+C {lab_pin.sym} 2020 2612 0 1 {name=l366 lab=k9}
 C {sg13g2_pr/rppd.sym} 2240 2582 0 0 {name=RPREK9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 2552 0 1 {name=l363 lab=k9}
-C {lab_pin.sym} 2240 2612 0 1 {name=l364 lab=k10}
+C {lab_pin.sym} 2240 2552 0 1 {name=l367 lab=k9}
+C {lab_pin.sym} 2240 2612 0 1 {name=l368 lab=k10}
 C {sg13g2_pr/rppd.sym} 2460 2582 0 0 {name=RPREK10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2460 2552 0 1 {name=l365 lab=k10}
-C {lab_pin.sym} 2460 2612 0 1 {name=l366 lab=k11}
+C {lab_pin.sym} 2460 2552 0 1 {name=l369 lab=k10}
+C {lab_pin.sym} 2460 2612 0 1 {name=l370 lab=k11}
 C {sg13g2_pr/rppd.sym} 2680 2582 0 0 {name=RPREK11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2552 0 1 {name=l367 lab=k11}
-C {lab_pin.sym} 2680 2612 0 1 {name=l368 lab=k12}
+C {lab_pin.sym} 2680 2552 0 1 {name=l371 lab=k11}
+C {lab_pin.sym} 2680 2612 0 1 {name=l372 lab=k12}
 C {sg13g2_pr/rppd.sym} 2900 2582 0 0 {name=RPREK12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 2552 0 1 {name=l369 lab=k12}
-C {lab_pin.sym} 2900 2612 0 1 {name=l370 lab=k13}
+C {lab_pin.sym} 2900 2552 0 1 {name=l373 lab=k12}
+C {lab_pin.sym} 2900 2612 0 1 {name=l374 lab=k13}
 C {sg13g2_pr/rppd.sym} 3120 2582 0 0 {name=RPREK13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 2552 0 1 {name=l371 lab=k13}
-C {lab_pin.sym} 3120 2612 0 1 {name=l372 lab=k14}
+C {lab_pin.sym} 3120 2552 0 1 {name=l375 lab=k13}
+C {lab_pin.sym} 3120 2612 0 1 {name=l376 lab=k14}
 C {sg13g2_pr/rppd.sym} 3340 2582 0 0 {name=RPREK14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3340 2552 0 1 {name=l373 lab=k14}
-C {lab_pin.sym} 3340 2612 0 1 {name=l374 lab=k15}
+C {lab_pin.sym} 3340 2552 0 1 {name=l377 lab=k14}
+C {lab_pin.sym} 3340 2612 0 1 {name=l378 lab=k15}
 C {sg13g2_pr/rppd.sym} 40 2762 0 0 {name=RPREK15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2732 0 1 {name=l375 lab=k15}
-C {lab_pin.sym} 40 2792 0 1 {name=l376 lab=k16}
+C {lab_pin.sym} 40 2732 0 1 {name=l379 lab=k15}
+C {lab_pin.sym} 40 2792 0 1 {name=l380 lab=k16}
 C {sg13g2_pr/rppd.sym} 260 2762 0 0 {name=RPREK16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2732 0 1 {name=l377 lab=k16}
-C {lab_pin.sym} 260 2792 0 1 {name=l378 lab=k17}
+C {lab_pin.sym} 260 2732 0 1 {name=l381 lab=k16}
+C {lab_pin.sym} 260 2792 0 1 {name=l382 lab=k17}
 C {sg13g2_pr/rppd.sym} 480 2762 0 0 {name=RPREK17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2732 0 1 {name=l379 lab=k17}
-C {lab_pin.sym} 480 2792 0 1 {name=l380 lab=k18}
+C {lab_pin.sym} 480 2732 0 1 {name=l383 lab=k17}
+C {lab_pin.sym} 480 2792 0 1 {name=l384 lab=k18}
 C {sg13g2_pr/rppd.sym} 700 2762 0 0 {name=RPREK18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2732 0 1 {name=l381 lab=k18}
-C {lab_pin.sym} 700 2792 0 1 {name=l382 lab=k19}
+C {lab_pin.sym} 700 2732 0 1 {name=l385 lab=k18}
+C {lab_pin.sym} 700 2792 0 1 {name=l386 lab=k19}
 C {sg13g2_pr/rppd.sym} 920 2762 0 0 {name=RPREK19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2732 0 1 {name=l383 lab=k19}
-C {lab_pin.sym} 920 2792 0 1 {name=l384 lab=k20}
+C {lab_pin.sym} 920 2732 0 1 {name=l387 lab=k19}
+C {lab_pin.sym} 920 2792 0 1 {name=l388 lab=k20}
 C {sg13g2_pr/rppd.sym} 1140 2762 0 0 {name=RPREK20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2732 0 1 {name=l385 lab=k20}
-C {lab_pin.sym} 1140 2792 0 1 {name=l386 lab=k21}
+C {lab_pin.sym} 1140 2732 0 1 {name=l389 lab=k20}
+C {lab_pin.sym} 1140 2792 0 1 {name=l390 lab=k21}
 C {sg13g2_pr/rppd.sym} 1360 2762 0 0 {name=RPREK21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2732 0 1 {name=l387 lab=k21}
-C {lab_pin.sym} 1360 2792 0 1 {name=l388 lab=k22}
+C {lab_pin.sym} 1360 2732 0 1 {name=l391 lab=k21}
+C {lab_pin.sym} 1360 2792 0 1 {name=l392 lab=k22}
 C {sg13g2_pr/rppd.sym} 1580 2762 0 0 {name=RPREK22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2732 0 1 {name=l389 lab=k22}
-C {lab_pin.sym} 1580 2792 0 1 {name=l390 lab=k23}
+C {lab_pin.sym} 1580 2732 0 1 {name=l393 lab=k22}
+C {lab_pin.sym} 1580 2792 0 1 {name=l394 lab=k23}
 C {sg13g2_pr/rppd.sym} 1800 2762 0 0 {name=RPREK23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2732 0 1 {name=l391 lab=k23}
-C {lab_pin.sym} 1800 2792 0 1 {name=l392 lab=k24}
+C {lab_pin.sym} 1800 2732 0 1 {name=l395 lab=k23}
+C {lab_pin.sym} 1800 2792 0 1 {name=l396 lab=k24}
 C {sg13g2_pr/rppd.sym} 2020 2762 0 0 {name=RPREK24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2732 0 1 {name=l393 lab=k24}
-C {lab_pin.sym} 2020 2792 0 1 {name=l394 lab=k25}
+C {lab_pin.sym} 2020 2732 0 1 {name=l397 lab=k24}
+C {lab_pin.sym} 2020 2792 0 1 {name=l398 lab=k25}
 C {sg13g2_pr/rppd.sym} 2240 2762 0 0 {name=RPREK25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 2732 0 1 {name=l395 lab=k25}
-C {lab_pin.sym} 2240 2792 0 1 {name=l396 lab=k26}
+C {lab_pin.sym} 2240 2732 0 1 {name=l399 lab=k25}
+C {lab_pin.sym} 2240 2792 0 1 {name=l400 lab=k26}
 C {sg13g2_pr/rppd.sym} 2460 2762 0 0 {name=RPREK26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2460 2732 0 1 {name=l397 lab=k26}
-C {lab_pin.sym} 2460 2792 0 1 {name=l398 lab=k27}
+C {lab_pin.sym} 2460 2732 0 1 {name=l401 lab=k26}
+C {lab_pin.sym} 2460 2792 0 1 {name=l402 lab=k27}
 C {sg13g2_pr/rppd.sym} 2680 2762 0 0 {name=RPREK27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2732 0 1 {name=l399 lab=k27}
-C {lab_pin.sym} 2680 2792 0 1 {name=l400 lab=k28}
+C {lab_pin.sym} 2680 2732 0 1 {name=l403 lab=k27}
+C {lab_pin.sym} 2680 2792 0 1 {name=l404 lab=k28}
 C {sg13g2_pr/rppd.sym} 2900 2762 0 0 {name=RPREK28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 2732 0 1 {name=l401 lab=k28}
-C {lab_pin.sym} 2900 2792 0 1 {name=l402 lab=k29}
+C {lab_pin.sym} 2900 2732 0 1 {name=l405 lab=k28}
+C {lab_pin.sym} 2900 2792 0 1 {name=l406 lab=k29}
 C {sg13g2_pr/rppd.sym} 3120 2762 0 0 {name=RPREK29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 2732 0 1 {name=l403 lab=k29}
-C {lab_pin.sym} 3120 2792 0 1 {name=l404 lab=k30}
+C {lab_pin.sym} 3120 2732 0 1 {name=l407 lab=k29}
+C {lab_pin.sym} 3120 2792 0 1 {name=l408 lab=k30}
 C {sg13g2_pr/rppd.sym} 3340 2762 0 0 {name=RPREK30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3340 2732 0 1 {name=l405 lab=k30}
-C {lab_pin.sym} 3340 2792 0 1 {name=l406 lab=k31}
+C {lab_pin.sym} 3340 2732 0 1 {name=l409 lab=k30}
+C {lab_pin.sym} 3340 2792 0 1 {name=l410 lab=k31}
 C {sg13g2_pr/rppd.sym} 40 2942 0 0 {name=RPREK31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2912 0 1 {name=l407 lab=k31}
-C {lab_pin.sym} 40 2972 0 1 {name=l408 lab=ken}
+C {lab_pin.sym} 40 2912 0 1 {name=l411 lab=k31}
+C {lab_pin.sym} 40 2972 0 1 {name=l412 lab=ken}
 T {KICK leg enable} 0 3232 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 3328 0 0 {name=MKEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 3298 0 1 {name=l409 lab=ken}
-C {lab_pin.sym} 20 3328 0 0 {name=l410 lab=KICK}
-C {lab_pin.sym} 60 3358 0 1 {name=l411 lab=ken2}
-C {lab_pin.sym} 60 3328 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 60 3298 0 1 {name=l413 lab=ken}
+C {lab_pin.sym} 20 3328 0 0 {name=l414 lab=KICK}
+C {lab_pin.sym} 60 3358 0 1 {name=l415 lab=ken2}
+C {lab_pin.sym} 60 3328 0 1 {name=l416 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 3328 0 0 {name=MKEN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3298 0 1 {name=l413 lab=ken2}
-C {lab_pin.sym} 240 3328 0 0 {name=l414 lab=okb}
-C {lab_pin.sym} 280 3358 0 1 {name=l415 lab=pen2}
-C {lab_pin.sym} 280 3328 0 1 {name=l416 lab=VSS}
+C {lab_pin.sym} 280 3298 0 1 {name=l417 lab=ken2}
+C {lab_pin.sym} 240 3328 0 0 {name=l418 lab=okb}
+C {lab_pin.sym} 280 3358 0 1 {name=l419 lab=pen2}
+C {lab_pin.sym} 280 3328 0 1 {name=l420 lab=VSS}
 T {KICK leg onto pre} 560 3232 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3328 0 0 {name=MKTG l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3298 0 1 {name=l417 lab=prek}
-C {lab_pin.sym} 580 3328 0 0 {name=l418 lab=KICK}
-C {lab_pin.sym} 620 3358 0 1 {name=l419 lab=pre}
-C {lab_pin.sym} 620 3328 0 1 {name=l420 lab=VSS}
+C {lab_pin.sym} 620 3298 0 1 {name=l421 lab=prek}
+C {lab_pin.sym} 580 3328 0 0 {name=l422 lab=KICK}
+C {lab_pin.sym} 620 3358 0 1 {name=l423 lab=pre}
+C {lab_pin.sym} 620 3328 0 1 {name=l424 lab=VSS}
 T {estimated wire loads} 900 3232 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 940 3328 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 940 3298 0 1 {name=l421 lab=rep}
-C {lab_pin.sym} 940 3358 0 1 {name=l422 lab=VSS}
+C {lab_pin.sym} 940 3298 0 1 {name=l425 lab=rep}
+C {lab_pin.sym} 940 3358 0 1 {name=l426 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 3328 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 3298 0 1 {name=l423 lab=out}
-C {lab_pin.sym} 1100 3358 0 1 {name=l424 lab=VSS}
+C {lab_pin.sym} 1100 3298 0 1 {name=l427 lab=out}
+C {lab_pin.sym} 1100 3358 0 1 {name=l428 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1260 3328 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 3298 0 1 {name=l425 lab=xa}
-C {lab_pin.sym} 1260 3358 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 1260 3298 0 1 {name=l429 lab=xa}
+C {lab_pin.sym} 1260 3358 0 1 {name=l430 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1420 3328 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1420 3298 0 1 {name=l427 lab=xr}
-C {lab_pin.sym} 1420 3358 0 1 {name=l428 lab=VSS}
+C {lab_pin.sym} 1420 3298 0 1 {name=l431 lab=xr}
+C {lab_pin.sym} 1420 3358 0 1 {name=l432 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1580 3328 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 3298 0 1 {name=l429 lab=tail}
-C {lab_pin.sym} 1580 3358 0 1 {name=l430 lab=VSS}
+C {lab_pin.sym} 1580 3298 0 1 {name=l433 lab=tail}
+C {lab_pin.sym} 1580 3358 0 1 {name=l434 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1740 3328 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1740 3298 0 1 {name=l431 lab=core_ok}
-C {lab_pin.sym} 1740 3358 0 1 {name=l432 lab=VSS}
+C {lab_pin.sym} 1740 3298 0 1 {name=l435 lab=core_ok}
+C {lab_pin.sym} 1740 3358 0 1 {name=l436 lab=VSS}
