@@ -113,3 +113,23 @@ specification was eased.
        minus VREF's last entry into the band, which the project's ``ready_after_settling`` row holds
        positive at every corner.
      - ``ready_after_settling`` row.
+
+Changes to the plan
+-------------------
+
+Simulation of the first cuts changed the plan in four places. Each change was worked through
+against the cases above before it went in, and the runs named cover it.
+
+- The start-up no longer pulls pgate down with a current. While its comparator says the core is
+  off it drives pgate from a pre-bias diode of the mirror's own current density, and a new signal
+  ``core_ok`` tells the error amplifier when it has handed over. A current pull either lost
+  against the amplifier's PMOS output stage or overshot the core into a collapse. Covered by the
+  ``wakeup``, ``ramp`` and ``spread`` rows.
+- While ``core_ok`` is low the error amplifier ties o1 and x1 to pgate, ties y to its twin z1 and
+  bypasses its bias filter, so that the hand-over starts from the operating point. Covered by the
+  ``wakeup`` and ``error_amp_margin`` rows.
+- The output buffer boosts its output stage alone. Boosting the first stage without input-pair
+  fingers kicked vbg through the pair's gates when FASTCHG fell. Covered by the
+  ``fastchg_release_step`` and ``buffer_margin`` rows.
+- ``cycles`` has seven bits and the benches use 80, so that READY follows the wake-up at every
+  corner that meets the 8 us row (R13). Covered by ``ready_after_settling``.

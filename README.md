@@ -52,7 +52,7 @@ Rows not yet met stand in `signoff/pending` with their reasons, which CI prints.
 The sequencer has `clk` (10 MHz), `rst_n`, `pd` (asynchronous), `cycles[6:0]` (static pins), and the
 outputs `kick`, `fastchg` and `ready`. Once the synchronised `pd` is low, `kick` and `fastchg` are
 asserted for `cycles` clock cycles and `ready` rises four cycles after they fall. The benches use
-`cycles` = 40.
+`cycles` = 80, so that READY follows the wake-up at every corner that meets the 8 us row.
 
 ## Layout of the repository
 
