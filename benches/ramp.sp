@@ -15,7 +15,11 @@ xdut vdd 0 pd kick fastchg vref safestartref
 cload vref 0 10p
 rload vref 0 100k
 
-.tran {ramp/1000} {ramp+30u} 0 0.2u
+* The step is held to a five-hundredth of the ramp, at most 0.2 us: the
+* start-up and the core can cycle at a few microseconds while VDD is below
+* its range, and a 0.2 us step on a 10 us ramp let the npn13G2 model stall in
+* one mismatch sample at slow_cold (timestep too small).
+.tran {ramp/1000} {ramp+30u} 0 {min(ramp/500, 0.2u)}
 
 .control
 set num_threads=1

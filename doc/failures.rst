@@ -31,6 +31,17 @@ instead (see ``ea_loop``).
 The ramp bench also steps at a thousandth of the ramp instead of 10 ns, which had made a 1 ms
 ramp take over 20 minutes.
 
+**The operating point in power-down failed at slow_cold** in the ``tempco`` and ``supply`` benches
+(singular matrix on the start-up's pre-bias strings, then "timestep too small" in a Q1 unit). With
+their enables off, both 32-unit rppd strings of the start-up floated, held only by subthreshold
+leakage, which at ss and -40 C leaves their nodes undefined. Fix: PMOS switches tie the free end
+of each string to VDD whenever it is disabled, so no node floats in power-down or after the start.
+
+**One mismatch sample of the 10 us ramp stopped at slow_cold** with "timestep too small" in a Q1
+unit at 13.5 us, with no abrupt change on any node. A step of 0.02 us, the trapezoidal method or a
+1e12 ohm shunt each let it through. Fix: the ramp bench limits the step to a five-hundredth of the
+ramp, at most 0.2 us.
+
 Core and error amplifier
 ------------------------
 

@@ -506,152 +506,181 @@ C {lab_pin.sym} 2960 2012 0 1 {name=l333 lab=pen2}
 C {lab_pin.sym} 2920 2042 0 0 {name=l334 lab=pdb}
 C {lab_pin.sym} 2960 2072 0 1 {name=l335 lab=VSS}
 C {lab_pin.sym} 2960 2042 0 1 {name=l336 lab=VSS}
-T {pre-bias onto pgate} 3240 1894 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1990 0 0 {name=MTGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3300 1960 0 1 {name=l337 lab=pgate}
-C {lab_pin.sym} 3260 1990 0 0 {name=l338 lab=okb}
-C {lab_pin.sym} 3300 2020 0 1 {name=l339 lab=pre}
-C {lab_pin.sym} 3300 1990 0 1 {name=l340 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1990 0 0 {name=MTGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 2020 0 1 {name=l341 lab=pgate}
-C {lab_pin.sym} 3480 1990 0 0 {name=l342 lab=core_ok}
-C {lab_pin.sym} 3520 1960 0 1 {name=l343 lab=pre}
-C {lab_pin.sym} 3520 1990 0 1 {name=l344 lab=VDD}
-T {KICK leg, same target, twice the drive} 0 2486 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 2582 0 0 {name=MPREK l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2612 0 1 {name=l345 lab=prek}
-C {lab_pin.sym} 20 2582 0 0 {name=l346 lab=prek}
-C {lab_pin.sym} 60 2552 0 1 {name=l347 lab=VDD}
-C {lab_pin.sym} 60 2582 0 1 {name=l348 lab=VDD}
-C {sg13g2_pr/rppd.sym} 260 2582 0 0 {name=RPREK0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2552 0 1 {name=l349 lab=prek}
-C {lab_pin.sym} 260 2612 0 1 {name=l350 lab=k1}
-C {sg13g2_pr/rppd.sym} 480 2582 0 0 {name=RPREK1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2552 0 1 {name=l351 lab=k1}
-C {lab_pin.sym} 480 2612 0 1 {name=l352 lab=k2}
-C {sg13g2_pr/rppd.sym} 700 2582 0 0 {name=RPREK2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2552 0 1 {name=l353 lab=k2}
-C {lab_pin.sym} 700 2612 0 1 {name=l354 lab=k3}
-C {sg13g2_pr/rppd.sym} 920 2582 0 0 {name=RPREK3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2552 0 1 {name=l355 lab=k3}
-C {lab_pin.sym} 920 2612 0 1 {name=l356 lab=k4}
-C {sg13g2_pr/rppd.sym} 1140 2582 0 0 {name=RPREK4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2552 0 1 {name=l357 lab=k4}
-C {lab_pin.sym} 1140 2612 0 1 {name=l358 lab=k5}
-C {sg13g2_pr/rppd.sym} 1360 2582 0 0 {name=RPREK5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2552 0 1 {name=l359 lab=k5}
-C {lab_pin.sym} 1360 2612 0 1 {name=l360 lab=k6}
-C {sg13g2_pr/rppd.sym} 1580 2582 0 0 {name=RPREK6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2552 0 1 {name=l361 lab=k6}
-C {lab_pin.sym} 1580 2612 0 1 {name=l362 lab=k7}
-C {sg13g2_pr/rppd.sym} 1800 2582 0 0 {name=RPREK7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2552 0 1 {name=l363 lab=k7}
-C {lab_pin.sym} 1800 2612 0 1 {name=l364 lab=k8}
-C {sg13g2_pr/rppd.sym} 2020 2582 0 0 {name=RPREK8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2552 0 1 {name=l365 lab=k8}
-C {lab_pin.sym} 2020 2612 0 1 {name=l366 lab=k9}
-C {sg13g2_pr/rppd.sym} 2240 2582 0 0 {name=RPREK9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 2552 0 1 {name=l367 lab=k9}
-C {lab_pin.sym} 2240 2612 0 1 {name=l368 lab=k10}
-C {sg13g2_pr/rppd.sym} 2460 2582 0 0 {name=RPREK10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2460 2552 0 1 {name=l369 lab=k10}
-C {lab_pin.sym} 2460 2612 0 1 {name=l370 lab=k11}
-C {sg13g2_pr/rppd.sym} 2680 2582 0 0 {name=RPREK11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2552 0 1 {name=l371 lab=k11}
-C {lab_pin.sym} 2680 2612 0 1 {name=l372 lab=k12}
-C {sg13g2_pr/rppd.sym} 2900 2582 0 0 {name=RPREK12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 2552 0 1 {name=l373 lab=k12}
-C {lab_pin.sym} 2900 2612 0 1 {name=l374 lab=k13}
-C {sg13g2_pr/rppd.sym} 3120 2582 0 0 {name=RPREK13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 2552 0 1 {name=l375 lab=k13}
-C {lab_pin.sym} 3120 2612 0 1 {name=l376 lab=k14}
-C {sg13g2_pr/rppd.sym} 3340 2582 0 0 {name=RPREK14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3340 2552 0 1 {name=l377 lab=k14}
-C {lab_pin.sym} 3340 2612 0 1 {name=l378 lab=k15}
-C {sg13g2_pr/rppd.sym} 40 2762 0 0 {name=RPREK15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2732 0 1 {name=l379 lab=k15}
-C {lab_pin.sym} 40 2792 0 1 {name=l380 lab=k16}
-C {sg13g2_pr/rppd.sym} 260 2762 0 0 {name=RPREK16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2732 0 1 {name=l381 lab=k16}
-C {lab_pin.sym} 260 2792 0 1 {name=l382 lab=k17}
-C {sg13g2_pr/rppd.sym} 480 2762 0 0 {name=RPREK17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2732 0 1 {name=l383 lab=k17}
-C {lab_pin.sym} 480 2792 0 1 {name=l384 lab=k18}
-C {sg13g2_pr/rppd.sym} 700 2762 0 0 {name=RPREK18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2732 0 1 {name=l385 lab=k18}
-C {lab_pin.sym} 700 2792 0 1 {name=l386 lab=k19}
-C {sg13g2_pr/rppd.sym} 920 2762 0 0 {name=RPREK19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2732 0 1 {name=l387 lab=k19}
-C {lab_pin.sym} 920 2792 0 1 {name=l388 lab=k20}
-C {sg13g2_pr/rppd.sym} 1140 2762 0 0 {name=RPREK20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2732 0 1 {name=l389 lab=k20}
-C {lab_pin.sym} 1140 2792 0 1 {name=l390 lab=k21}
-C {sg13g2_pr/rppd.sym} 1360 2762 0 0 {name=RPREK21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2732 0 1 {name=l391 lab=k21}
-C {lab_pin.sym} 1360 2792 0 1 {name=l392 lab=k22}
-C {sg13g2_pr/rppd.sym} 1580 2762 0 0 {name=RPREK22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2732 0 1 {name=l393 lab=k22}
-C {lab_pin.sym} 1580 2792 0 1 {name=l394 lab=k23}
-C {sg13g2_pr/rppd.sym} 1800 2762 0 0 {name=RPREK23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2732 0 1 {name=l395 lab=k23}
-C {lab_pin.sym} 1800 2792 0 1 {name=l396 lab=k24}
-C {sg13g2_pr/rppd.sym} 2020 2762 0 0 {name=RPREK24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2732 0 1 {name=l397 lab=k24}
-C {lab_pin.sym} 2020 2792 0 1 {name=l398 lab=k25}
-C {sg13g2_pr/rppd.sym} 2240 2762 0 0 {name=RPREK25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 2732 0 1 {name=l399 lab=k25}
-C {lab_pin.sym} 2240 2792 0 1 {name=l400 lab=k26}
-C {sg13g2_pr/rppd.sym} 2460 2762 0 0 {name=RPREK26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2460 2732 0 1 {name=l401 lab=k26}
-C {lab_pin.sym} 2460 2792 0 1 {name=l402 lab=k27}
-C {sg13g2_pr/rppd.sym} 2680 2762 0 0 {name=RPREK27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 2732 0 1 {name=l403 lab=k27}
-C {lab_pin.sym} 2680 2792 0 1 {name=l404 lab=k28}
-C {sg13g2_pr/rppd.sym} 2900 2762 0 0 {name=RPREK28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 2732 0 1 {name=l405 lab=k28}
-C {lab_pin.sym} 2900 2792 0 1 {name=l406 lab=k29}
-C {sg13g2_pr/rppd.sym} 3120 2762 0 0 {name=RPREK29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 2732 0 1 {name=l407 lab=k29}
-C {lab_pin.sym} 3120 2792 0 1 {name=l408 lab=k30}
-C {sg13g2_pr/rppd.sym} 3340 2762 0 0 {name=RPREK30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3340 2732 0 1 {name=l409 lab=k30}
-C {lab_pin.sym} 3340 2792 0 1 {name=l410 lab=k31}
-C {sg13g2_pr/rppd.sym} 40 2942 0 0 {name=RPREK31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2912 0 1 {name=l411 lab=k31}
-C {lab_pin.sym} 40 2972 0 1 {name=l412 lab=ken}
-T {KICK leg enable} 0 3232 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 3328 0 0 {name=MKEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 3298 0 1 {name=l413 lab=ken}
-C {lab_pin.sym} 20 3328 0 0 {name=l414 lab=KICK}
-C {lab_pin.sym} 60 3358 0 1 {name=l415 lab=ken2}
-C {lab_pin.sym} 60 3328 0 1 {name=l416 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3328 0 0 {name=MKEN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3298 0 1 {name=l417 lab=ken2}
-C {lab_pin.sym} 240 3328 0 0 {name=l418 lab=okb}
-C {lab_pin.sym} 280 3358 0 1 {name=l419 lab=pen2}
-C {lab_pin.sym} 280 3328 0 1 {name=l420 lab=VSS}
-T {KICK leg onto pre} 560 3232 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3328 0 0 {name=MKTG l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3298 0 1 {name=l421 lab=prek}
-C {lab_pin.sym} 580 3328 0 0 {name=l422 lab=KICK}
-C {lab_pin.sym} 620 3358 0 1 {name=l423 lab=pre}
-C {lab_pin.sym} 620 3328 0 1 {name=l424 lab=VSS}
-T {estimated wire loads} 900 3232 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 940 3328 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 940 3298 0 1 {name=l425 lab=rep}
-C {lab_pin.sym} 940 3358 0 1 {name=l426 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 3328 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 3298 0 1 {name=l427 lab=out}
-C {lab_pin.sym} 1100 3358 0 1 {name=l428 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 3328 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 3298 0 1 {name=l429 lab=xa}
-C {lab_pin.sym} 1260 3358 0 1 {name=l430 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 3328 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1420 3298 0 1 {name=l431 lab=xr}
-C {lab_pin.sym} 1420 3358 0 1 {name=l432 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1580 3328 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 3298 0 1 {name=l433 lab=tail}
-C {lab_pin.sym} 1580 3358 0 1 {name=l434 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1740 3328 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1740 3298 0 1 {name=l435 lab=core_ok}
-C {lab_pin.sym} 1740 3358 0 1 {name=l436 lab=VSS}
+T {string end to VDD while off, so no node of
+it floats} 3240 1894 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 2016 0 0 {name=MPCL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3300 2046 0 1 {name=l337 lab=pen}
+C {lab_pin.sym} 3260 2016 0 0 {name=l338 lab=okb}
+C {lab_pin.sym} 3300 1986 0 1 {name=l339 lab=VDD}
+C {lab_pin.sym} 3300 2016 0 1 {name=l340 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 2016 0 0 {name=MPCL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 2046 0 1 {name=l341 lab=pen}
+C {lab_pin.sym} 3480 2016 0 0 {name=l342 lab=pdb}
+C {lab_pin.sym} 3520 1986 0 1 {name=l343 lab=VDD}
+C {lab_pin.sym} 3520 2016 0 1 {name=l344 lab=VDD}
+T {pre-bias onto pgate} 0 2486 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 2582 0 0 {name=MTGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 2552 0 1 {name=l345 lab=pgate}
+C {lab_pin.sym} 20 2582 0 0 {name=l346 lab=okb}
+C {lab_pin.sym} 60 2612 0 1 {name=l347 lab=pre}
+C {lab_pin.sym} 60 2582 0 1 {name=l348 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2582 0 0 {name=MTGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2612 0 1 {name=l349 lab=pgate}
+C {lab_pin.sym} 240 2582 0 0 {name=l350 lab=core_ok}
+C {lab_pin.sym} 280 2552 0 1 {name=l351 lab=pre}
+C {lab_pin.sym} 280 2582 0 1 {name=l352 lab=VDD}
+T {KICK leg, same target, twice the drive} 0 2872 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2968 0 0 {name=MPREK l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2998 0 1 {name=l353 lab=prek}
+C {lab_pin.sym} 20 2968 0 0 {name=l354 lab=prek}
+C {lab_pin.sym} 60 2938 0 1 {name=l355 lab=VDD}
+C {lab_pin.sym} 60 2968 0 1 {name=l356 lab=VDD}
+C {sg13g2_pr/rppd.sym} 260 2968 0 0 {name=RPREK0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 2938 0 1 {name=l357 lab=prek}
+C {lab_pin.sym} 260 2998 0 1 {name=l358 lab=k1}
+C {sg13g2_pr/rppd.sym} 480 2968 0 0 {name=RPREK1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2938 0 1 {name=l359 lab=k1}
+C {lab_pin.sym} 480 2998 0 1 {name=l360 lab=k2}
+C {sg13g2_pr/rppd.sym} 700 2968 0 0 {name=RPREK2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 2938 0 1 {name=l361 lab=k2}
+C {lab_pin.sym} 700 2998 0 1 {name=l362 lab=k3}
+C {sg13g2_pr/rppd.sym} 920 2968 0 0 {name=RPREK3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 2938 0 1 {name=l363 lab=k3}
+C {lab_pin.sym} 920 2998 0 1 {name=l364 lab=k4}
+C {sg13g2_pr/rppd.sym} 1140 2968 0 0 {name=RPREK4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2938 0 1 {name=l365 lab=k4}
+C {lab_pin.sym} 1140 2998 0 1 {name=l366 lab=k5}
+C {sg13g2_pr/rppd.sym} 1360 2968 0 0 {name=RPREK5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 2938 0 1 {name=l367 lab=k5}
+C {lab_pin.sym} 1360 2998 0 1 {name=l368 lab=k6}
+C {sg13g2_pr/rppd.sym} 1580 2968 0 0 {name=RPREK6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 2938 0 1 {name=l369 lab=k6}
+C {lab_pin.sym} 1580 2998 0 1 {name=l370 lab=k7}
+C {sg13g2_pr/rppd.sym} 1800 2968 0 0 {name=RPREK7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2938 0 1 {name=l371 lab=k7}
+C {lab_pin.sym} 1800 2998 0 1 {name=l372 lab=k8}
+C {sg13g2_pr/rppd.sym} 2020 2968 0 0 {name=RPREK8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2938 0 1 {name=l373 lab=k8}
+C {lab_pin.sym} 2020 2998 0 1 {name=l374 lab=k9}
+C {sg13g2_pr/rppd.sym} 2240 2968 0 0 {name=RPREK9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 2938 0 1 {name=l375 lab=k9}
+C {lab_pin.sym} 2240 2998 0 1 {name=l376 lab=k10}
+C {sg13g2_pr/rppd.sym} 2460 2968 0 0 {name=RPREK10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 2938 0 1 {name=l377 lab=k10}
+C {lab_pin.sym} 2460 2998 0 1 {name=l378 lab=k11}
+C {sg13g2_pr/rppd.sym} 2680 2968 0 0 {name=RPREK11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 2938 0 1 {name=l379 lab=k11}
+C {lab_pin.sym} 2680 2998 0 1 {name=l380 lab=k12}
+C {sg13g2_pr/rppd.sym} 2900 2968 0 0 {name=RPREK12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 2938 0 1 {name=l381 lab=k12}
+C {lab_pin.sym} 2900 2998 0 1 {name=l382 lab=k13}
+C {sg13g2_pr/rppd.sym} 3120 2968 0 0 {name=RPREK13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 2938 0 1 {name=l383 lab=k13}
+C {lab_pin.sym} 3120 2998 0 1 {name=l384 lab=k14}
+C {sg13g2_pr/rppd.sym} 3340 2968 0 0 {name=RPREK14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3340 2938 0 1 {name=l385 lab=k14}
+C {lab_pin.sym} 3340 2998 0 1 {name=l386 lab=k15}
+C {sg13g2_pr/rppd.sym} 40 3148 0 0 {name=RPREK15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 3118 0 1 {name=l387 lab=k15}
+C {lab_pin.sym} 40 3178 0 1 {name=l388 lab=k16}
+C {sg13g2_pr/rppd.sym} 260 3148 0 0 {name=RPREK16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 3118 0 1 {name=l389 lab=k16}
+C {lab_pin.sym} 260 3178 0 1 {name=l390 lab=k17}
+C {sg13g2_pr/rppd.sym} 480 3148 0 0 {name=RPREK17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 3118 0 1 {name=l391 lab=k17}
+C {lab_pin.sym} 480 3178 0 1 {name=l392 lab=k18}
+C {sg13g2_pr/rppd.sym} 700 3148 0 0 {name=RPREK18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 3118 0 1 {name=l393 lab=k18}
+C {lab_pin.sym} 700 3178 0 1 {name=l394 lab=k19}
+C {sg13g2_pr/rppd.sym} 920 3148 0 0 {name=RPREK19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 3118 0 1 {name=l395 lab=k19}
+C {lab_pin.sym} 920 3178 0 1 {name=l396 lab=k20}
+C {sg13g2_pr/rppd.sym} 1140 3148 0 0 {name=RPREK20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3118 0 1 {name=l397 lab=k20}
+C {lab_pin.sym} 1140 3178 0 1 {name=l398 lab=k21}
+C {sg13g2_pr/rppd.sym} 1360 3148 0 0 {name=RPREK21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 3118 0 1 {name=l399 lab=k21}
+C {lab_pin.sym} 1360 3178 0 1 {name=l400 lab=k22}
+C {sg13g2_pr/rppd.sym} 1580 3148 0 0 {name=RPREK22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 3118 0 1 {name=l401 lab=k22}
+C {lab_pin.sym} 1580 3178 0 1 {name=l402 lab=k23}
+C {sg13g2_pr/rppd.sym} 1800 3148 0 0 {name=RPREK23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 3118 0 1 {name=l403 lab=k23}
+C {lab_pin.sym} 1800 3178 0 1 {name=l404 lab=k24}
+C {sg13g2_pr/rppd.sym} 2020 3148 0 0 {name=RPREK24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 3118 0 1 {name=l405 lab=k24}
+C {lab_pin.sym} 2020 3178 0 1 {name=l406 lab=k25}
+C {sg13g2_pr/rppd.sym} 2240 3148 0 0 {name=RPREK25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 3118 0 1 {name=l407 lab=k25}
+C {lab_pin.sym} 2240 3178 0 1 {name=l408 lab=k26}
+C {sg13g2_pr/rppd.sym} 2460 3148 0 0 {name=RPREK26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 3118 0 1 {name=l409 lab=k26}
+C {lab_pin.sym} 2460 3178 0 1 {name=l410 lab=k27}
+C {sg13g2_pr/rppd.sym} 2680 3148 0 0 {name=RPREK27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2680 3118 0 1 {name=l411 lab=k27}
+C {lab_pin.sym} 2680 3178 0 1 {name=l412 lab=k28}
+C {sg13g2_pr/rppd.sym} 2900 3148 0 0 {name=RPREK28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 3118 0 1 {name=l413 lab=k28}
+C {lab_pin.sym} 2900 3178 0 1 {name=l414 lab=k29}
+C {sg13g2_pr/rppd.sym} 3120 3148 0 0 {name=RPREK29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 3118 0 1 {name=l415 lab=k29}
+C {lab_pin.sym} 3120 3178 0 1 {name=l416 lab=k30}
+C {sg13g2_pr/rppd.sym} 3340 3148 0 0 {name=RPREK30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3340 3118 0 1 {name=l417 lab=k30}
+C {lab_pin.sym} 3340 3178 0 1 {name=l418 lab=k31}
+C {sg13g2_pr/rppd.sym} 40 3328 0 0 {name=RPREK31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 3298 0 1 {name=l419 lab=k31}
+C {lab_pin.sym} 40 3358 0 1 {name=l420 lab=ken}
+T {KICK leg enable} 0 3618 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3714 0 0 {name=MKEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 3684 0 1 {name=l421 lab=ken}
+C {lab_pin.sym} 20 3714 0 0 {name=l422 lab=KICK}
+C {lab_pin.sym} 60 3744 0 1 {name=l423 lab=ken2}
+C {lab_pin.sym} 60 3714 0 1 {name=l424 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3714 0 0 {name=MKEN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3684 0 1 {name=l425 lab=ken2}
+C {lab_pin.sym} 240 3714 0 0 {name=l426 lab=okb}
+C {lab_pin.sym} 280 3744 0 1 {name=l427 lab=pen2}
+C {lab_pin.sym} 280 3714 0 1 {name=l428 lab=VSS}
+T {string end to VDD while off, so no node of
+it floats} 560 3618 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3740 0 0 {name=MKCL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3770 0 1 {name=l429 lab=ken}
+C {lab_pin.sym} 580 3740 0 0 {name=l430 lab=KICK}
+C {lab_pin.sym} 620 3710 0 1 {name=l431 lab=VDD}
+C {lab_pin.sym} 620 3740 0 1 {name=l432 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 3740 0 0 {name=MKCL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 3770 0 1 {name=l433 lab=ken}
+C {lab_pin.sym} 800 3740 0 0 {name=l434 lab=okb}
+C {lab_pin.sym} 840 3710 0 1 {name=l435 lab=VDD}
+C {lab_pin.sym} 840 3740 0 1 {name=l436 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3740 0 0 {name=MKCL3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3770 0 1 {name=l437 lab=ken}
+C {lab_pin.sym} 1020 3740 0 0 {name=l438 lab=pdb}
+C {lab_pin.sym} 1060 3710 0 1 {name=l439 lab=VDD}
+C {lab_pin.sym} 1060 3740 0 1 {name=l440 lab=VDD}
+T {KICK leg onto pre} 1340 3618 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 3714 0 0 {name=MKTG l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 3684 0 1 {name=l441 lab=prek}
+C {lab_pin.sym} 1360 3714 0 0 {name=l442 lab=KICK}
+C {lab_pin.sym} 1400 3744 0 1 {name=l443 lab=pre}
+C {lab_pin.sym} 1400 3714 0 1 {name=l444 lab=VSS}
+T {estimated wire loads} 1680 3618 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 3714 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1720 3684 0 1 {name=l445 lab=rep}
+C {lab_pin.sym} 1720 3744 0 1 {name=l446 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1880 3714 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1880 3684 0 1 {name=l447 lab=out}
+C {lab_pin.sym} 1880 3744 0 1 {name=l448 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2040 3714 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2040 3684 0 1 {name=l449 lab=xa}
+C {lab_pin.sym} 2040 3744 0 1 {name=l450 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 3714 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2200 3684 0 1 {name=l451 lab=xr}
+C {lab_pin.sym} 2200 3744 0 1 {name=l452 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2360 3714 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2360 3684 0 1 {name=l453 lab=tail}
+C {lab_pin.sym} 2360 3744 0 1 {name=l454 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2520 3714 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2520 3684 0 1 {name=l455 lab=core_ok}
+C {lab_pin.sym} 2520 3744 0 1 {name=l456 lab=VSS}
