@@ -7,15 +7,16 @@ SIZES = {  # w, l, ng
     "MNINP": ("15u", "10u", 3), "MNINN": ("15u", "10u", 3),
     "MPDIODE": ("7.2u", "6u", 1), "MPLOAD": ("7.2u", "6u", 1),
     "MPOUT": ("40u", "0.5u", 8), "MPSER": ("3.36u", "0.3u", 1), "MPPDOUTP": ("0.3u", "0.3u", 1),
-    "MPOUTB": ("97u", "0.5u", 19),
-    "MPBSER": ("8u", "0.3u", 2), "MPBPARK": ("0.3u", "0.3u", 1),
-    "MNSINKB": ("60u", "2u", 60),
-    "MPOSW": ("4u", "0.5u", 1),
-    "MPDSW": ("4u", "0.13u", 1), "MPOPARK": ("0.3u", "1u", 1),
-    "MNBSW": ("0.5u", "0.13u", 1), "MNBPARK": ("0.3u", "1u", 1), "MNDSW": ("4u", "0.13u", 1),
-    "MNDPARK": ("0.3u", "0.5u", 1),
-    "MPINV1": ("1u", "0.13u", 1), "MNINV1": ("0.5u", "0.13u", 1), "MPINV2": ("1u", "0.3u", 1),
-    "MNINV2": ("0.5u", "0.13u", 1),
+    "MNTAILS": ("2u", "2u", 2),
+    "MNINPS": ("2u", "1u", 1), "MNINNS": ("2u", "1u", 1),
+    "MPDIODES": ("2u", "2u", 1), "MPMIRS": ("4u", "2u", 2),
+    "MPRECT": ("1u", "2u", 1), "MPCOPY": ("1u", "2u", 1),
+    "MNSDIODE": ("0.3u", "0.13u", 1), "MNSBLEED": ("0.15u", "10u", 1),
+    "MNSOUT": ("2u", "0.13u", 1), "MNSOUT2": ("2u", "0.13u", 1), "MNSSW": ("2u", "0.13u", 1),
+    "MPGSW": ("0.5u", "0.13u", 1), "MPGDUMMY": ("0.25u", "0.13u", 1), "MNGPARK": ("0.3u", "1u", 1),
+    "MNGSWN": ("0.3u", "0.13u", 1), "MPGSWN": ("0.5u", "0.13u", 1), "MNGPARKN": ("0.3u", "1u", 1),
+    "MNBSW": ("0.3u", "0.13u", 1), "MNBDUMMY": ("0.15u", "0.13u", 1), "MNBPARK": ("0.3u", "1u", 1),
+    "MPINV1": ("1u", "0.13u", 1), "MNINV1": ("0.5u", "0.13u", 1),
     "MNSENSE": ("2u", "2u", 2), "MPSENSE": ("0.15u", "20u", 1), "MNSENSEPD": ("0.3u", "0.13u", 1),
     "MPSINV": ("0.3u", "0.3u", 1), "MNSINV": ("0.3u", "0.13u", 1), "MPHOLD": ("0.3u", "1u", 1),
     "MNPDBIAS": ("0.5u", "0.13u", 1), "MPPDTAIL": ("0.5u", "0.13u", 1), "MPPDX": ("0.3u", "1u", 1),
@@ -45,33 +46,39 @@ SECTIONS = [
     ]),
     ("output stage, gm near 0.5 mS for 100 pF", [
         ("MPOUT", "pmos", "outp x VDD VDD", "moderate inversion, gm near 0.5 mS"),
-        ("MPSER", "pmos", "out pd outp VDD", "MPBSER scaled, equal drop keeps density"),
+        ("MPSER", "pmos", "out pd outp VDD", "off in power-down, drop near 0.17 V"),
         ("MPPDOUTP", "pmos", "outp pdb VDD VDD", "weak, stack node to VDD"),
     ]),
-    ("boost fingers of the output stage alone, at the normal density", [
-        ("MPOUTB", "pmos", "obp oboost VDD VDD", "MPOUT density with 25 uA sink and 6 uA load"),
-        ("MPBSER", "pmos", "obout fastchg_b obp VDD", "stacks MPOUTB leakage, drop under 0.15 V"),
-        ("MPBPARK", "pmos", "obp fastchg_d VDD VDD", "weak, idle drain to VDD"),
+    ("slew enhancer, a pair whose mirror is two to one, so its output is off within 25 mV of balance", [
+        ("MNTAILS", "nmos", "stail nboost VSS VSS", "two units, on only with FASTCHG"),
+        ("MNINPS", "nmos", "srect gslew stail VSS", "2 um2, its offset only moves the threshold"),
+        ("MNINNS", "nmos", "sdiode gslewn stail VSS", "matches MNINPS"),
+        ("MPDIODES", "pmos", "sdiode sdiode VDD VDD", "one unit"),
+        ("MPMIRS", "pmos", "srect sdiode VDD VDD", "two units, holds srect at VDD near balance"),
+        ("MPRECT", "pmos", "srect srect VDD VDD", "takes the excess of MNINPS, narrow against leakage"),
+        ("MPCOPY", "pmos", "ssink srect VDD VDD", "matches MPRECT"),
+        ("MNSDIODE", "nmos", "ssink ssink VSS VSS", "short, leaks least at fast_hot"),
+        ("MNSBLEED", "nmos", "ssink ibias VSS VSS", "near 35 nA, holds ssink at VSS against MPCOPY leakage"),
+        ("MNSOUT", "nmos", "x ssink smid VSS", "stacked with MNSOUT2, 3 nA into x at fast_hot"),
+        ("MNSOUT2", "nmos", "smid ssink sfoot VSS", "pair is three times MNSDIODE, 7 uA out of x"),
+        ("MNSSW", "nmos", "sfoot fastchg VSS VSS", "third in the stack without FASTCHG"),
     ]),
-    ("boost sink, drain isolated by MNDSW; the first stage is not boosted, so its tail never steps under vbg", [
-        ("MNSINKB", "nmos", "obout nboost VSS VSS", "sixty units, matches MPOUTB"),
+    ("slew enhancer gates, parked on fastchg so the parks are reverse biased while boosted", [
+        ("MPGSW", "pmos", "gslew fastchg_b inp VDD", "PMOS alone, no leakage from vbg when off"),
+        ("MPGDUMMY", "pmos", "inp fastchg inp VDD", "half of MPGSW, takes back its charge on vbg"),
+        ("MNGPARK", "nmos", "gslew fastchg_b fastchg VSS", "long, on after MPGSW opens"),
+        ("MNGSWN", "nmos", "gslewn fastchg inn VSS", "small, VREF is driven"),
+        ("MPGSWN", "pmos", "gslewn fastchg_b inn VDD", "matches MPGSW"),
+        ("MNGPARKN", "nmos", "gslewn fastchg_b fastchg VSS", "matches MNGPARK"),
     ]),
-    ("boost switches, park pulls of 1u length set the release timing", [
-        ("MPOSW", "pmos", "oboost fastchg_b x VDD", "its charge on x offsets the mirror transient at release"),
-        ("MPDSW", "pmos", "obout fastchg_b out VDD", "matches MNDSW, keeps obout on out until MPBSER opens"),
-        ("MPOPARK", "pmos", "oboost fastchg_d VDD VDD", "weak, after MPOSW opens"),
+    ("slew enhancer tail bias, switched from ibias", [
+        ("MNBSW", "nmos", "nboost fastchg ibias VSS", "small, its charge on ibias moves the 23 uA sink"),
+        ("MNBDUMMY", "nmos", "ibias fastchg_b ibias VSS", "half of MNBSW, takes back its charge"),
+        ("MNBPARK", "nmos", "nboost fastchg_b VSS VSS", "weak, tail fades after MPGSW opens"),
     ]),
-    ("boost switches, MNDSW opens first on the raw fastchg edge", [
-        ("MNBSW", "nmos", "nboost fastchg ibias VSS", "small, little charge on ibias"),
-        ("MNBPARK", "nmos", "nboost fastchg_b VSS VSS", "weak, tail off with the load"),
-        ("MNDSW", "nmos", "obout fastchg out VSS", "small, little charge on out"),
-        ("MNDPARK", "nmos", "obout fastchg_b VSS VSS", "weak, parks isolated drains"),
-    ]),
-    ("fastchg complement and delayed copy", [
+    ("fastchg complement", [
         ("MPINV1", "pmos", "fastchg_b fastchg VDD VDD", "minimum inverter"),
         ("MNINV1", "nmos", "fastchg_b fastchg VSS VSS", "minimum inverter"),
-        ("MPINV2", "pmos", "fastchg_d fastchg_b VDD VDD", "0.3u against leakage"),
-        ("MNINV2", "nmos", "fastchg_d fastchg_b VSS VSS", "minimum inverter"),
     ]),
     ("bias detector, MPHOLD keeps MPOUT off until ibias flows", [
         ("MNSENSE", "nmos", "sense ibias VSS VSS", "mirrors the ibias diode one to one"),
@@ -90,8 +97,8 @@ SECTIONS = [
 ]
 
 WIRE_LOADS = [("x", "10f"), ("mirror", "5f"), ("tail", "5f"), ("ibias", "10f"),
-              ("nboost", "5f"), ("obout", "5f"), ("oboost", "5f"),
-              ("obp", "5f"), ("outp", "5f"), ("sense", "2f")]
+              ("nboost", "5f"), ("outp", "5f"), ("sense", "2f"), ("gslew", "5f"),
+              ("gslewn", "5f"), ("stail", "5f"), ("srect", "5f"), ("sdiode", "5f"), ("ssink", "5f"), ("smid", "2f")]
 
 
 def output_buffer(sizes):
@@ -114,7 +121,7 @@ def output_buffer(sizes):
     s.group("Cc near 5 pF, sets GBW near 350 kHz")
     s.cmim("CC", "comp", "out", w, l)
 
-    s.wire_loads(WIRE_LOADS, columns=11)
+    s.wire_loads(WIRE_LOADS, columns=12)
     s.save()
 
 

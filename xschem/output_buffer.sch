@@ -72,223 +72,284 @@ C {lab_pin.sym} 60 1024 0 1 {name=l42 lab=outp}
 C {lab_pin.sym} 20 994 0 0 {name=l43 lab=x}
 C {lab_pin.sym} 60 964 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 60 994 0 1 {name=l45 lab=VDD}
-T {MPBSER scaled, equal drop keeps density} 358 898 0 0 0.2 0.2 {}
+T {off in power-down, drop near 0.17 V} 358 898 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 398 994 0 0 {name=MPSER l=0.3u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 418 1024 0 1 {name=l46 lab=out}
 C {lab_pin.sym} 378 994 0 0 {name=l47 lab=pd}
 C {lab_pin.sym} 418 964 0 1 {name=l48 lab=outp}
 C {lab_pin.sym} 418 994 0 1 {name=l49 lab=VDD}
-T {weak, stack node to VDD} 751 898 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 791 994 0 0 {name=MPPDOUTP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 811 1024 0 1 {name=l50 lab=outp}
-C {lab_pin.sym} 771 994 0 0 {name=l51 lab=pdb}
-C {lab_pin.sym} 811 964 0 1 {name=l52 lab=VDD}
-C {lab_pin.sym} 811 994 0 1 {name=l53 lab=VDD}
-T {boost fingers of the output stage alone, at the normal density} 0 1284 0 0 0.3 0.3 {}
-T {MPOUT density with 25 uA sink and 6 uA load} 0 1344 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1440 0 0 {name=MPOUTB l=0.5u w=97u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1470 0 1 {name=l54 lab=obp}
-C {lab_pin.sym} 20 1440 0 0 {name=l55 lab=oboost}
-C {lab_pin.sym} 60 1410 0 1 {name=l56 lab=VDD}
-C {lab_pin.sym} 60 1440 0 1 {name=l57 lab=VDD}
-T {stacks MPOUTB leakage, drop under 0.15 V} 421 1344 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 461 1440 0 0 {name=MPBSER l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 481 1470 0 1 {name=l58 lab=obout}
-C {lab_pin.sym} 441 1440 0 0 {name=l59 lab=fastchg_b}
-C {lab_pin.sym} 481 1410 0 1 {name=l60 lab=obp}
-C {lab_pin.sym} 481 1440 0 1 {name=l61 lab=VDD}
-T {weak, idle drain to VDD} 821 1344 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 861 1440 0 0 {name=MPBPARK l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 881 1470 0 1 {name=l62 lab=obp}
-C {lab_pin.sym} 841 1440 0 0 {name=l63 lab=fastchg_d}
-C {lab_pin.sym} 881 1410 0 1 {name=l64 lab=VDD}
-C {lab_pin.sym} 881 1440 0 1 {name=l65 lab=VDD}
-T {boost sink, drain isolated by MNDSW; the first stage is not boosted, so its tail never steps under vbg} 0 1730 0 0 0.3 0.3 {}
-T {sixty units, matches MPOUTB} 0 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1886 0 0 {name=MNSINKB l=2u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1856 0 1 {name=l66 lab=obout}
-C {lab_pin.sym} 20 1886 0 0 {name=l67 lab=nboost}
-C {lab_pin.sym} 60 1916 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 60 1886 0 1 {name=l69 lab=VSS}
-T {boost switches, park pulls of 1u length set the release timing} 0 2176 0 0 0.3 0.3 {}
-T {its charge on x offsets the mirror transient
-at release} 0 2236 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 2358 0 0 {name=MPOSW l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2388 0 1 {name=l70 lab=oboost}
-C {lab_pin.sym} 20 2358 0 0 {name=l71 lab=fastchg_b}
-C {lab_pin.sym} 60 2328 0 1 {name=l72 lab=x}
-C {lab_pin.sym} 60 2358 0 1 {name=l73 lab=VDD}
-T {matches MNDSW, keeps obout on out until
-MPBSER opens} 428 2236 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 468 2358 0 0 {name=MPDSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 488 2388 0 1 {name=l74 lab=obout}
-C {lab_pin.sym} 448 2358 0 0 {name=l75 lab=fastchg_b}
-C {lab_pin.sym} 488 2328 0 1 {name=l76 lab=out}
-C {lab_pin.sym} 488 2358 0 1 {name=l77 lab=VDD}
-T {weak, after MPOSW opens} 821 2236 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 861 2332 0 0 {name=MPOPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 881 2362 0 1 {name=l78 lab=oboost}
-C {lab_pin.sym} 841 2332 0 0 {name=l79 lab=fastchg_d}
-C {lab_pin.sym} 881 2302 0 1 {name=l80 lab=VDD}
-C {lab_pin.sym} 881 2332 0 1 {name=l81 lab=VDD}
-T {boost switches, MNDSW opens first on the raw fastchg edge} 0 2648 0 0 0.3 0.3 {}
-T {small, little charge on ibias} 0 2708 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 2804 0 0 {name=MNBSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 2774 0 1 {name=l82 lab=nboost}
-C {lab_pin.sym} 20 2804 0 0 {name=l83 lab=fastchg}
-C {lab_pin.sym} 60 2834 0 1 {name=l84 lab=ibias}
-C {lab_pin.sym} 60 2804 0 1 {name=l85 lab=VSS}
-T {weak, tail off with the load} 340 2708 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 2804 0 0 {name=MNBPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 2774 0 1 {name=l86 lab=nboost}
-C {lab_pin.sym} 360 2804 0 0 {name=l87 lab=fastchg_b}
-C {lab_pin.sym} 400 2834 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 400 2804 0 1 {name=l89 lab=VSS}
-T {small, little charge on out} 680 2708 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2804 0 0 {name=MNDSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2774 0 1 {name=l90 lab=obout}
-C {lab_pin.sym} 700 2804 0 0 {name=l91 lab=fastchg}
-C {lab_pin.sym} 740 2834 0 1 {name=l92 lab=out}
-C {lab_pin.sym} 740 2804 0 1 {name=l93 lab=VSS}
-T {weak, parks isolated drains} 1020 2708 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 2804 0 0 {name=MNDPARK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 2774 0 1 {name=l94 lab=obout}
-C {lab_pin.sym} 1040 2804 0 0 {name=l95 lab=fastchg_b}
-C {lab_pin.sym} 1080 2834 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 1080 2804 0 1 {name=l97 lab=VSS}
-T {fastchg complement and delayed copy} 0 3094 0 0 0.3 0.3 {}
-T {minimum inverter} 0 3154 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3250 0 0 {name=MPINV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 3280 0 1 {name=l98 lab=fastchg_b}
-C {lab_pin.sym} 20 3250 0 0 {name=l99 lab=fastchg}
-C {lab_pin.sym} 60 3220 0 1 {name=l100 lab=VDD}
-C {lab_pin.sym} 60 3250 0 1 {name=l101 lab=VDD}
-T {minimum inverter} 340 3154 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 3250 0 0 {name=MNINV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 3220 0 1 {name=l102 lab=fastchg_b}
-C {lab_pin.sym} 360 3250 0 0 {name=l103 lab=fastchg}
-C {lab_pin.sym} 400 3280 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 400 3250 0 1 {name=l105 lab=VSS}
-T {0.3u against leakage} 680 3154 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3250 0 0 {name=MPINV2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 3280 0 1 {name=l106 lab=fastchg_d}
-C {lab_pin.sym} 700 3250 0 0 {name=l107 lab=fastchg_b}
-C {lab_pin.sym} 740 3220 0 1 {name=l108 lab=VDD}
-C {lab_pin.sym} 740 3250 0 1 {name=l109 lab=VDD}
-T {minimum inverter} 1020 3154 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3250 0 0 {name=MNINV2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 3220 0 1 {name=l110 lab=fastchg_d}
-C {lab_pin.sym} 1040 3250 0 0 {name=l111 lab=fastchg_b}
-C {lab_pin.sym} 1080 3280 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1080 3250 0 1 {name=l113 lab=VSS}
-T {bias detector, MPHOLD keeps MPOUT off until ibias flows} 0 3540 0 0 0.3 0.3 {}
-T {mirrors the ibias diode one to one} 0 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 3696 0 0 {name=MNSENSE l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 3666 0 1 {name=l114 lab=sense}
-C {lab_pin.sym} 20 3696 0 0 {name=l115 lab=ibias}
-C {lab_pin.sym} 60 3726 0 1 {name=l116 lab=VSS}
-C {lab_pin.sym} 60 3696 0 1 {name=l117 lab=VSS}
-T {long, 0.13 to 0.29 uA sets the trip} 358 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 398 3696 0 0 {name=MPSENSE l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 418 3726 0 1 {name=l118 lab=sense}
-C {lab_pin.sym} 378 3696 0 0 {name=l119 lab=pd}
-C {lab_pin.sym} 418 3666 0 1 {name=l120 lab=VDD}
-C {lab_pin.sym} 418 3696 0 1 {name=l121 lab=VDD}
-T {sense low in power-down} 723 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 763 3696 0 0 {name=MNSENSEPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 783 3666 0 1 {name=l122 lab=sense}
-C {lab_pin.sym} 743 3696 0 0 {name=l123 lab=pd}
-C {lab_pin.sym} 783 3726 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 783 3696 0 1 {name=l125 lab=VSS}
-T {0.3u against leakage} 1063 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1103 3696 0 0 {name=MPSINV l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1123 3726 0 1 {name=l126 lab=hold}
-C {lab_pin.sym} 1083 3696 0 0 {name=l127 lab=sense}
-C {lab_pin.sym} 1123 3666 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 1123 3696 0 1 {name=l129 lab=VDD}
-T {short NMOS leaks least} 1403 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1443 3696 0 0 {name=MNSINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1463 3666 0 1 {name=l130 lab=hold}
-C {lab_pin.sym} 1423 3696 0 0 {name=l131 lab=sense}
-C {lab_pin.sym} 1463 3726 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 1463 3696 0 1 {name=l133 lab=VSS}
-T {long, under 1 nA into x at fast_hot} 1743 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1783 3696 0 0 {name=MPHOLD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1803 3726 0 1 {name=l134 lab=x}
-C {lab_pin.sym} 1763 3696 0 0 {name=l135 lab=hold}
-C {lab_pin.sym} 1803 3666 0 1 {name=l136 lab=VDD}
-C {lab_pin.sym} 1803 3696 0 1 {name=l137 lab=VDD}
-T {power-down clamps, tail to VDD keeps the pair out of leakage} 0 3986 0 0 0.3 0.3 {}
-T {minimum switch} 0 4046 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 4142 0 0 {name=MNPDBIAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 4112 0 1 {name=l138 lab=ibias}
-C {lab_pin.sym} 20 4142 0 0 {name=l139 lab=pd}
-C {lab_pin.sym} 60 4172 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 60 4142 0 1 {name=l141 lab=VSS}
-T {minimum switch} 340 4046 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 4142 0 0 {name=MPPDTAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 4172 0 1 {name=l142 lab=tail}
-C {lab_pin.sym} 360 4142 0 0 {name=l143 lab=pdb}
-C {lab_pin.sym} 400 4112 0 1 {name=l144 lab=VDD}
-C {lab_pin.sym} 400 4142 0 1 {name=l145 lab=VDD}
-T {long, like MPHOLD} 680 4046 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 4142 0 0 {name=MPPDX l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 4172 0 1 {name=l146 lab=x}
-C {lab_pin.sym} 700 4142 0 0 {name=l147 lab=pdb}
-C {lab_pin.sym} 740 4112 0 1 {name=l148 lab=VDD}
-C {lab_pin.sym} 740 4142 0 1 {name=l149 lab=VDD}
-T {minimum switch} 1020 4046 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 4142 0 0 {name=MPPDMIR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 4172 0 1 {name=l150 lab=mirror}
-C {lab_pin.sym} 1040 4142 0 0 {name=l151 lab=pdb}
-C {lab_pin.sym} 1080 4112 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 1080 4142 0 1 {name=l153 lab=VDD}
-T {Miller compensation} 0 4432 0 0 0.3 0.3 {}
-T {nulling resistor near 2/gm2, 4 rppd units} 0 4492 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 4588 0 0 {name=RZ1 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 4558 0 1 {name=l154 lab=x}
-C {lab_pin.sym} 40 4618 0 1 {name=l155 lab=rz1}
-C {sg13g2_pr/rppd.sym} 200 4588 0 0 {name=RZ2 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4558 0 1 {name=l156 lab=rz1}
-C {lab_pin.sym} 200 4618 0 1 {name=l157 lab=rz2}
-C {sg13g2_pr/rppd.sym} 360 4588 0 0 {name=RZ3 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 4558 0 1 {name=l158 lab=rz2}
-C {lab_pin.sym} 360 4618 0 1 {name=l159 lab=rz3}
-C {sg13g2_pr/rppd.sym} 520 4588 0 0 {name=RZ4 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4558 0 1 {name=l160 lab=rz3}
-C {lab_pin.sym} 520 4618 0 1 {name=l161 lab=comp}
-T {Cc near 5 pF, sets GBW near 350 kHz} 760 4492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 4588 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 4558 0 1 {name=l162 lab=comp}
-C {lab_pin.sym} 800 4618 0 1 {name=l163 lab=out}
-T {estimated wire loads} 1125 4492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1165 4588 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1165 4558 0 1 {name=l164 lab=x}
-C {lab_pin.sym} 1165 4618 0 1 {name=l165 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1325 4588 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1325 4558 0 1 {name=l166 lab=mirror}
-C {lab_pin.sym} 1325 4618 0 1 {name=l167 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1485 4588 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1485 4558 0 1 {name=l168 lab=tail}
-C {lab_pin.sym} 1485 4618 0 1 {name=l169 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1645 4588 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1645 4558 0 1 {name=l170 lab=ibias}
-C {lab_pin.sym} 1645 4618 0 1 {name=l171 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1805 4588 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1805 4558 0 1 {name=l172 lab=nboost}
-C {lab_pin.sym} 1805 4618 0 1 {name=l173 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1965 4588 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1965 4558 0 1 {name=l174 lab=obout}
-C {lab_pin.sym} 1965 4618 0 1 {name=l175 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2125 4588 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2125 4558 0 1 {name=l176 lab=oboost}
-C {lab_pin.sym} 2125 4618 0 1 {name=l177 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2285 4588 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2285 4558 0 1 {name=l178 lab=obp}
-C {lab_pin.sym} 2285 4618 0 1 {name=l179 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2445 4588 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2445 4558 0 1 {name=l180 lab=outp}
-C {lab_pin.sym} 2445 4618 0 1 {name=l181 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2605 4588 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2605 4558 0 1 {name=l182 lab=sense}
-C {lab_pin.sym} 2605 4618 0 1 {name=l183 lab=VSS}
+T {weak, stack node to VDD} 723 898 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 763 994 0 0 {name=MPPDOUTP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 783 1024 0 1 {name=l50 lab=outp}
+C {lab_pin.sym} 743 994 0 0 {name=l51 lab=pdb}
+C {lab_pin.sym} 783 964 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 783 994 0 1 {name=l53 lab=VDD}
+T {slew enhancer, a pair whose mirror is two to one, so its output is off within 25 mV of balance} 0 1284 0 0 0.3 0.3 {}
+T {two units, on only with FASTCHG} 0 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1440 0 0 {name=MNTAILS l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1410 0 1 {name=l54 lab=stail}
+C {lab_pin.sym} 20 1440 0 0 {name=l55 lab=nboost}
+C {lab_pin.sym} 60 1470 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 60 1440 0 1 {name=l57 lab=VSS}
+T {2 um2, its offset only moves the threshold} 340 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1440 0 0 {name=MNINPS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 1410 0 1 {name=l58 lab=srect}
+C {lab_pin.sym} 360 1440 0 0 {name=l59 lab=gslew}
+C {lab_pin.sym} 400 1470 0 1 {name=l60 lab=stail}
+C {lab_pin.sym} 400 1440 0 1 {name=l61 lab=VSS}
+T {matches MNINPS} 754 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 794 1440 0 0 {name=MNINNS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 814 1410 0 1 {name=l62 lab=sdiode}
+C {lab_pin.sym} 774 1440 0 0 {name=l63 lab=gslewn}
+C {lab_pin.sym} 814 1470 0 1 {name=l64 lab=stail}
+C {lab_pin.sym} 814 1440 0 1 {name=l65 lab=VSS}
+T {one unit} 1094 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1134 1440 0 0 {name=MPDIODES l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1154 1470 0 1 {name=l66 lab=sdiode}
+C {lab_pin.sym} 1114 1440 0 0 {name=l67 lab=sdiode}
+C {lab_pin.sym} 1154 1410 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 1154 1440 0 1 {name=l69 lab=VDD}
+T {two units, holds srect at VDD near balance} 1434 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1474 1440 0 0 {name=MPMIRS l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1494 1470 0 1 {name=l70 lab=srect}
+C {lab_pin.sym} 1454 1440 0 0 {name=l71 lab=sdiode}
+C {lab_pin.sym} 1494 1410 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 1494 1440 0 1 {name=l73 lab=VDD}
+T {takes the excess of MNINPS, narrow against
+leakage} 1848 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1888 1466 0 0 {name=MPRECT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1908 1496 0 1 {name=l74 lab=srect}
+C {lab_pin.sym} 1868 1466 0 0 {name=l75 lab=srect}
+C {lab_pin.sym} 1908 1436 0 1 {name=l76 lab=VDD}
+C {lab_pin.sym} 1908 1466 0 1 {name=l77 lab=VDD}
+T {matches MPRECT} 2262 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2302 1440 0 0 {name=MPCOPY l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2322 1470 0 1 {name=l78 lab=ssink}
+C {lab_pin.sym} 2282 1440 0 0 {name=l79 lab=srect}
+C {lab_pin.sym} 2322 1410 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 2322 1440 0 1 {name=l81 lab=VDD}
+T {short, leaks least at fast_hot} 2602 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2642 1440 0 0 {name=MNSDIODE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2662 1410 0 1 {name=l82 lab=ssink}
+C {lab_pin.sym} 2622 1440 0 0 {name=l83 lab=ssink}
+C {lab_pin.sym} 2662 1470 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 2662 1440 0 1 {name=l85 lab=VSS}
+T {near 35 nA, holds ssink at VSS against
+MPCOPY leakage} 2942 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2982 1466 0 0 {name=MNSBLEED l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3002 1436 0 1 {name=l86 lab=ssink}
+C {lab_pin.sym} 2962 1466 0 0 {name=l87 lab=ibias}
+C {lab_pin.sym} 3002 1496 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 3002 1466 0 1 {name=l89 lab=VSS}
+T {stacked with MNSOUT2, 3 nA into x at
+fast_hot} 3328 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3368 1466 0 0 {name=MNSOUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3388 1436 0 1 {name=l90 lab=x}
+C {lab_pin.sym} 3348 1466 0 0 {name=l91 lab=ssink}
+C {lab_pin.sym} 3388 1496 0 1 {name=l92 lab=smid}
+C {lab_pin.sym} 3388 1466 0 1 {name=l93 lab=VSS}
+T {pair is three times MNSDIODE, 7 uA out of x} 0 1756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1852 0 0 {name=MNSOUT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1822 0 1 {name=l94 lab=smid}
+C {lab_pin.sym} 20 1852 0 0 {name=l95 lab=ssink}
+C {lab_pin.sym} 60 1882 0 1 {name=l96 lab=sfoot}
+C {lab_pin.sym} 60 1852 0 1 {name=l97 lab=VSS}
+T {third in the stack without FASTCHG} 421 1756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 461 1852 0 0 {name=MNSSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 481 1822 0 1 {name=l98 lab=sfoot}
+C {lab_pin.sym} 441 1852 0 0 {name=l99 lab=fastchg}
+C {lab_pin.sym} 481 1882 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 481 1852 0 1 {name=l101 lab=VSS}
+T {slew enhancer gates, parked on fastchg so the parks are reverse biased while boosted} 0 2142 0 0 0.3 0.3 {}
+T {PMOS alone, no leakage from vbg when off} 0 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 2298 0 0 {name=MPGSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2328 0 1 {name=l102 lab=gslew}
+C {lab_pin.sym} 20 2298 0 0 {name=l103 lab=fastchg_b}
+C {lab_pin.sym} 60 2268 0 1 {name=l104 lab=inp}
+C {lab_pin.sym} 60 2298 0 1 {name=l105 lab=VDD}
+T {half of MPGSW, takes back its charge on vbg} 400 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2298 0 0 {name=MPGDUMMY l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2328 0 1 {name=l106 lab=inp}
+C {lab_pin.sym} 420 2298 0 0 {name=l107 lab=fastchg}
+C {lab_pin.sym} 460 2268 0 1 {name=l108 lab=inp}
+C {lab_pin.sym} 460 2298 0 1 {name=l109 lab=VDD}
+T {long, on after MPGSW opens} 821 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 861 2298 0 0 {name=MNGPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 881 2268 0 1 {name=l110 lab=gslew}
+C {lab_pin.sym} 841 2298 0 0 {name=l111 lab=fastchg_b}
+C {lab_pin.sym} 881 2328 0 1 {name=l112 lab=fastchg}
+C {lab_pin.sym} 881 2298 0 1 {name=l113 lab=VSS}
+T {small, VREF is driven} 1161 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1201 2298 0 0 {name=MNGSWN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1221 2268 0 1 {name=l114 lab=gslewn}
+C {lab_pin.sym} 1181 2298 0 0 {name=l115 lab=fastchg}
+C {lab_pin.sym} 1221 2328 0 1 {name=l116 lab=inn}
+C {lab_pin.sym} 1221 2298 0 1 {name=l117 lab=VSS}
+T {matches MPGSW} 1501 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1541 2298 0 0 {name=MPGSWN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1561 2328 0 1 {name=l118 lab=gslewn}
+C {lab_pin.sym} 1521 2298 0 0 {name=l119 lab=fastchg_b}
+C {lab_pin.sym} 1561 2268 0 1 {name=l120 lab=inn}
+C {lab_pin.sym} 1561 2298 0 1 {name=l121 lab=VDD}
+T {matches MNGPARK} 1841 2202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1881 2298 0 0 {name=MNGPARKN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1901 2268 0 1 {name=l122 lab=gslewn}
+C {lab_pin.sym} 1861 2298 0 0 {name=l123 lab=fastchg_b}
+C {lab_pin.sym} 1901 2328 0 1 {name=l124 lab=fastchg}
+C {lab_pin.sym} 1901 2298 0 1 {name=l125 lab=VSS}
+T {slew enhancer tail bias, switched from ibias} 0 2588 0 0 0.3 0.3 {}
+T {small, its charge on ibias moves the 23 uA
+sink} 0 2648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 2770 0 0 {name=MNBSW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 2740 0 1 {name=l126 lab=nboost}
+C {lab_pin.sym} 20 2770 0 0 {name=l127 lab=fastchg}
+C {lab_pin.sym} 60 2800 0 1 {name=l128 lab=ibias}
+C {lab_pin.sym} 60 2770 0 1 {name=l129 lab=VSS}
+T {half of MNBSW, takes back its charge} 414 2648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 454 2744 0 0 {name=MNBDUMMY l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 474 2714 0 1 {name=l130 lab=ibias}
+C {lab_pin.sym} 434 2744 0 0 {name=l131 lab=fastchg_b}
+C {lab_pin.sym} 474 2774 0 1 {name=l132 lab=ibias}
+C {lab_pin.sym} 474 2744 0 1 {name=l133 lab=VSS}
+T {weak, tail fades after MPGSW opens} 786 2648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 826 2744 0 0 {name=MNBPARK l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 846 2714 0 1 {name=l134 lab=nboost}
+C {lab_pin.sym} 806 2744 0 0 {name=l135 lab=fastchg_b}
+C {lab_pin.sym} 846 2774 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 846 2744 0 1 {name=l137 lab=VSS}
+T {fastchg complement} 0 3060 0 0 0.3 0.3 {}
+T {minimum inverter} 0 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3216 0 0 {name=MPINV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 3246 0 1 {name=l138 lab=fastchg_b}
+C {lab_pin.sym} 20 3216 0 0 {name=l139 lab=fastchg}
+C {lab_pin.sym} 60 3186 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 60 3216 0 1 {name=l141 lab=VDD}
+T {minimum inverter} 340 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3216 0 0 {name=MNINV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 3186 0 1 {name=l142 lab=fastchg_b}
+C {lab_pin.sym} 360 3216 0 0 {name=l143 lab=fastchg}
+C {lab_pin.sym} 400 3246 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 400 3216 0 1 {name=l145 lab=VSS}
+T {bias detector, MPHOLD keeps MPOUT off until ibias flows} 0 3506 0 0 0.3 0.3 {}
+T {mirrors the ibias diode one to one} 0 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 3662 0 0 {name=MNSENSE l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 3632 0 1 {name=l146 lab=sense}
+C {lab_pin.sym} 20 3662 0 0 {name=l147 lab=ibias}
+C {lab_pin.sym} 60 3692 0 1 {name=l148 lab=VSS}
+C {lab_pin.sym} 60 3662 0 1 {name=l149 lab=VSS}
+T {long, 0.13 to 0.29 uA sets the trip} 358 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 398 3662 0 0 {name=MPSENSE l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 418 3692 0 1 {name=l150 lab=sense}
+C {lab_pin.sym} 378 3662 0 0 {name=l151 lab=pd}
+C {lab_pin.sym} 418 3632 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 418 3662 0 1 {name=l153 lab=VDD}
+T {sense low in power-down} 723 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 763 3662 0 0 {name=MNSENSEPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 783 3632 0 1 {name=l154 lab=sense}
+C {lab_pin.sym} 743 3662 0 0 {name=l155 lab=pd}
+C {lab_pin.sym} 783 3692 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 783 3662 0 1 {name=l157 lab=VSS}
+T {0.3u against leakage} 1063 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1103 3662 0 0 {name=MPSINV l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1123 3692 0 1 {name=l158 lab=hold}
+C {lab_pin.sym} 1083 3662 0 0 {name=l159 lab=sense}
+C {lab_pin.sym} 1123 3632 0 1 {name=l160 lab=VDD}
+C {lab_pin.sym} 1123 3662 0 1 {name=l161 lab=VDD}
+T {short NMOS leaks least} 1403 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1443 3662 0 0 {name=MNSINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1463 3632 0 1 {name=l162 lab=hold}
+C {lab_pin.sym} 1423 3662 0 0 {name=l163 lab=sense}
+C {lab_pin.sym} 1463 3692 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 1463 3662 0 1 {name=l165 lab=VSS}
+T {long, under 1 nA into x at fast_hot} 1743 3566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1783 3662 0 0 {name=MPHOLD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1803 3692 0 1 {name=l166 lab=x}
+C {lab_pin.sym} 1763 3662 0 0 {name=l167 lab=hold}
+C {lab_pin.sym} 1803 3632 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 1803 3662 0 1 {name=l169 lab=VDD}
+T {power-down clamps, tail to VDD keeps the pair out of leakage} 0 3952 0 0 0.3 0.3 {}
+T {minimum switch} 0 4012 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 4108 0 0 {name=MNPDBIAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 4078 0 1 {name=l170 lab=ibias}
+C {lab_pin.sym} 20 4108 0 0 {name=l171 lab=pd}
+C {lab_pin.sym} 60 4138 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 60 4108 0 1 {name=l173 lab=VSS}
+T {minimum switch} 340 4012 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 4108 0 0 {name=MPPDTAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 4138 0 1 {name=l174 lab=tail}
+C {lab_pin.sym} 360 4108 0 0 {name=l175 lab=pdb}
+C {lab_pin.sym} 400 4078 0 1 {name=l176 lab=VDD}
+C {lab_pin.sym} 400 4108 0 1 {name=l177 lab=VDD}
+T {long, like MPHOLD} 680 4012 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4108 0 0 {name=MPPDX l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4138 0 1 {name=l178 lab=x}
+C {lab_pin.sym} 700 4108 0 0 {name=l179 lab=pdb}
+C {lab_pin.sym} 740 4078 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 740 4108 0 1 {name=l181 lab=VDD}
+T {minimum switch} 1020 4012 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 4108 0 0 {name=MPPDMIR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 4138 0 1 {name=l182 lab=mirror}
+C {lab_pin.sym} 1040 4108 0 0 {name=l183 lab=pdb}
+C {lab_pin.sym} 1080 4078 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} 1080 4108 0 1 {name=l185 lab=VDD}
+T {Miller compensation} 0 4398 0 0 0.3 0.3 {}
+T {nulling resistor near 2/gm2, 4 rppd units} 0 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 4554 0 0 {name=RZ1 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 4524 0 1 {name=l186 lab=x}
+C {lab_pin.sym} 40 4584 0 1 {name=l187 lab=rz1}
+C {sg13g2_pr/rppd.sym} 200 4554 0 0 {name=RZ2 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4524 0 1 {name=l188 lab=rz1}
+C {lab_pin.sym} 200 4584 0 1 {name=l189 lab=rz2}
+C {sg13g2_pr/rppd.sym} 360 4554 0 0 {name=RZ3 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4524 0 1 {name=l190 lab=rz2}
+C {lab_pin.sym} 360 4584 0 1 {name=l191 lab=rz3}
+C {sg13g2_pr/rppd.sym} 520 4554 0 0 {name=RZ4 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4524 0 1 {name=l192 lab=rz3}
+C {lab_pin.sym} 520 4584 0 1 {name=l193 lab=comp}
+T {Cc near 5 pF, sets GBW near 350 kHz} 760 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 4554 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 4524 0 1 {name=l194 lab=comp}
+C {lab_pin.sym} 800 4584 0 1 {name=l195 lab=out}
+T {estimated wire loads} 1125 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1165 4554 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1165 4524 0 1 {name=l196 lab=x}
+C {lab_pin.sym} 1165 4584 0 1 {name=l197 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1325 4554 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1325 4524 0 1 {name=l198 lab=mirror}
+C {lab_pin.sym} 1325 4584 0 1 {name=l199 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1485 4554 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1485 4524 0 1 {name=l200 lab=tail}
+C {lab_pin.sym} 1485 4584 0 1 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1645 4554 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1645 4524 0 1 {name=l202 lab=ibias}
+C {lab_pin.sym} 1645 4584 0 1 {name=l203 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1805 4554 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1805 4524 0 1 {name=l204 lab=nboost}
+C {lab_pin.sym} 1805 4584 0 1 {name=l205 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1965 4554 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1965 4524 0 1 {name=l206 lab=outp}
+C {lab_pin.sym} 1965 4584 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2125 4554 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2125 4524 0 1 {name=l208 lab=sense}
+C {lab_pin.sym} 2125 4584 0 1 {name=l209 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2285 4554 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2285 4524 0 1 {name=l210 lab=gslew}
+C {lab_pin.sym} 2285 4584 0 1 {name=l211 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2445 4554 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2445 4524 0 1 {name=l212 lab=gslewn}
+C {lab_pin.sym} 2445 4584 0 1 {name=l213 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2605 4554 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2605 4524 0 1 {name=l214 lab=stail}
+C {lab_pin.sym} 2605 4584 0 1 {name=l215 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2765 4554 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2765 4524 0 1 {name=l216 lab=srect}
+C {lab_pin.sym} 2765 4584 0 1 {name=l217 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2925 4554 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2925 4524 0 1 {name=l218 lab=sdiode}
+C {lab_pin.sym} 2925 4584 0 1 {name=l219 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1165 4734 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1165 4704 0 1 {name=l220 lab=ssink}
+C {lab_pin.sym} 1165 4764 0 1 {name=l221 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1325 4734 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1325 4704 0 1 {name=l222 lab=smid}
+C {lab_pin.sym} 1325 4764 0 1 {name=l223 lab=VSS}
