@@ -49,7 +49,7 @@ SECTIONS = [
         ("MPSER", "pmos", "out pd outp VDD", "off in power-down, drop near 0.17 V"),
         ("MPPDOUTP", "pmos", "outp pdb VDD VDD", "weak, stack node to VDD"),
     ]),
-    ("slew enhancer, a pair whose mirror is two to one, so its output is off within 25 mV of balance", [
+    ("slew enhancer, a pair whose mirror is two to one, so its output is off within 25 to 40 mV of balance", [
         ("MNTAILS", "nmos", "stail nboost VSS VSS", "two units, on only with FASTCHG"),
         ("MNINPS", "nmos", "srect gslew stail VSS", "2 um2, its offset only moves the threshold"),
         ("MNINNS", "nmos", "sdiode gslewn stail VSS", "matches MNINPS"),
@@ -58,9 +58,9 @@ SECTIONS = [
         ("MPRECT", "pmos", "srect srect VDD VDD", "takes the excess of MNINPS, narrow against leakage"),
         ("MPCOPY", "pmos", "ssink srect VDD VDD", "matches MPRECT"),
         ("MNSDIODE", "nmos", "ssink ssink VSS VSS", "short, leaks least at fast_hot"),
-        ("MNSBLEED", "nmos", "ssink ibias VSS VSS", "near 35 nA, holds ssink at VSS against MPCOPY leakage"),
-        ("MNSOUT", "nmos", "x ssink smid VSS", "stacked with MNSOUT2, 3 nA into x at fast_hot"),
-        ("MNSOUT2", "nmos", "smid ssink sfoot VSS", "pair is three times MNSDIODE, 7 uA out of x"),
+        ("MNSBLEED", "nmos", "ssink ibias VSS VSS", "50 to 85 nA, holds ssink at VSS against MPCOPY leakage"),
+        ("MNSOUT", "nmos", "x ssink smid VSS", "stacked with MNSOUT2, 3.5 nA out of x at fast_hot"),
+        ("MNSOUT2", "nmos", "smid ssink sfoot VSS", "5 uA out of x at 150 mV of error"),
         ("MNSSW", "nmos", "sfoot fastchg VSS VSS", "third in the stack without FASTCHG"),
     ]),
     ("slew enhancer gates, parked on fastchg so the parks are reverse biased while boosted", [

@@ -84,7 +84,7 @@ C {lab_pin.sym} 783 1024 0 1 {name=l50 lab=outp}
 C {lab_pin.sym} 743 994 0 0 {name=l51 lab=pdb}
 C {lab_pin.sym} 783 964 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 783 994 0 1 {name=l53 lab=VDD}
-T {slew enhancer, a pair whose mirror is two to one, so its output is off within 25 mV of balance} 0 1284 0 0 0.3 0.3 {}
+T {slew enhancer, a pair whose mirror is two to one, so its output is off within 25 to 40 mV of balance} 0 1284 0 0 0.3 0.3 {}
 T {two units, on only with FASTCHG} 0 1344 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 1440 0 0 {name=MNTAILS l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 1410 0 1 {name=l54 lab=stail}
@@ -134,32 +134,32 @@ C {lab_pin.sym} 2662 1410 0 1 {name=l82 lab=ssink}
 C {lab_pin.sym} 2622 1440 0 0 {name=l83 lab=ssink}
 C {lab_pin.sym} 2662 1470 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 2662 1440 0 1 {name=l85 lab=VSS}
-T {near 35 nA, holds ssink at VSS against
+T {50 to 85 nA, holds ssink at VSS against
 MPCOPY leakage} 2942 1344 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2982 1466 0 0 {name=MNSBLEED l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3002 1436 0 1 {name=l86 lab=ssink}
 C {lab_pin.sym} 2962 1466 0 0 {name=l87 lab=ibias}
 C {lab_pin.sym} 3002 1496 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 3002 1466 0 1 {name=l89 lab=VSS}
-T {stacked with MNSOUT2, 3 nA into x at
-fast_hot} 3328 1344 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3368 1466 0 0 {name=MNSOUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3388 1436 0 1 {name=l90 lab=x}
-C {lab_pin.sym} 3348 1466 0 0 {name=l91 lab=ssink}
-C {lab_pin.sym} 3388 1496 0 1 {name=l92 lab=smid}
-C {lab_pin.sym} 3388 1466 0 1 {name=l93 lab=VSS}
-T {pair is three times MNSDIODE, 7 uA out of x} 0 1756 0 0 0.2 0.2 {}
+T {stacked with MNSOUT2, 3.5 nA out of x at
+fast_hot} 3335 1344 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3375 1466 0 0 {name=MNSOUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3395 1436 0 1 {name=l90 lab=x}
+C {lab_pin.sym} 3355 1466 0 0 {name=l91 lab=ssink}
+C {lab_pin.sym} 3395 1496 0 1 {name=l92 lab=smid}
+C {lab_pin.sym} 3395 1466 0 1 {name=l93 lab=VSS}
+T {5 uA out of x at 150 mV of error} 0 1756 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 1852 0 0 {name=MNSOUT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 1822 0 1 {name=l94 lab=smid}
 C {lab_pin.sym} 20 1852 0 0 {name=l95 lab=ssink}
 C {lab_pin.sym} 60 1882 0 1 {name=l96 lab=sfoot}
 C {lab_pin.sym} 60 1852 0 1 {name=l97 lab=VSS}
-T {third in the stack without FASTCHG} 421 1756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 461 1852 0 0 {name=MNSSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 481 1822 0 1 {name=l98 lab=sfoot}
-C {lab_pin.sym} 441 1852 0 0 {name=l99 lab=fastchg}
-C {lab_pin.sym} 481 1882 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 481 1852 0 1 {name=l101 lab=VSS}
+T {third in the stack without FASTCHG} 344 1756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 384 1852 0 0 {name=MNSSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 404 1822 0 1 {name=l98 lab=sfoot}
+C {lab_pin.sym} 364 1852 0 0 {name=l99 lab=fastchg}
+C {lab_pin.sym} 404 1882 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 404 1852 0 1 {name=l101 lab=VSS}
 T {slew enhancer gates, parked on fastchg so the parks are reverse biased while boosted} 0 2142 0 0 0.3 0.3 {}
 T {PMOS alone, no leakage from vbg when off} 0 2202 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 2298 0 0 {name=MPGSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
