@@ -37,9 +37,10 @@ specification was eased.
      - A bias-boosted fast-charge needs about 95 mV more VSG in the output PMOS, so VREF jumps
        about 95 mV when FASTCHG falls and recovers after READY.
      - serious
-     - The boost switches in extra fingers at the same current density in both stages, with idle
-       gates parked off.
-     - ``wakeup_time`` row (last exit from the band), ``fastchg_step_mv`` printed by ``wakeup``,
+     - No bias boost. FASTCHG enables a slew enhancer that has no output within 25 to 40 mV of
+       balance, so the small-signal loop and the output PMOS's VSG are the same in both modes
+       (see Changes to the plan).
+     - ``wakeup_time`` row (last exit from the band), the project's ``fastchg_release_step`` row,
        ``buffer_margin`` row in both modes.
    * - R4
      - A kick held for the whole count and overridden by the amplifier leaves a 5 to 8% current step
@@ -88,7 +89,7 @@ specification was eased.
      - A bias-boosted buffer with 100 pF loses margin (58 to 46 to 50 degrees), because the pair's
        gm rises more than gm2.
      - minor
-     - Constant-density boost (R3), and ``buffer_loop`` runs both modes.
+     - No bias boost (R3), so the loop is the same in both modes, and ``buffer_loop`` runs both.
      - ``buffer_margin`` row, lower of the two modes.
    * - R11
      - Q2 collector-to-substrate leakage at 125 C (about 85 pA a unit) is a branch error of about
@@ -103,8 +104,8 @@ specification was eased.
      - serious
      - The replica node is clamped to VSS in power-down inside the start-up, as are a, b and vbg
        in the power-down cell, so the start-up sees a dead core on every release.
-     - ``wakeup_pulse`` bench: wake-up after a 100 ns PD pulse, held to the same 8 us by the
-       project's ``wakeup_after_pulse`` row.
+     - ``wakeup`` bench with ``pd_pulse`` at 100 ns: wake-up after the pulse, held to the same
+       8 us by the project's ``wakeup_after_pulse`` row.
    * - R13
      - READY can rise before VREF has settled with every row passing, and a 6-bit count
        (3 + 63 + 4 cycles, 7.0 us) cannot cover a wake-up that the 8 us row allows.
@@ -128,8 +129,11 @@ against the cases above before it went in, and the runs named cover it.
 - While ``core_ok`` is low the error amplifier ties o1 and x1 to pgate, ties y to its twin z1 and
   bypasses its bias filter, so that the hand-over starts from the operating point. Covered by the
   ``wakeup`` and ``error_amp_margin`` rows.
-- The output buffer boosts its output stage alone. Boosting the first stage without input-pair
-  fingers kicked vbg through the pair's gates when FASTCHG fell. Covered by the
-  ``fastchg_release_step`` and ``buffer_margin`` rows.
+- The output buffer has no boost fingers. FASTCHG enables a slew enhancer instead, a small pair
+  with a two-to-one mirror that pulls up to 5 uA out of the first-stage output when VREF is more
+  than 25 to 40 mV below vbg and nothing near balance. The buffer had slewed at 0.2 V/us (a 1.15 uA
+  tail into 5 pF), and boost fingers could not hold the output PMOS's density in both modes at every
+  corner, because the 6 uA load current does not scale, so VREF moved by up to 1.3 mV when FASTCHG
+  fell. Covered by the ``wakeup_time``, ``fastchg_release_step`` and ``buffer_margin`` rows.
 - ``cycles`` has seven bits and the benches use 80, so that READY follows the wake-up at every
   corner that meets the 8 us row (R13). Covered by ``ready_after_settling``.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix now in the design. Figures
-are from schematic simulations at the corner named.
+are from ``signoff sim`` runs on the schematic, of the bench named (the ``wakeup`` bench where none is
+named), at the corner named.
 
 Macro and benches
 -----------------
@@ -110,7 +111,8 @@ drains. Fix: the load runs at the output PMOS's current density, so both drains 
 
 **Releasing the boost threw VREF by up to 3.7 mV.** The boost PMOS and NMOS fingers turned off about
 1 ns apart on the output. Fix: the boost fingers have their own drain node, whose transmission gate
-to the output opens first, and then their gates are parked.
+to the output opens first, and then their gates are parked. The boost fingers were removed later,
+when the slew enhancer below replaced them.
 
 **With no bias the output went to 1.16 V.** The buffer is biased only by the core, so while the
 core is off the output PMOS gate floated low. Fix: a copy of the bias diode against a weak pull-up
@@ -120,10 +122,36 @@ drives a clamp that holds that gate at VDD until 5 to 10% of the nominal bias fl
 first-stage tail and load fingers but no input-pair fingers, so the pair's source moved with the
 4 to 1 change of tail current and its 150 um2 gates kicked the high-impedance vbg node (R3 of
 250 kohm). With the wake-up row read at the last exit from the band, this step alone set the
-wake-up time near 9 us at every corner. Fix: the first stage is no longer boosted, only the
-output stage; the excursion is now 0.5 mV and the boosted margin with 100 pF rose from 44 to
-55 degrees at typical.
+wake-up time near 9 us at every corner. Fix, at the time: the first stage was no longer boosted,
+only the output stage, which brought the excursion to 0.5 mV at typical. That left the buffer
+slewing at 0.2 V/us, which the slew enhancer below cures.
 
 **Power-down current was 311 nA at fast_hot.** Long NMOS tail units leaked under the tail pull-up,
 and the output fingers leaked into their clamped drains. Fix: a stacked tail switch and series
 PMOS switches that are off in power-down (43 nA now).
+
+**VREF slewed at 0.2 V/us behind the core.** At slow_cold VREF left 0 V only 5.3 us after PD fell
+and was still 180 mV below vbg when FASTCHG fell, which the ``wakeup`` bench read as an 86 mV
+release step (wake-up 9.71 us). The first stage had to pull x down 0.5 V through Cc with a 1.15 uA
+tail before MPOUT conducted, and the output-stage boost did nothing for that. Fix: a slew enhancer,
+enabled by FASTCHG, pulls up to 5 uA out of x when VREF is more than 25 to 40 mV below vbg. VREF
+now reaches 0.5 V within 0.55 us of vbg, and the slow_cold wake-up is 8.31 us.
+
+**A linear first-stage boost moved VREF by up to 1.3 mV when FASTCHG fell.** A degenerated second
+pair on its own tail and load tracked vbg well, but it needs the output-stage fingers for 45 degrees
+with 100 pF, and those cannot hold MPOUT's density at every corner because the 6 uA of the load does
+not scale with the sink. With the core held still, x moved by -0.7 mV (slow_hot) to +1.2 mV
+(fast_hot) between modes. Fix: the enhancer has no output near balance and the output-stage boost
+is gone, so the same release moves VREF by 0.03 to 0.20 mV.
+
+**The enhancer's switches leaked at fast_hot.** A 0.3/1 um park drew 11 nA from vbg while boosted
+(vbg 2.7 mV low), and the enhancer's output NMOS drew 66 nA from x with its gate near zero (VREF
+3.9 mV high). Fix: the parks return to fastchg, the switch from vbg is a PMOS alone, and the output
+is a stack of three short NMOS with its gate held at VSS by a bleed (0.13 mV between modes).
+
+**The enhancer's tail switch moved the 23 uA sink.** Opening MNBSW dipped ibias by 1.5 mV for about
+20 ns, and VREF rose 0.25 mV. Fix: a narrower MNBSW with a half-size dummy (0.04 mV at typical).
+
+With 100 pF instead of the specified 10 pF, the enhancer overshoots VREF by about 74 mV during the
+wake-up at typical, and VREF settles by 7.95 us. No row covers a 100 pF wake-up, and the enhancer is
+kept at full strength for the specified load.
