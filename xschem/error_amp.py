@@ -41,10 +41,11 @@ def amp(p):
     s.group("reference diode, a quarter of a bias unit")
     s.mos("nmos", "MNREF", units(0.25), bl, 1, "nref", "nref", "VSS")
     s.group("tail four and sink eight times the reference")
-    s.mos("nmos", "MNTAIL", units(1), bl, 1, "tail", "nref", "VSS")
+    s.mos("nmos", "MNTAIL", units(1), bl, 1, "tailfoot", "nref", "VSS")
     s.mos("nmos", "MNSINK", units(2), bl, 2, "out", "nref", "sinkfoot")
-    s.group("short and narrow, stacks the sink's leakage from pgate in power-down")
+    s.group("short and narrow, stack the sink's leakage from pgate and the tail's from VDD in power-down")
     s.mos("nmos", "MSSINK", "1u", "0.13u", 1, "sinkfoot", "pdb", "VSS")
+    s.mos("nmos", "MSTAILS", "1u", "0.13u", 1, "tail", "pdb", "tailfoot")
     s.group("load of the core's bias branch, two units")
     s.mos("nmos", "MNBIAS", units(2), bl, 2, "ibias", "ibias", "VSS")
 
@@ -71,10 +72,10 @@ def amp(p):
     s.cmim("CC", "out", "y", p["cc_w"], p["cc_l"])
 
     # POWER DOWN
-    s.group("power-down clamps, all bias off")
-    for name, net in (("MSREF", "nref"), ("MSBIAS", "ibias"), ("MSTAIL", "tail")):
+    s.group("power-down clamps, all bias off, the tail at VDD so the wide pair has no drain voltage to leak on")
+    for name, net in (("MSREF", "nref"), ("MSBIAS", "ibias")):
         s.mos("nmos", name, sw, sl, 1, net, "pd", "VSS")
-    for name, net in (("MSO1", "o1"), ("MSX1", "x1"), ("MSY", "y"), ("MSZ1", "z1")):
+    for name, net in (("MSO1", "o1"), ("MSX1", "x1"), ("MSY", "y"), ("MSZ1", "z1"), ("MSTAIL", "tail")):
         s.mos("pmos", name, sw, sl, 1, net, "pdb", "VDD")
 
     # HAND-OVER FROM THE START-UP

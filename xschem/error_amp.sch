@@ -330,7 +330,7 @@ C {lab_pin.sym} 60 964 0 1 {name=l216 lab=VSS}
 C {lab_pin.sym} 60 934 0 1 {name=l217 lab=VSS}
 T {tail four and sink eight times the reference} 407 838 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 447 934 0 0 {name=MNTAIL l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 467 904 0 1 {name=l218 lab=tail}
+C {lab_pin.sym} 467 904 0 1 {name=l218 lab=tailfoot}
 C {lab_pin.sym} 427 934 0 0 {name=l219 lab=nref}
 C {lab_pin.sym} 467 964 0 1 {name=l220 lab=VSS}
 C {lab_pin.sym} 467 934 0 1 {name=l221 lab=VSS}
@@ -339,322 +339,330 @@ C {lab_pin.sym} 687 904 0 1 {name=l222 lab=out}
 C {lab_pin.sym} 647 934 0 0 {name=l223 lab=nref}
 C {lab_pin.sym} 687 964 0 1 {name=l224 lab=sinkfoot}
 C {lab_pin.sym} 687 934 0 1 {name=l225 lab=VSS}
-T {short and narrow, stacks the sink's leakage
-from pgate in power-down} 967 838 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1007 960 0 0 {name=MSSINK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1027 930 0 1 {name=l226 lab=sinkfoot}
-C {lab_pin.sym} 987 960 0 0 {name=l227 lab=pdb}
-C {lab_pin.sym} 1027 990 0 1 {name=l228 lab=VSS}
-C {lab_pin.sym} 1027 960 0 1 {name=l229 lab=VSS}
-T {load of the core's bias branch, two units} 1388 838 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1428 934 0 0 {name=MNBIAS l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1448 904 0 1 {name=l230 lab=ibias}
-C {lab_pin.sym} 1408 934 0 0 {name=l231 lab=ibias}
-C {lab_pin.sym} 1448 964 0 1 {name=l232 lab=VSS}
-C {lab_pin.sym} 1448 934 0 1 {name=l233 lab=VSS}
+T {short and narrow, stack the sink's leakage
+from pgate and the tail's from VDD in power-
+down} 967 838 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1007 986 0 0 {name=MSSINK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1027 956 0 1 {name=l226 lab=sinkfoot}
+C {lab_pin.sym} 987 986 0 0 {name=l227 lab=pdb}
+C {lab_pin.sym} 1027 1016 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 1027 986 0 1 {name=l229 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1227 986 0 0 {name=MSTAILS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1247 956 0 1 {name=l230 lab=tail}
+C {lab_pin.sym} 1207 986 0 0 {name=l231 lab=pdb}
+C {lab_pin.sym} 1247 1016 0 1 {name=l232 lab=tailfoot}
+C {lab_pin.sym} 1247 986 0 1 {name=l233 lab=VSS}
+T {load of the core's bias branch, two units} 1527 838 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1567 934 0 0 {name=MNBIAS l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1587 904 0 1 {name=l234 lab=ibias}
+C {lab_pin.sym} 1547 934 0 0 {name=l235 lab=ibias}
+C {lab_pin.sym} 1587 964 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1587 934 0 1 {name=l237 lab=VSS}
 T {input pair, 400 um2 for offset, wide so its
-VGS leaves the tail 0.19 V at slow and hot} 1795 838 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1835 960 0 0 {name=MN1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1855 930 0 1 {name=l234 lab=x1}
-C {lab_pin.sym} 1815 960 0 0 {name=l235 lab=inn}
-C {lab_pin.sym} 1855 990 0 1 {name=l236 lab=s1}
-C {lab_pin.sym} 1855 960 0 1 {name=l237 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2055 960 0 0 {name=MN2 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2075 930 0 1 {name=l238 lab=o1}
-C {lab_pin.sym} 2035 960 0 0 {name=l239 lab=inp}
-C {lab_pin.sym} 2075 990 0 1 {name=l240 lab=s2}
-C {lab_pin.sym} 2075 960 0 1 {name=l241 lab=VSS}
+VGS leaves the tail 0.19 V at slow and hot} 1934 838 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1974 960 0 0 {name=MN1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1994 930 0 1 {name=l238 lab=x1}
+C {lab_pin.sym} 1954 960 0 0 {name=l239 lab=inn}
+C {lab_pin.sym} 1994 990 0 1 {name=l240 lab=s1}
+C {lab_pin.sym} 1994 960 0 1 {name=l241 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2194 960 0 0 {name=MN2 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2214 930 0 1 {name=l242 lab=o1}
+C {lab_pin.sym} 2174 960 0 0 {name=l243 lab=inp}
+C {lab_pin.sym} 2214 990 0 1 {name=l244 lab=s2}
+C {lab_pin.sym} 2214 960 0 1 {name=l245 lab=VSS}
 T {degeneration, 180 kohm a side holds gm1 near
-4 uS, well below the common-gate gm} 0 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 1372 0 0 {name=RS1_0 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 1342 0 1 {name=l242 lab=s1}
-C {lab_pin.sym} 40 1402 0 1 {name=l243 lab=s1_1}
-C {sg13g2_pr/rppd.sym} 200 1372 0 0 {name=RS1_1 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1342 0 1 {name=l244 lab=s1_1}
-C {lab_pin.sym} 200 1402 0 1 {name=l245 lab=s1_2}
-C {sg13g2_pr/rppd.sym} 360 1372 0 0 {name=RS1_2 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1342 0 1 {name=l246 lab=s1_2}
-C {lab_pin.sym} 360 1402 0 1 {name=l247 lab=s1_3}
-C {sg13g2_pr/rppd.sym} 520 1372 0 0 {name=RS1_3 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1342 0 1 {name=l248 lab=s1_3}
-C {lab_pin.sym} 520 1402 0 1 {name=l249 lab=s1_4}
-C {sg13g2_pr/rppd.sym} 680 1372 0 0 {name=RS1_4 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 1342 0 1 {name=l250 lab=s1_4}
-C {lab_pin.sym} 680 1402 0 1 {name=l251 lab=s1_5}
-C {sg13g2_pr/rppd.sym} 840 1372 0 0 {name=RS1_5 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1342 0 1 {name=l252 lab=s1_5}
-C {lab_pin.sym} 840 1402 0 1 {name=l253 lab=s1_6}
-C {sg13g2_pr/rppd.sym} 1000 1372 0 0 {name=RS1_6 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1342 0 1 {name=l254 lab=s1_6}
-C {lab_pin.sym} 1000 1402 0 1 {name=l255 lab=s1_7}
-C {sg13g2_pr/rppd.sym} 1160 1372 0 0 {name=RS1_7 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 1342 0 1 {name=l256 lab=s1_7}
-C {lab_pin.sym} 1160 1402 0 1 {name=l257 lab=s1_8}
-C {sg13g2_pr/rppd.sym} 1320 1372 0 0 {name=RS1_8 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 1342 0 1 {name=l258 lab=s1_8}
-C {lab_pin.sym} 1320 1402 0 1 {name=l259 lab=s1_9}
-C {sg13g2_pr/rppd.sym} 1480 1372 0 0 {name=RS1_9 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1480 1342 0 1 {name=l260 lab=s1_9}
-C {lab_pin.sym} 1480 1402 0 1 {name=l261 lab=tail}
-C {sg13g2_pr/rppd.sym} 40 1552 0 0 {name=RS2_0 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 1522 0 1 {name=l262 lab=s2}
-C {lab_pin.sym} 40 1582 0 1 {name=l263 lab=s2_1}
-C {sg13g2_pr/rppd.sym} 200 1552 0 0 {name=RS2_1 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1522 0 1 {name=l264 lab=s2_1}
-C {lab_pin.sym} 200 1582 0 1 {name=l265 lab=s2_2}
-C {sg13g2_pr/rppd.sym} 360 1552 0 0 {name=RS2_2 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1522 0 1 {name=l266 lab=s2_2}
-C {lab_pin.sym} 360 1582 0 1 {name=l267 lab=s2_3}
-C {sg13g2_pr/rppd.sym} 520 1552 0 0 {name=RS2_3 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1522 0 1 {name=l268 lab=s2_3}
-C {lab_pin.sym} 520 1582 0 1 {name=l269 lab=s2_4}
-C {sg13g2_pr/rppd.sym} 680 1552 0 0 {name=RS2_4 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 1522 0 1 {name=l270 lab=s2_4}
-C {lab_pin.sym} 680 1582 0 1 {name=l271 lab=s2_5}
-C {sg13g2_pr/rppd.sym} 840 1552 0 0 {name=RS2_5 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1522 0 1 {name=l272 lab=s2_5}
-C {lab_pin.sym} 840 1582 0 1 {name=l273 lab=s2_6}
-C {sg13g2_pr/rppd.sym} 1000 1552 0 0 {name=RS2_6 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1522 0 1 {name=l274 lab=s2_6}
-C {lab_pin.sym} 1000 1582 0 1 {name=l275 lab=s2_7}
-C {sg13g2_pr/rppd.sym} 1160 1552 0 0 {name=RS2_7 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 1522 0 1 {name=l276 lab=s2_7}
-C {lab_pin.sym} 1160 1582 0 1 {name=l277 lab=s2_8}
-C {sg13g2_pr/rppd.sym} 1320 1552 0 0 {name=RS2_8 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 1522 0 1 {name=l278 lab=s2_8}
-C {lab_pin.sym} 1320 1582 0 1 {name=l279 lab=s2_9}
-C {sg13g2_pr/rppd.sym} 1480 1552 0 0 {name=RS2_9 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1480 1522 0 1 {name=l280 lab=s2_9}
-C {lab_pin.sym} 1480 1582 0 1 {name=l281 lab=tail}
+4 uS, well below the common-gate gm} 0 1276 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 1398 0 0 {name=RS1_0 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1368 0 1 {name=l246 lab=s1}
+C {lab_pin.sym} 40 1428 0 1 {name=l247 lab=s1_1}
+C {sg13g2_pr/rppd.sym} 200 1398 0 0 {name=RS1_1 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1368 0 1 {name=l248 lab=s1_1}
+C {lab_pin.sym} 200 1428 0 1 {name=l249 lab=s1_2}
+C {sg13g2_pr/rppd.sym} 360 1398 0 0 {name=RS1_2 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1368 0 1 {name=l250 lab=s1_2}
+C {lab_pin.sym} 360 1428 0 1 {name=l251 lab=s1_3}
+C {sg13g2_pr/rppd.sym} 520 1398 0 0 {name=RS1_3 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1368 0 1 {name=l252 lab=s1_3}
+C {lab_pin.sym} 520 1428 0 1 {name=l253 lab=s1_4}
+C {sg13g2_pr/rppd.sym} 680 1398 0 0 {name=RS1_4 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1368 0 1 {name=l254 lab=s1_4}
+C {lab_pin.sym} 680 1428 0 1 {name=l255 lab=s1_5}
+C {sg13g2_pr/rppd.sym} 840 1398 0 0 {name=RS1_5 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1368 0 1 {name=l256 lab=s1_5}
+C {lab_pin.sym} 840 1428 0 1 {name=l257 lab=s1_6}
+C {sg13g2_pr/rppd.sym} 1000 1398 0 0 {name=RS1_6 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1368 0 1 {name=l258 lab=s1_6}
+C {lab_pin.sym} 1000 1428 0 1 {name=l259 lab=s1_7}
+C {sg13g2_pr/rppd.sym} 1160 1398 0 0 {name=RS1_7 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 1368 0 1 {name=l260 lab=s1_7}
+C {lab_pin.sym} 1160 1428 0 1 {name=l261 lab=s1_8}
+C {sg13g2_pr/rppd.sym} 1320 1398 0 0 {name=RS1_8 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 1368 0 1 {name=l262 lab=s1_8}
+C {lab_pin.sym} 1320 1428 0 1 {name=l263 lab=s1_9}
+C {sg13g2_pr/rppd.sym} 1480 1398 0 0 {name=RS1_9 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 1368 0 1 {name=l264 lab=s1_9}
+C {lab_pin.sym} 1480 1428 0 1 {name=l265 lab=tail}
+C {sg13g2_pr/rppd.sym} 40 1578 0 0 {name=RS2_0 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1548 0 1 {name=l266 lab=s2}
+C {lab_pin.sym} 40 1608 0 1 {name=l267 lab=s2_1}
+C {sg13g2_pr/rppd.sym} 200 1578 0 0 {name=RS2_1 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1548 0 1 {name=l268 lab=s2_1}
+C {lab_pin.sym} 200 1608 0 1 {name=l269 lab=s2_2}
+C {sg13g2_pr/rppd.sym} 360 1578 0 0 {name=RS2_2 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1548 0 1 {name=l270 lab=s2_2}
+C {lab_pin.sym} 360 1608 0 1 {name=l271 lab=s2_3}
+C {sg13g2_pr/rppd.sym} 520 1578 0 0 {name=RS2_3 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1548 0 1 {name=l272 lab=s2_3}
+C {lab_pin.sym} 520 1608 0 1 {name=l273 lab=s2_4}
+C {sg13g2_pr/rppd.sym} 680 1578 0 0 {name=RS2_4 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1548 0 1 {name=l274 lab=s2_4}
+C {lab_pin.sym} 680 1608 0 1 {name=l275 lab=s2_5}
+C {sg13g2_pr/rppd.sym} 840 1578 0 0 {name=RS2_5 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1548 0 1 {name=l276 lab=s2_5}
+C {lab_pin.sym} 840 1608 0 1 {name=l277 lab=s2_6}
+C {sg13g2_pr/rppd.sym} 1000 1578 0 0 {name=RS2_6 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1548 0 1 {name=l278 lab=s2_6}
+C {lab_pin.sym} 1000 1608 0 1 {name=l279 lab=s2_7}
+C {sg13g2_pr/rppd.sym} 1160 1578 0 0 {name=RS2_7 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 1548 0 1 {name=l280 lab=s2_7}
+C {lab_pin.sym} 1160 1608 0 1 {name=l281 lab=s2_8}
+C {sg13g2_pr/rppd.sym} 1320 1578 0 0 {name=RS2_8 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 1548 0 1 {name=l282 lab=s2_8}
+C {lab_pin.sym} 1320 1608 0 1 {name=l283 lab=s2_9}
+C {sg13g2_pr/rppd.sym} 1480 1578 0 0 {name=RS2_9 w=1u l=68u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 1548 0 1 {name=l284 lab=s2_9}
+C {lab_pin.sym} 1480 1608 0 1 {name=l285 lab=tail}
 T {PMOS load at the mirror's current density,
-14 um puts the mirror pole near 500 kHz} 1720 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1372 0 0 {name=MP3 l=14u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1402 0 1 {name=l282 lab=z1}
-C {lab_pin.sym} 1740 1372 0 0 {name=l283 lab=x1}
-C {lab_pin.sym} 1780 1342 0 1 {name=l284 lab=VDD}
-C {lab_pin.sym} 1780 1372 0 1 {name=l285 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1372 0 0 {name=MP4 l=14u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2000 1402 0 1 {name=l286 lab=y}
-C {lab_pin.sym} 1960 1372 0 0 {name=l287 lab=x1}
-C {lab_pin.sym} 2000 1342 0 1 {name=l288 lab=VDD}
-C {lab_pin.sym} 2000 1372 0 1 {name=l289 lab=VDD}
+14 um puts the mirror pole near 500 kHz} 1720 1276 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1398 0 0 {name=MP3 l=14u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1428 0 1 {name=l286 lab=z1}
+C {lab_pin.sym} 1740 1398 0 0 {name=l287 lab=x1}
+C {lab_pin.sym} 1780 1368 0 1 {name=l288 lab=VDD}
+C {lab_pin.sym} 1780 1398 0 1 {name=l289 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1398 0 0 {name=MP4 l=14u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 1428 0 1 {name=l290 lab=y}
+C {lab_pin.sym} 1960 1398 0 0 {name=l291 lab=x1}
+C {lab_pin.sym} 2000 1368 0 1 {name=l292 lab=VDD}
+C {lab_pin.sym} 2000 1398 0 1 {name=l293 lab=VDD}
 T {common gate on x1, wide so MP4 keeps 0.13 V,
-Cc returns at y, gm damps the pair} 2280 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 1372 0 0 {name=MPC3 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 1402 0 1 {name=l290 lab=x1}
-C {lab_pin.sym} 2300 1372 0 0 {name=l291 lab=x1}
-C {lab_pin.sym} 2340 1342 0 1 {name=l292 lab=z1}
-C {lab_pin.sym} 2340 1372 0 1 {name=l293 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 1372 0 0 {name=MPC4 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2560 1402 0 1 {name=l294 lab=o1}
-C {lab_pin.sym} 2520 1372 0 0 {name=l295 lab=x1}
-C {lab_pin.sym} 2560 1342 0 1 {name=l296 lab=y}
-C {lab_pin.sym} 2560 1372 0 1 {name=l297 lab=VDD}
+Cc returns at y, gm damps the pair} 2280 1276 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 1398 0 0 {name=MPC3 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 1428 0 1 {name=l294 lab=x1}
+C {lab_pin.sym} 2300 1398 0 0 {name=l295 lab=x1}
+C {lab_pin.sym} 2340 1368 0 1 {name=l296 lab=z1}
+C {lab_pin.sym} 2340 1398 0 1 {name=l297 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 1398 0 0 {name=MPC4 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2560 1428 0 1 {name=l298 lab=o1}
+C {lab_pin.sym} 2520 1398 0 0 {name=l299 lab=x1}
+C {lab_pin.sym} 2560 1368 0 1 {name=l300 lab=y}
+C {lab_pin.sym} 2560 1398 0 1 {name=l301 lab=VDD}
 T {second stage at the load's current density,
-so o1 sits at x1 and pgate} 2840 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1372 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 1402 0 1 {name=l298 lab=out}
-C {lab_pin.sym} 2860 1372 0 0 {name=l299 lab=o1}
-C {lab_pin.sym} 2900 1342 0 1 {name=l300 lab=VDD}
-C {lab_pin.sym} 2900 1372 0 1 {name=l301 lab=VDD}
+so o1 sits at x1 and pgate} 2840 1276 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1398 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 1428 0 1 {name=l302 lab=out}
+C {lab_pin.sym} 2860 1398 0 0 {name=l303 lab=o1}
+C {lab_pin.sym} 2900 1368 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 2900 1398 0 1 {name=l305 lab=VDD}
 T {Cc from out to y, crossover near 380 kHz at
-typical} 3261 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3301 1372 0 0 {name=CC model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
-C {lab_pin.sym} 3301 1342 0 1 {name=l302 lab=out}
-C {lab_pin.sym} 3301 1402 0 1 {name=l303 lab=y}
-T {power-down clamps, all bias off} 0 1842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1938 0 0 {name=MSREF l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1908 0 1 {name=l304 lab=nref}
-C {lab_pin.sym} 20 1938 0 0 {name=l305 lab=pd}
-C {lab_pin.sym} 60 1968 0 1 {name=l306 lab=VSS}
-C {lab_pin.sym} 60 1938 0 1 {name=l307 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1938 0 0 {name=MSBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1908 0 1 {name=l308 lab=ibias}
-C {lab_pin.sym} 240 1938 0 0 {name=l309 lab=pd}
-C {lab_pin.sym} 280 1968 0 1 {name=l310 lab=VSS}
-C {lab_pin.sym} 280 1938 0 1 {name=l311 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1938 0 0 {name=MSTAIL l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1908 0 1 {name=l312 lab=tail}
-C {lab_pin.sym} 460 1938 0 0 {name=l313 lab=pd}
-C {lab_pin.sym} 500 1968 0 1 {name=l314 lab=VSS}
-C {lab_pin.sym} 500 1938 0 1 {name=l315 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1938 0 0 {name=MSO1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1968 0 1 {name=l316 lab=o1}
-C {lab_pin.sym} 680 1938 0 0 {name=l317 lab=pdb}
-C {lab_pin.sym} 720 1908 0 1 {name=l318 lab=VDD}
-C {lab_pin.sym} 720 1938 0 1 {name=l319 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 1938 0 0 {name=MSX1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 1968 0 1 {name=l320 lab=x1}
-C {lab_pin.sym} 900 1938 0 0 {name=l321 lab=pdb}
-C {lab_pin.sym} 940 1908 0 1 {name=l322 lab=VDD}
-C {lab_pin.sym} 940 1938 0 1 {name=l323 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1938 0 0 {name=MSY l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 1968 0 1 {name=l324 lab=y}
-C {lab_pin.sym} 1120 1938 0 0 {name=l325 lab=pdb}
-C {lab_pin.sym} 1160 1908 0 1 {name=l326 lab=VDD}
-C {lab_pin.sym} 1160 1938 0 1 {name=l327 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1938 0 0 {name=MSZ1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1968 0 1 {name=l328 lab=z1}
-C {lab_pin.sym} 1340 1938 0 0 {name=l329 lab=pdb}
-C {lab_pin.sym} 1380 1908 0 1 {name=l330 lab=VDD}
-C {lab_pin.sym} 1380 1938 0 1 {name=l331 lab=VDD}
-T {okb for the hand-over ties} 1660 1842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1938 0 0 {name=MOKI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1968 0 1 {name=l332 lab=okb}
-C {lab_pin.sym} 1680 1938 0 0 {name=l333 lab=core_ok}
-C {lab_pin.sym} 1720 1908 0 1 {name=l334 lab=VDD}
-C {lab_pin.sym} 1720 1938 0 1 {name=l335 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1938 0 0 {name=MOKN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1908 0 1 {name=l336 lab=okb}
-C {lab_pin.sym} 1900 1938 0 0 {name=l337 lab=core_ok}
-C {lab_pin.sym} 1940 1968 0 1 {name=l338 lab=VSS}
-C {lab_pin.sym} 1940 1938 0 1 {name=l339 lab=VSS}
+typical} 3261 1276 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3301 1398 0 0 {name=CC model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 3301 1368 0 1 {name=l306 lab=out}
+C {lab_pin.sym} 3301 1428 0 1 {name=l307 lab=y}
+T {power-down clamps, all bias off, the tail at
+VDD so the wide pair has no drain voltage to
+leak on} 0 1868 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 2016 0 0 {name=MSREF l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1986 0 1 {name=l308 lab=nref}
+C {lab_pin.sym} 20 2016 0 0 {name=l309 lab=pd}
+C {lab_pin.sym} 60 2046 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 60 2016 0 1 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2016 0 0 {name=MSBIAS l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1986 0 1 {name=l312 lab=ibias}
+C {lab_pin.sym} 240 2016 0 0 {name=l313 lab=pd}
+C {lab_pin.sym} 280 2046 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 280 2016 0 1 {name=l315 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2016 0 0 {name=MSO1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2046 0 1 {name=l316 lab=o1}
+C {lab_pin.sym} 460 2016 0 0 {name=l317 lab=pdb}
+C {lab_pin.sym} 500 1986 0 1 {name=l318 lab=VDD}
+C {lab_pin.sym} 500 2016 0 1 {name=l319 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2016 0 0 {name=MSX1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2046 0 1 {name=l320 lab=x1}
+C {lab_pin.sym} 680 2016 0 0 {name=l321 lab=pdb}
+C {lab_pin.sym} 720 1986 0 1 {name=l322 lab=VDD}
+C {lab_pin.sym} 720 2016 0 1 {name=l323 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 2016 0 0 {name=MSY l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 2046 0 1 {name=l324 lab=y}
+C {lab_pin.sym} 900 2016 0 0 {name=l325 lab=pdb}
+C {lab_pin.sym} 940 1986 0 1 {name=l326 lab=VDD}
+C {lab_pin.sym} 940 2016 0 1 {name=l327 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2016 0 0 {name=MSZ1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 2046 0 1 {name=l328 lab=z1}
+C {lab_pin.sym} 1120 2016 0 0 {name=l329 lab=pdb}
+C {lab_pin.sym} 1160 1986 0 1 {name=l330 lab=VDD}
+C {lab_pin.sym} 1160 2016 0 1 {name=l331 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2016 0 0 {name=MSTAIL l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2046 0 1 {name=l332 lab=tail}
+C {lab_pin.sym} 1340 2016 0 0 {name=l333 lab=pdb}
+C {lab_pin.sym} 1380 1986 0 1 {name=l334 lab=VDD}
+C {lab_pin.sym} 1380 2016 0 1 {name=l335 lab=VDD}
+T {okb for the hand-over ties} 1660 1868 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1964 0 0 {name=MOKI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1994 0 1 {name=l336 lab=okb}
+C {lab_pin.sym} 1680 1964 0 0 {name=l337 lab=core_ok}
+C {lab_pin.sym} 1720 1934 0 1 {name=l338 lab=VDD}
+C {lab_pin.sym} 1720 1964 0 1 {name=l339 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1964 0 0 {name=MOKN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1934 0 1 {name=l340 lab=okb}
+C {lab_pin.sym} 1900 1964 0 0 {name=l341 lab=core_ok}
+C {lab_pin.sym} 1940 1994 0 1 {name=l342 lab=VSS}
+C {lab_pin.sym} 1940 1964 0 1 {name=l343 lab=VSS}
 T {x1 on pgate while the core starts, released
-first} 2220 1842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1964 0 0 {name=MTXP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 1994 0 1 {name=l340 lab=x1}
-C {lab_pin.sym} 2240 1964 0 0 {name=l341 lab=core_ok}
-C {lab_pin.sym} 2280 1934 0 1 {name=l342 lab=out}
-C {lab_pin.sym} 2280 1964 0 1 {name=l343 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1964 0 0 {name=MTXN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 1934 0 1 {name=l344 lab=x1}
-C {lab_pin.sym} 2460 1964 0 0 {name=l345 lab=okb}
-C {lab_pin.sym} 2500 1994 0 1 {name=l346 lab=out}
-C {lab_pin.sym} 2500 1964 0 1 {name=l347 lab=VSS}
+first} 2220 1868 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1990 0 0 {name=MTXP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 2020 0 1 {name=l344 lab=x1}
+C {lab_pin.sym} 2240 1990 0 0 {name=l345 lab=core_ok}
+C {lab_pin.sym} 2280 1960 0 1 {name=l346 lab=out}
+C {lab_pin.sym} 2280 1990 0 1 {name=l347 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1990 0 0 {name=MTXN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 1960 0 1 {name=l348 lab=x1}
+C {lab_pin.sym} 2460 1990 0 0 {name=l349 lab=okb}
+C {lab_pin.sym} 2500 2020 0 1 {name=l350 lab=out}
+C {lab_pin.sym} 2500 1990 0 1 {name=l351 lab=VSS}
 T {release delay near 0.3 us, 20 units into 0.6
-pF} 0 2254 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 2376 0 0 {name=RDLY0 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2346 0 1 {name=l348 lab=okb}
-C {lab_pin.sym} 40 2406 0 1 {name=l349 lab=d1}
-C {sg13g2_pr/rppd.sym} 260 2376 0 0 {name=RDLY1 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2346 0 1 {name=l350 lab=d1}
-C {lab_pin.sym} 260 2406 0 1 {name=l351 lab=d2}
-C {sg13g2_pr/rppd.sym} 480 2376 0 0 {name=RDLY2 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2346 0 1 {name=l352 lab=d2}
-C {lab_pin.sym} 480 2406 0 1 {name=l353 lab=d3}
-C {sg13g2_pr/rppd.sym} 700 2376 0 0 {name=RDLY3 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2346 0 1 {name=l354 lab=d3}
-C {lab_pin.sym} 700 2406 0 1 {name=l355 lab=d4}
-C {sg13g2_pr/rppd.sym} 920 2376 0 0 {name=RDLY4 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2346 0 1 {name=l356 lab=d4}
-C {lab_pin.sym} 920 2406 0 1 {name=l357 lab=d5}
-C {sg13g2_pr/rppd.sym} 1140 2376 0 0 {name=RDLY5 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2346 0 1 {name=l358 lab=d5}
-C {lab_pin.sym} 1140 2406 0 1 {name=l359 lab=d6}
-C {sg13g2_pr/rppd.sym} 1360 2376 0 0 {name=RDLY6 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2346 0 1 {name=l360 lab=d6}
-C {lab_pin.sym} 1360 2406 0 1 {name=l361 lab=d7}
-C {sg13g2_pr/rppd.sym} 1580 2376 0 0 {name=RDLY7 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2346 0 1 {name=l362 lab=d7}
-C {lab_pin.sym} 1580 2406 0 1 {name=l363 lab=d8}
-C {sg13g2_pr/rppd.sym} 1800 2376 0 0 {name=RDLY8 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2346 0 1 {name=l364 lab=d8}
-C {lab_pin.sym} 1800 2406 0 1 {name=l365 lab=d9}
-C {sg13g2_pr/rppd.sym} 2020 2376 0 0 {name=RDLY9 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2346 0 1 {name=l366 lab=d9}
-C {lab_pin.sym} 2020 2406 0 1 {name=l367 lab=d10}
-C {sg13g2_pr/rppd.sym} 40 2556 0 0 {name=RDLY10 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 2526 0 1 {name=l368 lab=d10}
-C {lab_pin.sym} 40 2586 0 1 {name=l369 lab=d11}
-C {sg13g2_pr/rppd.sym} 260 2556 0 0 {name=RDLY11 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 2526 0 1 {name=l370 lab=d11}
-C {lab_pin.sym} 260 2586 0 1 {name=l371 lab=d12}
-C {sg13g2_pr/rppd.sym} 480 2556 0 0 {name=RDLY12 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 2526 0 1 {name=l372 lab=d12}
-C {lab_pin.sym} 480 2586 0 1 {name=l373 lab=d13}
-C {sg13g2_pr/rppd.sym} 700 2556 0 0 {name=RDLY13 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 2526 0 1 {name=l374 lab=d13}
-C {lab_pin.sym} 700 2586 0 1 {name=l375 lab=d14}
-C {sg13g2_pr/rppd.sym} 920 2556 0 0 {name=RDLY14 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 2526 0 1 {name=l376 lab=d14}
-C {lab_pin.sym} 920 2586 0 1 {name=l377 lab=d15}
-C {sg13g2_pr/rppd.sym} 1140 2556 0 0 {name=RDLY15 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 2526 0 1 {name=l378 lab=d15}
-C {lab_pin.sym} 1140 2586 0 1 {name=l379 lab=d16}
-C {sg13g2_pr/rppd.sym} 1360 2556 0 0 {name=RDLY16 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 2526 0 1 {name=l380 lab=d16}
-C {lab_pin.sym} 1360 2586 0 1 {name=l381 lab=d17}
-C {sg13g2_pr/rppd.sym} 1580 2556 0 0 {name=RDLY17 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 2526 0 1 {name=l382 lab=d17}
-C {lab_pin.sym} 1580 2586 0 1 {name=l383 lab=d18}
-C {sg13g2_pr/rppd.sym} 1800 2556 0 0 {name=RDLY18 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 2526 0 1 {name=l384 lab=d18}
-C {lab_pin.sym} 1800 2586 0 1 {name=l385 lab=d19}
-C {sg13g2_pr/rppd.sym} 2020 2556 0 0 {name=RDLY19 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 2526 0 1 {name=l386 lab=d19}
-C {lab_pin.sym} 2020 2586 0 1 {name=l387 lab=late}
-C {sg13g2_pr/cap_cmim.sym} 40 2736 0 0 {name=CDLY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 40 2706 0 1 {name=l388 lab=late}
-C {lab_pin.sym} 40 2766 0 1 {name=l389 lab=VSS}
+pF} 0 2306 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 2428 0 0 {name=RDLY0 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 2398 0 1 {name=l352 lab=okb}
+C {lab_pin.sym} 40 2458 0 1 {name=l353 lab=d1}
+C {sg13g2_pr/rppd.sym} 260 2428 0 0 {name=RDLY1 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 2398 0 1 {name=l354 lab=d1}
+C {lab_pin.sym} 260 2458 0 1 {name=l355 lab=d2}
+C {sg13g2_pr/rppd.sym} 480 2428 0 0 {name=RDLY2 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2398 0 1 {name=l356 lab=d2}
+C {lab_pin.sym} 480 2458 0 1 {name=l357 lab=d3}
+C {sg13g2_pr/rppd.sym} 700 2428 0 0 {name=RDLY3 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 2398 0 1 {name=l358 lab=d3}
+C {lab_pin.sym} 700 2458 0 1 {name=l359 lab=d4}
+C {sg13g2_pr/rppd.sym} 920 2428 0 0 {name=RDLY4 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 2398 0 1 {name=l360 lab=d4}
+C {lab_pin.sym} 920 2458 0 1 {name=l361 lab=d5}
+C {sg13g2_pr/rppd.sym} 1140 2428 0 0 {name=RDLY5 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2398 0 1 {name=l362 lab=d5}
+C {lab_pin.sym} 1140 2458 0 1 {name=l363 lab=d6}
+C {sg13g2_pr/rppd.sym} 1360 2428 0 0 {name=RDLY6 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 2398 0 1 {name=l364 lab=d6}
+C {lab_pin.sym} 1360 2458 0 1 {name=l365 lab=d7}
+C {sg13g2_pr/rppd.sym} 1580 2428 0 0 {name=RDLY7 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 2398 0 1 {name=l366 lab=d7}
+C {lab_pin.sym} 1580 2458 0 1 {name=l367 lab=d8}
+C {sg13g2_pr/rppd.sym} 1800 2428 0 0 {name=RDLY8 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2398 0 1 {name=l368 lab=d8}
+C {lab_pin.sym} 1800 2458 0 1 {name=l369 lab=d9}
+C {sg13g2_pr/rppd.sym} 2020 2428 0 0 {name=RDLY9 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2398 0 1 {name=l370 lab=d9}
+C {lab_pin.sym} 2020 2458 0 1 {name=l371 lab=d10}
+C {sg13g2_pr/rppd.sym} 40 2608 0 0 {name=RDLY10 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 2578 0 1 {name=l372 lab=d10}
+C {lab_pin.sym} 40 2638 0 1 {name=l373 lab=d11}
+C {sg13g2_pr/rppd.sym} 260 2608 0 0 {name=RDLY11 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 2578 0 1 {name=l374 lab=d11}
+C {lab_pin.sym} 260 2638 0 1 {name=l375 lab=d12}
+C {sg13g2_pr/rppd.sym} 480 2608 0 0 {name=RDLY12 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2578 0 1 {name=l376 lab=d12}
+C {lab_pin.sym} 480 2638 0 1 {name=l377 lab=d13}
+C {sg13g2_pr/rppd.sym} 700 2608 0 0 {name=RDLY13 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 2578 0 1 {name=l378 lab=d13}
+C {lab_pin.sym} 700 2638 0 1 {name=l379 lab=d14}
+C {sg13g2_pr/rppd.sym} 920 2608 0 0 {name=RDLY14 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 2578 0 1 {name=l380 lab=d14}
+C {lab_pin.sym} 920 2638 0 1 {name=l381 lab=d15}
+C {sg13g2_pr/rppd.sym} 1140 2608 0 0 {name=RDLY15 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2578 0 1 {name=l382 lab=d15}
+C {lab_pin.sym} 1140 2638 0 1 {name=l383 lab=d16}
+C {sg13g2_pr/rppd.sym} 1360 2608 0 0 {name=RDLY16 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 2578 0 1 {name=l384 lab=d16}
+C {lab_pin.sym} 1360 2638 0 1 {name=l385 lab=d17}
+C {sg13g2_pr/rppd.sym} 1580 2608 0 0 {name=RDLY17 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 2578 0 1 {name=l386 lab=d17}
+C {lab_pin.sym} 1580 2638 0 1 {name=l387 lab=d18}
+C {sg13g2_pr/rppd.sym} 1800 2608 0 0 {name=RDLY18 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2578 0 1 {name=l388 lab=d18}
+C {lab_pin.sym} 1800 2638 0 1 {name=l389 lab=d19}
+C {sg13g2_pr/rppd.sym} 2020 2608 0 0 {name=RDLY19 w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 2578 0 1 {name=l390 lab=d19}
+C {lab_pin.sym} 2020 2638 0 1 {name=l391 lab=late}
+C {sg13g2_pr/cap_cmim.sym} 40 2788 0 0 {name=CDLY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 40 2758 0 1 {name=l392 lab=late}
+C {lab_pin.sym} 40 2818 0 1 {name=l393 lab=VSS}
 T {sets late at once when core_ok falls, so the
-ties close without delay} 2320 2254 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 2376 0 0 {name=MSET l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 2406 0 1 {name=l390 lab=late}
-C {lab_pin.sym} 2340 2376 0 0 {name=l391 lab=core_ok}
-C {lab_pin.sym} 2380 2346 0 1 {name=l392 lab=VDD}
-C {lab_pin.sym} 2380 2376 0 1 {name=l393 lab=VDD}
-T {delayed core_ok and its complement} 2748 2254 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2788 2350 0 0 {name=MLI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2808 2380 0 1 {name=l394 lab=okd}
-C {lab_pin.sym} 2768 2350 0 0 {name=l395 lab=late}
-C {lab_pin.sym} 2808 2320 0 1 {name=l396 lab=VDD}
-C {lab_pin.sym} 2808 2350 0 1 {name=l397 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3008 2350 0 0 {name=MLI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3028 2320 0 1 {name=l398 lab=okd}
-C {lab_pin.sym} 2988 2350 0 0 {name=l399 lab=late}
-C {lab_pin.sym} 3028 2380 0 1 {name=l400 lab=VSS}
-C {lab_pin.sym} 3028 2350 0 1 {name=l401 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3228 2350 0 0 {name=MLI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3248 2380 0 1 {name=l402 lab=okdb}
-C {lab_pin.sym} 3208 2350 0 0 {name=l403 lab=okd}
-C {lab_pin.sym} 3248 2320 0 1 {name=l404 lab=VDD}
-C {lab_pin.sym} 3248 2350 0 1 {name=l405 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3448 2350 0 0 {name=MLI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3468 2320 0 1 {name=l406 lab=okdb}
-C {lab_pin.sym} 3428 2350 0 0 {name=l407 lab=okd}
-C {lab_pin.sym} 3468 2380 0 1 {name=l408 lab=VSS}
-C {lab_pin.sym} 3468 2350 0 1 {name=l409 lab=VSS}
-T {o1 on pgate until x1 has settled} 0 3026 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3122 0 0 {name=MTOP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 3152 0 1 {name=l410 lab=o1}
-C {lab_pin.sym} 20 3122 0 0 {name=l411 lab=okd}
-C {lab_pin.sym} 60 3092 0 1 {name=l412 lab=out}
-C {lab_pin.sym} 60 3122 0 1 {name=l413 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3122 0 0 {name=MTON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3092 0 1 {name=l414 lab=o1}
-C {lab_pin.sym} 240 3122 0 0 {name=l415 lab=okdb}
-C {lab_pin.sym} 280 3152 0 1 {name=l416 lab=out}
-C {lab_pin.sym} 280 3122 0 1 {name=l417 lab=VSS}
-T {y on z1 so Cc holds its operating charge} 560 3026 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3122 0 0 {name=MTYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3152 0 1 {name=l418 lab=y}
-C {lab_pin.sym} 580 3122 0 0 {name=l419 lab=okd}
-C {lab_pin.sym} 620 3092 0 1 {name=l420 lab=z1}
-C {lab_pin.sym} 620 3122 0 1 {name=l421 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 3122 0 0 {name=MTYN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 3092 0 1 {name=l422 lab=y}
-C {lab_pin.sym} 800 3122 0 0 {name=l423 lab=okdb}
-C {lab_pin.sym} 840 3152 0 1 {name=l424 lab=z1}
-C {lab_pin.sym} 840 3122 0 1 {name=l425 lab=VSS}
-T {estimated wire loads} 1120 3026 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 3122 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1160 3092 0 1 {name=l426 lab=o1}
-C {lab_pin.sym} 1160 3152 0 1 {name=l427 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1320 3122 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 3092 0 1 {name=l428 lab=y}
-C {lab_pin.sym} 1320 3152 0 1 {name=l429 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 3122 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1480 3092 0 1 {name=l430 lab=x1}
-C {lab_pin.sym} 1480 3152 0 1 {name=l431 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1640 3122 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1640 3092 0 1 {name=l432 lab=tail}
-C {lab_pin.sym} 1640 3152 0 1 {name=l433 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 3122 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 3092 0 1 {name=l434 lab=out}
-C {lab_pin.sym} 1800 3152 0 1 {name=l435 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1960 3122 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1960 3092 0 1 {name=l436 lab=ibias}
-C {lab_pin.sym} 1960 3152 0 1 {name=l437 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2120 3122 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2120 3092 0 1 {name=l438 lab=nref}
-C {lab_pin.sym} 2120 3152 0 1 {name=l439 lab=VSS}
+ties close without delay} 2320 2306 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 2428 0 0 {name=MSET l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 2458 0 1 {name=l394 lab=late}
+C {lab_pin.sym} 2340 2428 0 0 {name=l395 lab=core_ok}
+C {lab_pin.sym} 2380 2398 0 1 {name=l396 lab=VDD}
+C {lab_pin.sym} 2380 2428 0 1 {name=l397 lab=VDD}
+T {delayed core_ok and its complement} 2748 2306 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2788 2402 0 0 {name=MLI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2808 2432 0 1 {name=l398 lab=okd}
+C {lab_pin.sym} 2768 2402 0 0 {name=l399 lab=late}
+C {lab_pin.sym} 2808 2372 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 2808 2402 0 1 {name=l401 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3008 2402 0 0 {name=MLI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3028 2372 0 1 {name=l402 lab=okd}
+C {lab_pin.sym} 2988 2402 0 0 {name=l403 lab=late}
+C {lab_pin.sym} 3028 2432 0 1 {name=l404 lab=VSS}
+C {lab_pin.sym} 3028 2402 0 1 {name=l405 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3228 2402 0 0 {name=MLI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3248 2432 0 1 {name=l406 lab=okdb}
+C {lab_pin.sym} 3208 2402 0 0 {name=l407 lab=okd}
+C {lab_pin.sym} 3248 2372 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 3248 2402 0 1 {name=l409 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3448 2402 0 0 {name=MLI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3468 2372 0 1 {name=l410 lab=okdb}
+C {lab_pin.sym} 3428 2402 0 0 {name=l411 lab=okd}
+C {lab_pin.sym} 3468 2432 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 3468 2402 0 1 {name=l413 lab=VSS}
+T {o1 on pgate until x1 has settled} 0 3078 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3174 0 0 {name=MTOP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 3204 0 1 {name=l414 lab=o1}
+C {lab_pin.sym} 20 3174 0 0 {name=l415 lab=okd}
+C {lab_pin.sym} 60 3144 0 1 {name=l416 lab=out}
+C {lab_pin.sym} 60 3174 0 1 {name=l417 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3174 0 0 {name=MTON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3144 0 1 {name=l418 lab=o1}
+C {lab_pin.sym} 240 3174 0 0 {name=l419 lab=okdb}
+C {lab_pin.sym} 280 3204 0 1 {name=l420 lab=out}
+C {lab_pin.sym} 280 3174 0 1 {name=l421 lab=VSS}
+T {y on z1 so Cc holds its operating charge} 560 3078 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3174 0 0 {name=MTYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3204 0 1 {name=l422 lab=y}
+C {lab_pin.sym} 580 3174 0 0 {name=l423 lab=okd}
+C {lab_pin.sym} 620 3144 0 1 {name=l424 lab=z1}
+C {lab_pin.sym} 620 3174 0 1 {name=l425 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3174 0 0 {name=MTYN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3144 0 1 {name=l426 lab=y}
+C {lab_pin.sym} 800 3174 0 0 {name=l427 lab=okdb}
+C {lab_pin.sym} 840 3204 0 1 {name=l428 lab=z1}
+C {lab_pin.sym} 840 3174 0 1 {name=l429 lab=VSS}
+T {estimated wire loads} 1120 3078 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 3174 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1160 3144 0 1 {name=l430 lab=o1}
+C {lab_pin.sym} 1160 3204 0 1 {name=l431 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1320 3174 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1320 3144 0 1 {name=l432 lab=y}
+C {lab_pin.sym} 1320 3204 0 1 {name=l433 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1480 3174 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1480 3144 0 1 {name=l434 lab=x1}
+C {lab_pin.sym} 1480 3204 0 1 {name=l435 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1640 3174 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1640 3144 0 1 {name=l436 lab=tail}
+C {lab_pin.sym} 1640 3204 0 1 {name=l437 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 3174 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 3144 0 1 {name=l438 lab=out}
+C {lab_pin.sym} 1800 3204 0 1 {name=l439 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1960 3174 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1960 3144 0 1 {name=l440 lab=ibias}
+C {lab_pin.sym} 1960 3204 0 1 {name=l441 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2120 3174 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2120 3144 0 1 {name=l442 lab=nref}
+C {lab_pin.sym} 2120 3204 0 1 {name=l443 lab=VSS}
