@@ -3,13 +3,15 @@ from sheet import Sheet
 
 START = dict(
     copy_w="2.5u", copy_l="10u", rep_units=72, rep_w="0.5u", rep_l="85u",
+    rep_taps=(18, 36, 54), clamp_w="0.5u", clamp_l="0.13u",
     bias_w="1u", bias_l="10u", tail_w="1u", tail_l="4u", pair_w="2u", pair_l="1u",
     load_w="1u", load_l="1u", gain_w="4u",
     pu_w="0.15u", pu_l="10u", enable_w="0.5u", enable_l="0.5u",
-    delay_w="0.15u", delay_l="20u", reset_w="0.5u", cap_w="6u",
+    delay_w="0.15u", delay_l="40u", reset_w="0.5u", cap_w="6u",
     logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
     pre_w="40u", pre_l="10u", pre_ng=8, pre_units=32, pre_res_w="1u", pre_res_l="17u",
-    switch_w="2u", gate_w="4u", switch_l="0.13u", leak_w="0.5u",
+    switch_w="2u", gate_w="16u", switch_l="0.13u", leak_w="0.5u", foot_w="1u",
+    kick_w="80u", kick_ng=16, kick_units=16, kick_switch_w="4u", kick_gate_w="8u", park_w="0.3u",
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "inout"), ("a", "in"),
@@ -27,15 +29,18 @@ def startup(p):
     s.group(f"replica, {p['rep_units']} rppd units, 0.90 of 8 times R2 so a dead core reads below a",
             columns=24)
     s.chain("RREP", "r", "rep", "VSS", p["rep_units"], p["rep_w"], p["rep_l"])
-    s.group("replica clamp in power-down")
-    s.mos("nmos", "MRCL", p["enable_w"], p["enable_l"], 1, "rep", "pd", "VSS")
+    s.group("replica to VSS in power-down at its top and every 18 units, so a 100 ns pulse "
+            "empties it, short against leakage at 125 C")
+    s.mos("nmos", "MRCL", p["clamp_w"], p["clamp_l"], 1, "rep", "pd", "VSS")
+    for tap in p["rep_taps"]:
+        s.mos("nmos", f"MRCL{tap}", p["clamp_w"], p["clamp_l"], 1, f"r{tap}", "pd", "VSS")
 
     # COMPARATOR, a AGAINST rep
     s.group("tail copy near 120 nA")
     s.mos("pmos", "MBIAS", p["bias_w"], p["bias_l"], 1, "nb", "pgate", "VDD")
     s.group("tail mirror, long L")
     s.mos("nmos", "MNB", p["tail_w"], p["tail_l"], 1, "nb", "nb", "VSS")
-    s.mos("nmos", "MNT", p["tail_w"], p["tail_l"], 1, "tail", "nb", "VSS")
+    s.mos("nmos", "MNT", p["tail_w"], p["tail_l"], 1, "tail", "nb", "tfoot")
     s.group("input pair, weak inversion, gate only on a")
     s.mos("nmos", "MNA", p["pair_w"], p["pair_l"], 1, "xa", "a", "tail")
     s.mos("nmos", "MNR", p["pair_w"], p["pair_l"], 1, "xr", "rep", "tail")
@@ -52,6 +57,20 @@ def startup(p):
     s.group("stacks its leakage from out, held high in power-down")
     s.mos("nmos", "MSM2", p["leak_w"], p["switch_l"], 1, "m2foot", "pdb", "VSS")
 
+    # COMPARATOR IN POWER-DOWN
+    s.group("nb and xm to VSS in power-down")
+    s.mos("nmos", "MCNB", p["clamp_w"], p["clamp_l"], 1, "nb", "pd", "VSS")
+    s.mos("nmos", "MCXM", p["clamp_w"], p["clamp_l"], 1, "xm", "pd", "VSS")
+    s.group("tail, xa and xr to VDD, so the pair, which leaks most at this length, sees no voltage")
+    s.mos("pmos", "MCT", p["park_w"], p["switch_l"], 1, "tail", "pdb", "VDD")
+    s.mos("pmos", "MCXA", p["park_w"], p["switch_l"], 1, "xa", "pdb", "VDD")
+    s.mos("pmos", "MCXR", p["park_w"], p["switch_l"], 1, "xr", "pdb", "VDD")
+    s.group("short switch under the tail, stacks its leakage in power-down")
+    s.mos("nmos", "MST", p["leak_w"], p["switch_l"], 1, "tfoot", "pdb", "VSS")
+    s.group("stack node and delay source to VDD in power-down")
+    s.mos("pmos", "MCMF", p["park_w"], p["switch_l"], 1, "m2foot", "pdb", "VDD")
+    s.mos("pmos", "MCDS", p["park_w"], p["switch_l"], 1, "ds", "pdb", "VDD")
+
     # DEFAULT TO DEAD
     s.group("off in power-down")
     s.mos("pmos", "MPE", p["enable_w"], p["enable_l"], 1, "pu", "pd", "VDD")
@@ -61,7 +80,7 @@ def startup(p):
     s.mos("pmos", "MOCL", p["enable_w"], p["enable_l"], 1, "out", "pdb", "VDD")
 
     # core_ok DELAY
-    s.group("starved charge, rise delay near 1.5 us")
+    s.group("starved charge, rise delay near 1.2 us, so the amplifier's Cc has its charge at the hand-over")
     s.mos("pmos", "MDS1", p["delay_w"], p["delay_l"], 1, "ds", "pd", "VDD")
     s.group("charge while the comparator says running")
     s.mos("pmos", "MDS2", p["logic_w"], p["logic_l"], 1, "d", "out", "ds")
@@ -83,29 +102,33 @@ def startup(p):
     s.mos("pmos", "MPRE", p["pre_w"], p["pre_l"], p["pre_ng"], "pre", "pre", "VDD")
     s.group(f"{p['pre_units']} units set 4.8 uA, pgate near its operating point", columns=16)
     s.chain("RPRE", "p", "pre", "pen", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
-    s.group("pre-bias on only while starting, off in power-down, MPEN2 narrow against leakage at 125 C")
+    s.group("pre-bias on only while starting, off in power-down, MPEN2 short against leakage at 125 C")
     s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okb", "pen2")
-    s.mos("nmos", "MPEN2", p["leak_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
+    s.mos("nmos", "MPEN2", p["foot_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
     s.group("string end to VDD while off, so no node of it floats")
     s.mos("pmos", "MPCL1", p["leak_w"], p["switch_l"], 1, "pen", "okb", "VDD")
     s.mos("pmos", "MPCL2", p["leak_w"], p["switch_l"], 1, "pen", "pdb", "VDD")
-    s.group("pre-bias onto pgate")
+    s.group("pre-bias onto pgate, wide since both devices sit near threshold at slow_cold")
     s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okb", "pre")
     s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "core_ok", "pre")
 
     # KICK LEG
-    s.group("KICK leg, same target, twice the drive", columns=16)
-    s.mos("pmos", "MPREK", p["pre_w"], p["pre_l"], p["pre_ng"], "prek", "prek", "VDD")
-    s.chain("RPREK", "k", "prek", "ken", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
+    s.group("KICK leg, same target, twice the drive of the pre-bias leg", columns=16)
+    s.mos("pmos", "MPREK", p["kick_w"], p["pre_l"], p["kick_ng"], "prek", "prek", "VDD")
+    s.chain("RPREK", "k", "prek", "ken", p["kick_units"], p["pre_res_w"], p["pre_res_l"])
     s.group("KICK leg enable")
-    s.mos("nmos", "MKEN1", p["switch_w"], p["switch_l"], 1, "ken", "KICK", "ken2")
-    s.mos("nmos", "MKEN2", p["switch_w"], p["switch_l"], 1, "ken2", "okb", "pen2")
+    s.mos("nmos", "MKEN1", p["kick_switch_w"], p["switch_l"], 1, "ken", "KICK", "ken2")
+    s.mos("nmos", "MKEN2", p["kick_switch_w"], p["switch_l"], 1, "ken2", "okb", "pen2")
     s.group("string end to VDD while off, so no node of it floats")
     s.mos("pmos", "MKCL1", p["leak_w"], p["switch_l"], 1, "ken", "KICK", "VDD")
     s.mos("pmos", "MKCL2", p["leak_w"], p["switch_l"], 1, "ken", "okb", "VDD")
     s.mos("pmos", "MKCL3", p["leak_w"], p["switch_l"], 1, "ken", "pdb", "VDD")
-    s.group("KICK leg onto pre")
-    s.mos("nmos", "MKTG", p["gate_w"], p["switch_l"], 1, "prek", "KICK", "pre")
+    s.group("kickb")
+    s.mos("pmos", "MKIP", p["logic_w"], p["logic_l"], 1, "kickb", "KICK", "VDD")
+    s.mos("nmos", "MKIN", p["logic_w"], p["logic_l"], 1, "kickb", "KICK", "VSS")
+    s.group("KICK leg onto pre, both halves since pre sits mid-rail")
+    s.mos("nmos", "MKTG", p["kick_gate_w"], p["switch_l"], 1, "prek", "KICK", "pre")
+    s.mos("pmos", "MKTGP", p["kick_gate_w"], p["switch_l"], 1, "prek", "kickb", "pre")
 
     s.group("estimated wire loads")
     for name, net in WIRE_LOADS:
