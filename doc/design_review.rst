@@ -118,7 +118,7 @@ specification was eased.
 Changes to the plan
 -------------------
 
-Simulation of the first cuts changed the plan in four places. Each change was worked through
+Simulation of the first cuts changed the plan in the places below. Each change was worked through
 against the cases above before it went in, and the runs named cover it.
 
 - The start-up no longer pulls pgate down with a current. While its comparator says the core is
@@ -126,8 +126,13 @@ against the cases above before it went in, and the runs named cover it.
   ``core_ok`` tells the error amplifier when it has handed over. A current pull either lost
   against the amplifier's PMOS output stage or overshot the core into a collapse. Covered by the
   ``wakeup``, ``ramp`` and ``spread`` rows.
-- While ``core_ok`` is low the error amplifier ties o1 and x1 to pgate, ties y to its twin z1 and
-  bypasses its bias filter, so that the hand-over starts from the operating point. Covered by the
+- While ``core_ok`` is low the error amplifier ties o1 and x1 to pgate and y to its twin z1, so that
+  the hand-over starts from the operating point, and it lets x1 go about 0.3 us before o1 and y.
+  Covered by the ``wakeup`` and ``error_amp_margin`` rows.
+- The error amplifier takes its bias from its own rppd reference from VDD instead of from the
+  core's bias branch. Any bias taken from the core follows pgate, and either fed pgate back
+  positively or, through a filter, left a slow state in the loop. The core's bias branch now feeds
+  only the amplifier's unused diode and can be removed when the core is drawn. Covered by the
   ``wakeup`` and ``error_amp_margin`` rows.
 - The output buffer has no boost fingers. FASTCHG enables a slew enhancer instead, a small pair
   with a two-to-one mirror that pulls up to 5 uA out of the first-stage output when VREF is more

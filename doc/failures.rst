@@ -54,11 +54,12 @@ would be needed for 600.
 **The bias path fed pgate back positively.** ``ibias`` follows pgate, and through the sink mirror it
 pushed current straight back onto pgate, giving a loop-gain peak at 3 to 5 MHz and a negative phase
 margin. An unfiltered cascode bias (``vcas``) does the same through Cc (phase margin -136 degrees).
-Fix: the sink and ``vcas`` take their bias through a long-channel RC filter (MNRF, MNCF).
+Fix, at the time: the sink and ``vcas`` took their bias through a long-channel RC filter (MNRF,
+MNCF). The filter was removed later, when the amplifier got its own bias reference (below).
 
 **The current-buffer pole pair was underdamped** (damping near 0.13, peak above 0 dB at slow_hot
 and fast_hot). Fix: C1 of 0.94 pF from VDD to o1, a narrow input pair so gm1 stays well below the
-common-gate device's gm, and Cc of 4.5 pF.
+common-gate device's gm, and Cc of 4.5 pF. These sizes were replaced later (below).
 
 **The temperature coefficient first came out at 58 ppm/C.** Fix: R2 from 102 to 98 units and R3
 from 57 to 56 units.
@@ -73,13 +74,43 @@ branch current: the core overshoots at every hand-over.
 Fix: while ``core_ok`` is low the start-up drives pgate from a pre-bias diode of the mirror's own
 current density (``pgate`` reaches its operating point about 2 us after release), the amplifier's
 o1 and x1 are tied to pgate (the same current density, so their operating level), y is tied to its
-twin z1 so that Cc holds its operating charge, and the bias filter is bypassed. ``core_ok`` rises
-about 1.5 us after the comparator sees the core running.
+twin z1 so that Cc holds its operating charge, and the bias filter (since removed) is bypassed.
+``core_ok`` rises about 1.2 us after the comparator sees the core running.
 
 **The start-up's replica lagged the core by about 0.45 us.** The 3.2 Mohm string of narrow rppd
 has a distributed RC, so with a current pull the comparator let go only after the core reached
 twice its current. With the pre-bias, which aims at the operating point, a late release no longer
 overshoots.
+
+**The bias filter left a slow state inside the core loop.** After every hand-over, nbias crept to
+ibias through MNRF and MNCF, a time constant near 5 us, and the loop, crossing over at only 82 kHz
+at slow_hot, could not hold pgate against the changing sink current. At slow_hot vbg overshot to
+0.608 V and was still at 0.6025 V at 21.5 us, and pgate took 15.6 us after core_ok to settle
+within 0.1 mV. Fix: the amplifier runs from its own reference, 100 rppd units from VDD into an
+NMOS diode (about 0.28 uA), so no bias follows pgate and the filter and the vcas branch are gone.
+pgate now settles in 1.5 to 2.4 us after core_ok at every corner.
+
+**The current-buffer pair sat near 0.8 MHz with 7 dB of gain margin at slow_hot** (``ea_loop``), and
+vbg rang with a period near 1.3 us after the hand-over. Fix: a 20/20 um weak-inversion pair with
+about 180 kohm of rppd source degeneration on each side, which keeps gm1 near 4 uS, Cc of 1.5 pF,
+no C1, and a 7/14 um load. The gain margin is now 14 dB and the phase margin 64 to 73 degrees at
+every corner, and the tail keeps 0.19 V at slow_hot.
+
+**Releasing every tie at core_ok kicked the core the wrong way.** At the hand-over the pre-bias
+leaves pgate 17 to 20 mV off its final level at slow_hot and fast_hot. With x1 tied to that level,
+the load's surplus current went straight into o1, and in a scratch fast_hot run vbg rose from 0.69 to
+0.84 V after core_ok. Tying x1 to o1 or to a replica instead let the load start near VDD, and at
+slow_hot the core collapsed and restarted. Fix: x1 is released at core_ok, and o1 and y about
+0.3 us later through an rppd and cmim delay that a PMOS resets at once when core_ok falls.
+
+**A release delay driven from core_ok broke the ea_loop operating point.** With an rppd string from
+core_ok and an NMOS reset, the slow_cold operating point fell into the dead-core state after long
+stepping. Fix: the string runs from okb and a PMOS sets the node, and the operating point now
+converges at every corner.
+
+**The wide pair leaked 195 nA in power-down at fast_hot** (``current``), with the tail clamped to VSS
+and 1.32 V on x1 and o1, and the macro drew 0.35 uA. Fix: the tail is clamped to VDD and a short
+stack switch keeps MNTAIL off the supply (0.155 uA for the macro).
 
 Start-up and power-down
 -----------------------

@@ -25,9 +25,12 @@ regulators can duty-cycle their reference. It runs from 1.08 to 1.32 V on sg13_l
 The core is a current-mode (Banba) bandgap with 16 and 128 npn13G2 emitter units and rppd
 resistors. Its error amplifier is a two-stage Miller amplifier whose compensation capacitor returns
 through a PMOS common-gate current buffer, which removes the right-half-plane zero at a few
-microamps. A self-biased start-up compares node a with a replica of R2 fed from `pgate`, and holds
-the amplifier's second stage off (`core_ok` low) until the core runs. A plain two-stage Miller buffer
-drives VREF, and the power-down cell clamps every node to a rail.
+microamps. The amplifier has its own rppd bias reference, so no bias inside the core loop follows
+`pgate`. A self-biased start-up compares node a with a replica of R2 fed from `pgate`, pre-biases
+`pgate` while the core is off, and holds the amplifier's stages tied (`core_ok` low) until the core
+runs. A two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
+output within 25 to 40 mV of balance, pulls the buffer's output stage on, so releasing FASTCHG
+moves nothing. The power-down cell clamps every node to a rail.
 
 ## Results
 
