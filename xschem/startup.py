@@ -4,10 +4,10 @@ from sheet import Sheet
 START = dict(
     copy_w="2.5u", copy_l="10u", rep_units=72, rep_w="0.5u", rep_l="85u",
     rep_taps=(18, 36, 54), clamp_w="0.5u", clamp_l="0.13u",
-    bias_w="1u", bias_l="10u", tail_w="1u", tail_l="4u", pair_w="2u", pair_l="1u",
+    bias_w="0.5u", bias_l="10u", diode_w="1u", tail_w="0.5u", tail_l="4u", pair_w="2u", pair_l="1u",
     load_w="1u", load_l="1u", gain_w="4u",
-    pu_w="0.15u", pu_l="10u", enable_w="0.5u", enable_l="0.5u",
-    delay_w="0.15u", delay_l="40u", reset_w="0.5u", cap_w="6u",
+    pu_w="0.15u", pu_l="20u", enable_w="0.5u", enable_l="0.5u",
+    delay_w="0.15u", delay_l="40u", reset_w="0.5u", cap_w="13u",
     logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
     pre_w="40u", pre_l="10u", pre_ng=8, pre_units=32, pre_res_w="1u", pre_res_l="17u",
     switch_w="2u", gate_w="16u", switch_l="0.13u", leak_w="0.5u", foot_w="1u",
@@ -36,10 +36,10 @@ def startup(p):
         s.mos("nmos", f"MRCL{tap}", p["clamp_w"], p["clamp_l"], 1, f"r{tap}", "pd", "VSS")
 
     # COMPARATOR, a AGAINST rep
-    s.group("tail copy near 120 nA")
+    s.group("bias copy near 60 nA, so the start-up draws under 0.5 uA once the core runs")
     s.mos("pmos", "MBIAS", p["bias_w"], p["bias_l"], 1, "nb", "pgate", "VDD")
-    s.group("tail mirror, long L")
-    s.mos("nmos", "MNB", p["tail_w"], p["tail_l"], 1, "nb", "nb", "VSS")
+    s.group("tail mirror 2 to 1, long L")
+    s.mos("nmos", "MNB", p["diode_w"], p["tail_l"], 1, "nb", "nb", "VSS")
     s.mos("nmos", "MNT", p["tail_w"], p["tail_l"], 1, "tail", "nb", "tfoot")
     s.group("input pair, weak inversion, gate only on a")
     s.mos("nmos", "MNA", p["pair_w"], p["pair_l"], 1, "xa", "a", "tail")
@@ -74,7 +74,8 @@ def startup(p):
     # DEFAULT TO DEAD
     s.group("off in power-down")
     s.mos("pmos", "MPE", p["enable_w"], p["enable_l"], 1, "pu", "pd", "VDD")
-    s.group("weak pull-up, fades as rep rises, so out reads dead when no current flows")
+    s.group("weak pull-up that fades as rep rises, so out reads dead when no current flows, "
+            "long to match the halved tail")
     s.mos("pmos", "MPU", p["pu_w"], p["pu_l"], 1, "out", "rep", "pu")
     s.group("comparator output to dead in power-down")
     s.mos("pmos", "MOCL", p["enable_w"], p["enable_l"], 1, "out", "pdb", "VDD")
@@ -86,8 +87,8 @@ def startup(p):
     s.mos("pmos", "MDS2", p["logic_w"], p["logic_l"], 1, "d", "out", "ds")
     s.group("fast reset when the core drops out")
     s.mos("nmos", "MDN", p["reset_w"], p["logic_l"], 1, "d", "out", "VSS")
-    s.group("delay capacitor")
-    s.mos("nmos", "MDC", p["cap_w"], p["cap_w"], 1, "VSS", "d", "VSS")
+    s.group("delay capacitor, MIM since a gate of this area leaks 180 nA at fast_hot")
+    s.cmim("CD", "d", "VSS", p["cap_w"], p["cap_w"])
     s.group("square up core_ok")
     s.mos("pmos", "MDI1P", p["logic_w"], p["logic_l"], 1, "di", "d", "VDD")
     s.mos("nmos", "MDI1N", p["logic_w"], p["logic_l"], 1, "di", "d", "VSS")

@@ -260,52 +260,53 @@ C {lab_pin.sym} 720 776 0 1 {name=l169 lab=r54}
 C {lab_pin.sym} 680 806 0 0 {name=l170 lab=pd}
 C {lab_pin.sym} 720 836 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 720 806 0 1 {name=l172 lab=VSS}
-T {tail copy near 120 nA} 1000 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 754 0 0 {name=MBIAS l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 784 0 1 {name=l173 lab=nb}
-C {lab_pin.sym} 1020 754 0 0 {name=l174 lab=pgate}
-C {lab_pin.sym} 1060 724 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 1060 754 0 1 {name=l176 lab=VDD}
-T {tail mirror, long L} 1340 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 754 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 724 0 1 {name=l177 lab=nb}
-C {lab_pin.sym} 1360 754 0 0 {name=l178 lab=nb}
-C {lab_pin.sym} 1400 784 0 1 {name=l179 lab=VSS}
-C {lab_pin.sym} 1400 754 0 1 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 754 0 0 {name=MNT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 724 0 1 {name=l181 lab=tail}
-C {lab_pin.sym} 1580 754 0 0 {name=l182 lab=nb}
-C {lab_pin.sym} 1620 784 0 1 {name=l183 lab=tfoot}
-C {lab_pin.sym} 1620 754 0 1 {name=l184 lab=VSS}
-T {input pair, weak inversion, gate only on a} 1900 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 754 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1960 724 0 1 {name=l185 lab=xa}
-C {lab_pin.sym} 1920 754 0 0 {name=l186 lab=a}
-C {lab_pin.sym} 1960 784 0 1 {name=l187 lab=tail}
-C {lab_pin.sym} 1960 754 0 1 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 754 0 0 {name=MNR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 724 0 1 {name=l189 lab=xr}
-C {lab_pin.sym} 2140 754 0 0 {name=l190 lab=rep}
-C {lab_pin.sym} 2180 784 0 1 {name=l191 lab=tail}
-C {lab_pin.sym} 2180 754 0 1 {name=l192 lab=VSS}
-T {load diodes, short for speed} 2460 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 754 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 784 0 1 {name=l193 lab=xa}
-C {lab_pin.sym} 2480 754 0 0 {name=l194 lab=xa}
-C {lab_pin.sym} 2520 724 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 2520 754 0 1 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 754 0 0 {name=MPR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2740 784 0 1 {name=l197 lab=xr}
-C {lab_pin.sym} 2700 754 0 0 {name=l198 lab=xr}
-C {lab_pin.sym} 2740 724 0 1 {name=l199 lab=VDD}
-C {lab_pin.sym} 2740 754 0 1 {name=l200 lab=VDD}
+T {bias copy near 60 nA, so the start-up draws
+under 0.5 uA once the core runs} 1000 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MBIAS l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 810 0 1 {name=l173 lab=nb}
+C {lab_pin.sym} 1020 780 0 0 {name=l174 lab=pgate}
+C {lab_pin.sym} 1060 750 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 1060 780 0 1 {name=l176 lab=VDD}
+T {tail mirror 2 to 1, long L} 1421 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1461 754 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1481 724 0 1 {name=l177 lab=nb}
+C {lab_pin.sym} 1441 754 0 0 {name=l178 lab=nb}
+C {lab_pin.sym} 1481 784 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1481 754 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1681 754 0 0 {name=MNT l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1701 724 0 1 {name=l181 lab=tail}
+C {lab_pin.sym} 1661 754 0 0 {name=l182 lab=nb}
+C {lab_pin.sym} 1701 784 0 1 {name=l183 lab=tfoot}
+C {lab_pin.sym} 1701 754 0 1 {name=l184 lab=VSS}
+T {input pair, weak inversion, gate only on a} 1981 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2021 754 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2041 724 0 1 {name=l185 lab=xa}
+C {lab_pin.sym} 2001 754 0 0 {name=l186 lab=a}
+C {lab_pin.sym} 2041 784 0 1 {name=l187 lab=tail}
+C {lab_pin.sym} 2041 754 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2241 754 0 0 {name=MNR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2261 724 0 1 {name=l189 lab=xr}
+C {lab_pin.sym} 2221 754 0 0 {name=l190 lab=rep}
+C {lab_pin.sym} 2261 784 0 1 {name=l191 lab=tail}
+C {lab_pin.sym} 2261 754 0 1 {name=l192 lab=VSS}
+T {load diodes, short for speed} 2541 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2581 754 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2601 784 0 1 {name=l193 lab=xa}
+C {lab_pin.sym} 2561 754 0 0 {name=l194 lab=xa}
+C {lab_pin.sym} 2601 724 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 2601 754 0 1 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2801 754 0 0 {name=MPR l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2821 784 0 1 {name=l197 lab=xr}
+C {lab_pin.sym} 2781 754 0 0 {name=l198 lab=xr}
+C {lab_pin.sym} 2821 724 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 2821 754 0 1 {name=l200 lab=VDD}
 T {a side sources into out, 1 to 4 so out slews
-fast} 3020 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 780 0 0 {name=MPA2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3080 810 0 1 {name=l201 lab=out}
-C {lab_pin.sym} 3040 780 0 0 {name=l202 lab=xa}
-C {lab_pin.sym} 3080 750 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 3080 780 0 1 {name=l204 lab=VDD}
+fast} 3101 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3141 780 0 0 {name=MPA2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3161 810 0 1 {name=l201 lab=out}
+C {lab_pin.sym} 3121 780 0 0 {name=l202 lab=xa}
+C {lab_pin.sym} 3161 750 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 3161 780 0 1 {name=l204 lab=VDD}
 T {rep side mirrored down} 0 1096 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 1192 0 0 {name=MPR2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1222 0 1 {name=l205 lab=xm}
@@ -383,341 +384,341 @@ C {lab_pin.sym} 3660 1222 0 1 {name=l253 lab=pu}
 C {lab_pin.sym} 3620 1192 0 0 {name=l254 lab=pd}
 C {lab_pin.sym} 3660 1162 0 1 {name=l255 lab=VDD}
 C {lab_pin.sym} 3660 1192 0 1 {name=l256 lab=VDD}
-T {weak pull-up, fades as rep rises, so out
-reads dead when no current flows} 0 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1630 0 0 {name=MPU l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1660 0 1 {name=l257 lab=out}
-C {lab_pin.sym} 20 1630 0 0 {name=l258 lab=rep}
-C {lab_pin.sym} 60 1600 0 1 {name=l259 lab=pu}
-C {lab_pin.sym} 60 1630 0 1 {name=l260 lab=VDD}
-T {comparator output to dead in power-down} 400 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1604 0 0 {name=MOCL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 1634 0 1 {name=l261 lab=out}
-C {lab_pin.sym} 420 1604 0 0 {name=l262 lab=pdb}
-C {lab_pin.sym} 460 1574 0 1 {name=l263 lab=VDD}
-C {lab_pin.sym} 460 1604 0 1 {name=l264 lab=VDD}
+T {weak pull-up that fades as rep rises, so out
+reads dead when no current flows, long to
+match the halved tail} 0 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1656 0 0 {name=MPU l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1686 0 1 {name=l257 lab=out}
+C {lab_pin.sym} 20 1656 0 0 {name=l258 lab=rep}
+C {lab_pin.sym} 60 1626 0 1 {name=l259 lab=pu}
+C {lab_pin.sym} 60 1656 0 1 {name=l260 lab=VDD}
+T {comparator output to dead in power-down} 428 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 468 1604 0 0 {name=MOCL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 488 1634 0 1 {name=l261 lab=out}
+C {lab_pin.sym} 448 1604 0 0 {name=l262 lab=pdb}
+C {lab_pin.sym} 488 1574 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 488 1604 0 1 {name=l264 lab=VDD}
 T {starved charge, rise delay near 1.2 us, so
 the amplifier's Cc has its charge at the
-hand-over} 793 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 833 1656 0 0 {name=MDS1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 853 1686 0 1 {name=l265 lab=ds}
-C {lab_pin.sym} 813 1656 0 0 {name=l266 lab=pd}
-C {lab_pin.sym} 853 1626 0 1 {name=l267 lab=VDD}
-C {lab_pin.sym} 853 1656 0 1 {name=l268 lab=VDD}
-T {charge while the comparator says running} 1207 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1247 1604 0 0 {name=MDS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1267 1634 0 1 {name=l269 lab=d}
-C {lab_pin.sym} 1227 1604 0 0 {name=l270 lab=out}
-C {lab_pin.sym} 1267 1574 0 1 {name=l271 lab=ds}
-C {lab_pin.sym} 1267 1604 0 1 {name=l272 lab=VDD}
-T {fast reset when the core drops out} 1607 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1647 1604 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1667 1574 0 1 {name=l273 lab=d}
-C {lab_pin.sym} 1627 1604 0 0 {name=l274 lab=out}
-C {lab_pin.sym} 1667 1634 0 1 {name=l275 lab=VSS}
-C {lab_pin.sym} 1667 1604 0 1 {name=l276 lab=VSS}
-T {delay capacitor} 1965 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2005 1604 0 0 {name=MDC l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2025 1574 0 1 {name=l277 lab=VSS}
-C {lab_pin.sym} 1985 1604 0 0 {name=l278 lab=d}
-C {lab_pin.sym} 2025 1634 0 1 {name=l279 lab=VSS}
-C {lab_pin.sym} 2025 1604 0 1 {name=l280 lab=VSS}
-T {square up core_ok} 2305 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2345 1604 0 0 {name=MDI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2365 1634 0 1 {name=l281 lab=di}
-C {lab_pin.sym} 2325 1604 0 0 {name=l282 lab=d}
-C {lab_pin.sym} 2365 1574 0 1 {name=l283 lab=VDD}
-C {lab_pin.sym} 2365 1604 0 1 {name=l284 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2565 1604 0 0 {name=MDI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2585 1574 0 1 {name=l285 lab=di}
-C {lab_pin.sym} 2545 1604 0 0 {name=l286 lab=d}
-C {lab_pin.sym} 2585 1634 0 1 {name=l287 lab=VSS}
-C {lab_pin.sym} 2585 1604 0 1 {name=l288 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2785 1604 0 0 {name=MDI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2805 1634 0 1 {name=l289 lab=core_ok}
-C {lab_pin.sym} 2765 1604 0 0 {name=l290 lab=di}
-C {lab_pin.sym} 2805 1574 0 1 {name=l291 lab=VDD}
-C {lab_pin.sym} 2805 1604 0 1 {name=l292 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3005 1604 0 0 {name=MDI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3025 1574 0 1 {name=l293 lab=core_ok}
-C {lab_pin.sym} 2985 1604 0 0 {name=l294 lab=di}
-C {lab_pin.sym} 3025 1634 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 3025 1604 0 1 {name=l296 lab=VSS}
-T {okb} 3305 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3345 1604 0 0 {name=MOP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3365 1634 0 1 {name=l297 lab=okb}
-C {lab_pin.sym} 3325 1604 0 0 {name=l298 lab=core_ok}
-C {lab_pin.sym} 3365 1574 0 1 {name=l299 lab=VDD}
-C {lab_pin.sym} 3365 1604 0 1 {name=l300 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3565 1604 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3585 1574 0 1 {name=l301 lab=okb}
-C {lab_pin.sym} 3545 1604 0 0 {name=l302 lab=core_ok}
-C {lab_pin.sym} 3585 1634 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 3585 1604 0 1 {name=l304 lab=VSS}
+hand-over} 821 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 861 1656 0 0 {name=MDS1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 881 1686 0 1 {name=l265 lab=ds}
+C {lab_pin.sym} 841 1656 0 0 {name=l266 lab=pd}
+C {lab_pin.sym} 881 1626 0 1 {name=l267 lab=VDD}
+C {lab_pin.sym} 881 1656 0 1 {name=l268 lab=VDD}
+T {charge while the comparator says running} 1235 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1275 1604 0 0 {name=MDS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1295 1634 0 1 {name=l269 lab=d}
+C {lab_pin.sym} 1255 1604 0 0 {name=l270 lab=out}
+C {lab_pin.sym} 1295 1574 0 1 {name=l271 lab=ds}
+C {lab_pin.sym} 1295 1604 0 1 {name=l272 lab=VDD}
+T {fast reset when the core drops out} 1635 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1675 1604 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1695 1574 0 1 {name=l273 lab=d}
+C {lab_pin.sym} 1655 1604 0 0 {name=l274 lab=out}
+C {lab_pin.sym} 1695 1634 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 1695 1604 0 1 {name=l276 lab=VSS}
+T {delay capacitor, MIM since a gate of this
+area leaks 180 nA at fast_hot} 1993 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2033 1630 0 0 {name=CD model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {lab_pin.sym} 2033 1600 0 1 {name=l277 lab=d}
+C {lab_pin.sym} 2033 1660 0 1 {name=l278 lab=VSS}
+T {square up core_ok} 2400 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 1604 0 0 {name=MDI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 1634 0 1 {name=l279 lab=di}
+C {lab_pin.sym} 2420 1604 0 0 {name=l280 lab=d}
+C {lab_pin.sym} 2460 1574 0 1 {name=l281 lab=VDD}
+C {lab_pin.sym} 2460 1604 0 1 {name=l282 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 1604 0 0 {name=MDI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 1574 0 1 {name=l283 lab=di}
+C {lab_pin.sym} 2640 1604 0 0 {name=l284 lab=d}
+C {lab_pin.sym} 2680 1634 0 1 {name=l285 lab=VSS}
+C {lab_pin.sym} 2680 1604 0 1 {name=l286 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1604 0 0 {name=MDI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 1634 0 1 {name=l287 lab=core_ok}
+C {lab_pin.sym} 2860 1604 0 0 {name=l288 lab=di}
+C {lab_pin.sym} 2900 1574 0 1 {name=l289 lab=VDD}
+C {lab_pin.sym} 2900 1604 0 1 {name=l290 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1604 0 0 {name=MDI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1574 0 1 {name=l291 lab=core_ok}
+C {lab_pin.sym} 3080 1604 0 0 {name=l292 lab=di}
+C {lab_pin.sym} 3120 1634 0 1 {name=l293 lab=VSS}
+C {lab_pin.sym} 3120 1604 0 1 {name=l294 lab=VSS}
+T {okb} 3400 1508 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 1604 0 0 {name=MOP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3460 1634 0 1 {name=l295 lab=okb}
+C {lab_pin.sym} 3420 1604 0 0 {name=l296 lab=core_ok}
+C {lab_pin.sym} 3460 1574 0 1 {name=l297 lab=VDD}
+C {lab_pin.sym} 3460 1604 0 1 {name=l298 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3660 1604 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 1574 0 1 {name=l299 lab=okb}
+C {lab_pin.sym} 3640 1604 0 0 {name=l300 lab=core_ok}
+C {lab_pin.sym} 3680 1634 0 1 {name=l301 lab=VSS}
+C {lab_pin.sym} 3680 1604 0 1 {name=l302 lab=VSS}
 T {pre-bias diode, two mirror units at the core
 density} 0 1946 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 2068 0 0 {name=MPRE l=10u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2098 0 1 {name=l305 lab=pre}
-C {lab_pin.sym} 20 2068 0 0 {name=l306 lab=pre}
-C {lab_pin.sym} 60 2038 0 1 {name=l307 lab=VDD}
-C {lab_pin.sym} 60 2068 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 60 2098 0 1 {name=l303 lab=pre}
+C {lab_pin.sym} 20 2068 0 0 {name=l304 lab=pre}
+C {lab_pin.sym} 60 2038 0 1 {name=l305 lab=VDD}
+C {lab_pin.sym} 60 2068 0 1 {name=l306 lab=VDD}
 T {32 units set 4.8 uA, pgate near its
 operating point} 428 1946 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 468 2068 0 0 {name=RPRE0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 468 2038 0 1 {name=l309 lab=pre}
-C {lab_pin.sym} 468 2098 0 1 {name=l310 lab=p1}
+C {lab_pin.sym} 468 2038 0 1 {name=l307 lab=pre}
+C {lab_pin.sym} 468 2098 0 1 {name=l308 lab=p1}
 C {sg13g2_pr/rppd.sym} 628 2068 0 0 {name=RPRE1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 628 2038 0 1 {name=l311 lab=p1}
-C {lab_pin.sym} 628 2098 0 1 {name=l312 lab=p2}
+C {lab_pin.sym} 628 2038 0 1 {name=l309 lab=p1}
+C {lab_pin.sym} 628 2098 0 1 {name=l310 lab=p2}
 C {sg13g2_pr/rppd.sym} 788 2068 0 0 {name=RPRE2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 788 2038 0 1 {name=l313 lab=p2}
-C {lab_pin.sym} 788 2098 0 1 {name=l314 lab=p3}
+C {lab_pin.sym} 788 2038 0 1 {name=l311 lab=p2}
+C {lab_pin.sym} 788 2098 0 1 {name=l312 lab=p3}
 C {sg13g2_pr/rppd.sym} 948 2068 0 0 {name=RPRE3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 948 2038 0 1 {name=l315 lab=p3}
-C {lab_pin.sym} 948 2098 0 1 {name=l316 lab=p4}
+C {lab_pin.sym} 948 2038 0 1 {name=l313 lab=p3}
+C {lab_pin.sym} 948 2098 0 1 {name=l314 lab=p4}
 C {sg13g2_pr/rppd.sym} 1108 2068 0 0 {name=RPRE4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1108 2038 0 1 {name=l317 lab=p4}
-C {lab_pin.sym} 1108 2098 0 1 {name=l318 lab=p5}
+C {lab_pin.sym} 1108 2038 0 1 {name=l315 lab=p4}
+C {lab_pin.sym} 1108 2098 0 1 {name=l316 lab=p5}
 C {sg13g2_pr/rppd.sym} 1268 2068 0 0 {name=RPRE5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1268 2038 0 1 {name=l319 lab=p5}
-C {lab_pin.sym} 1268 2098 0 1 {name=l320 lab=p6}
+C {lab_pin.sym} 1268 2038 0 1 {name=l317 lab=p5}
+C {lab_pin.sym} 1268 2098 0 1 {name=l318 lab=p6}
 C {sg13g2_pr/rppd.sym} 1428 2068 0 0 {name=RPRE6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1428 2038 0 1 {name=l321 lab=p6}
-C {lab_pin.sym} 1428 2098 0 1 {name=l322 lab=p7}
+C {lab_pin.sym} 1428 2038 0 1 {name=l319 lab=p6}
+C {lab_pin.sym} 1428 2098 0 1 {name=l320 lab=p7}
 C {sg13g2_pr/rppd.sym} 1588 2068 0 0 {name=RPRE7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1588 2038 0 1 {name=l323 lab=p7}
-C {lab_pin.sym} 1588 2098 0 1 {name=l324 lab=p8}
+C {lab_pin.sym} 1588 2038 0 1 {name=l321 lab=p7}
+C {lab_pin.sym} 1588 2098 0 1 {name=l322 lab=p8}
 C {sg13g2_pr/rppd.sym} 1748 2068 0 0 {name=RPRE8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1748 2038 0 1 {name=l325 lab=p8}
-C {lab_pin.sym} 1748 2098 0 1 {name=l326 lab=p9}
+C {lab_pin.sym} 1748 2038 0 1 {name=l323 lab=p8}
+C {lab_pin.sym} 1748 2098 0 1 {name=l324 lab=p9}
 C {sg13g2_pr/rppd.sym} 1908 2068 0 0 {name=RPRE9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1908 2038 0 1 {name=l327 lab=p9}
-C {lab_pin.sym} 1908 2098 0 1 {name=l328 lab=p10}
+C {lab_pin.sym} 1908 2038 0 1 {name=l325 lab=p9}
+C {lab_pin.sym} 1908 2098 0 1 {name=l326 lab=p10}
 C {sg13g2_pr/rppd.sym} 2068 2068 0 0 {name=RPRE10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2068 2038 0 1 {name=l329 lab=p10}
-C {lab_pin.sym} 2068 2098 0 1 {name=l330 lab=p11}
+C {lab_pin.sym} 2068 2038 0 1 {name=l327 lab=p10}
+C {lab_pin.sym} 2068 2098 0 1 {name=l328 lab=p11}
 C {sg13g2_pr/rppd.sym} 2228 2068 0 0 {name=RPRE11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2228 2038 0 1 {name=l331 lab=p11}
-C {lab_pin.sym} 2228 2098 0 1 {name=l332 lab=p12}
+C {lab_pin.sym} 2228 2038 0 1 {name=l329 lab=p11}
+C {lab_pin.sym} 2228 2098 0 1 {name=l330 lab=p12}
 C {sg13g2_pr/rppd.sym} 2388 2068 0 0 {name=RPRE12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2388 2038 0 1 {name=l333 lab=p12}
-C {lab_pin.sym} 2388 2098 0 1 {name=l334 lab=p13}
+C {lab_pin.sym} 2388 2038 0 1 {name=l331 lab=p12}
+C {lab_pin.sym} 2388 2098 0 1 {name=l332 lab=p13}
 C {sg13g2_pr/rppd.sym} 2548 2068 0 0 {name=RPRE13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2548 2038 0 1 {name=l335 lab=p13}
-C {lab_pin.sym} 2548 2098 0 1 {name=l336 lab=p14}
+C {lab_pin.sym} 2548 2038 0 1 {name=l333 lab=p13}
+C {lab_pin.sym} 2548 2098 0 1 {name=l334 lab=p14}
 C {sg13g2_pr/rppd.sym} 2708 2068 0 0 {name=RPRE14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2708 2038 0 1 {name=l337 lab=p14}
-C {lab_pin.sym} 2708 2098 0 1 {name=l338 lab=p15}
+C {lab_pin.sym} 2708 2038 0 1 {name=l335 lab=p14}
+C {lab_pin.sym} 2708 2098 0 1 {name=l336 lab=p15}
 C {sg13g2_pr/rppd.sym} 2868 2068 0 0 {name=RPRE15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2868 2038 0 1 {name=l339 lab=p15}
-C {lab_pin.sym} 2868 2098 0 1 {name=l340 lab=p16}
+C {lab_pin.sym} 2868 2038 0 1 {name=l337 lab=p15}
+C {lab_pin.sym} 2868 2098 0 1 {name=l338 lab=p16}
 C {sg13g2_pr/rppd.sym} 468 2248 0 0 {name=RPRE16 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 468 2218 0 1 {name=l341 lab=p16}
-C {lab_pin.sym} 468 2278 0 1 {name=l342 lab=p17}
+C {lab_pin.sym} 468 2218 0 1 {name=l339 lab=p16}
+C {lab_pin.sym} 468 2278 0 1 {name=l340 lab=p17}
 C {sg13g2_pr/rppd.sym} 628 2248 0 0 {name=RPRE17 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 628 2218 0 1 {name=l343 lab=p17}
-C {lab_pin.sym} 628 2278 0 1 {name=l344 lab=p18}
+C {lab_pin.sym} 628 2218 0 1 {name=l341 lab=p17}
+C {lab_pin.sym} 628 2278 0 1 {name=l342 lab=p18}
 C {sg13g2_pr/rppd.sym} 788 2248 0 0 {name=RPRE18 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 788 2218 0 1 {name=l345 lab=p18}
-C {lab_pin.sym} 788 2278 0 1 {name=l346 lab=p19}
+C {lab_pin.sym} 788 2218 0 1 {name=l343 lab=p18}
+C {lab_pin.sym} 788 2278 0 1 {name=l344 lab=p19}
 C {sg13g2_pr/rppd.sym} 948 2248 0 0 {name=RPRE19 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 948 2218 0 1 {name=l347 lab=p19}
-C {lab_pin.sym} 948 2278 0 1 {name=l348 lab=p20}
+C {lab_pin.sym} 948 2218 0 1 {name=l345 lab=p19}
+C {lab_pin.sym} 948 2278 0 1 {name=l346 lab=p20}
 C {sg13g2_pr/rppd.sym} 1108 2248 0 0 {name=RPRE20 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1108 2218 0 1 {name=l349 lab=p20}
-C {lab_pin.sym} 1108 2278 0 1 {name=l350 lab=p21}
+C {lab_pin.sym} 1108 2218 0 1 {name=l347 lab=p20}
+C {lab_pin.sym} 1108 2278 0 1 {name=l348 lab=p21}
 C {sg13g2_pr/rppd.sym} 1268 2248 0 0 {name=RPRE21 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1268 2218 0 1 {name=l351 lab=p21}
-C {lab_pin.sym} 1268 2278 0 1 {name=l352 lab=p22}
+C {lab_pin.sym} 1268 2218 0 1 {name=l349 lab=p21}
+C {lab_pin.sym} 1268 2278 0 1 {name=l350 lab=p22}
 C {sg13g2_pr/rppd.sym} 1428 2248 0 0 {name=RPRE22 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1428 2218 0 1 {name=l353 lab=p22}
-C {lab_pin.sym} 1428 2278 0 1 {name=l354 lab=p23}
+C {lab_pin.sym} 1428 2218 0 1 {name=l351 lab=p22}
+C {lab_pin.sym} 1428 2278 0 1 {name=l352 lab=p23}
 C {sg13g2_pr/rppd.sym} 1588 2248 0 0 {name=RPRE23 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1588 2218 0 1 {name=l355 lab=p23}
-C {lab_pin.sym} 1588 2278 0 1 {name=l356 lab=p24}
+C {lab_pin.sym} 1588 2218 0 1 {name=l353 lab=p23}
+C {lab_pin.sym} 1588 2278 0 1 {name=l354 lab=p24}
 C {sg13g2_pr/rppd.sym} 1748 2248 0 0 {name=RPRE24 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1748 2218 0 1 {name=l357 lab=p24}
-C {lab_pin.sym} 1748 2278 0 1 {name=l358 lab=p25}
+C {lab_pin.sym} 1748 2218 0 1 {name=l355 lab=p24}
+C {lab_pin.sym} 1748 2278 0 1 {name=l356 lab=p25}
 C {sg13g2_pr/rppd.sym} 1908 2248 0 0 {name=RPRE25 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1908 2218 0 1 {name=l359 lab=p25}
-C {lab_pin.sym} 1908 2278 0 1 {name=l360 lab=p26}
+C {lab_pin.sym} 1908 2218 0 1 {name=l357 lab=p25}
+C {lab_pin.sym} 1908 2278 0 1 {name=l358 lab=p26}
 C {sg13g2_pr/rppd.sym} 2068 2248 0 0 {name=RPRE26 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2068 2218 0 1 {name=l361 lab=p26}
-C {lab_pin.sym} 2068 2278 0 1 {name=l362 lab=p27}
+C {lab_pin.sym} 2068 2218 0 1 {name=l359 lab=p26}
+C {lab_pin.sym} 2068 2278 0 1 {name=l360 lab=p27}
 C {sg13g2_pr/rppd.sym} 2228 2248 0 0 {name=RPRE27 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2228 2218 0 1 {name=l363 lab=p27}
-C {lab_pin.sym} 2228 2278 0 1 {name=l364 lab=p28}
+C {lab_pin.sym} 2228 2218 0 1 {name=l361 lab=p27}
+C {lab_pin.sym} 2228 2278 0 1 {name=l362 lab=p28}
 C {sg13g2_pr/rppd.sym} 2388 2248 0 0 {name=RPRE28 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2388 2218 0 1 {name=l365 lab=p28}
-C {lab_pin.sym} 2388 2278 0 1 {name=l366 lab=p29}
+C {lab_pin.sym} 2388 2218 0 1 {name=l363 lab=p28}
+C {lab_pin.sym} 2388 2278 0 1 {name=l364 lab=p29}
 C {sg13g2_pr/rppd.sym} 2548 2248 0 0 {name=RPRE29 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2548 2218 0 1 {name=l367 lab=p29}
-C {lab_pin.sym} 2548 2278 0 1 {name=l368 lab=p30}
+C {lab_pin.sym} 2548 2218 0 1 {name=l365 lab=p29}
+C {lab_pin.sym} 2548 2278 0 1 {name=l366 lab=p30}
 C {sg13g2_pr/rppd.sym} 2708 2248 0 0 {name=RPRE30 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2708 2218 0 1 {name=l369 lab=p30}
-C {lab_pin.sym} 2708 2278 0 1 {name=l370 lab=p31}
+C {lab_pin.sym} 2708 2218 0 1 {name=l367 lab=p30}
+C {lab_pin.sym} 2708 2278 0 1 {name=l368 lab=p31}
 C {sg13g2_pr/rppd.sym} 2868 2248 0 0 {name=RPRE31 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2868 2218 0 1 {name=l371 lab=p31}
-C {lab_pin.sym} 2868 2278 0 1 {name=l372 lab=pen}
+C {lab_pin.sym} 2868 2218 0 1 {name=l369 lab=p31}
+C {lab_pin.sym} 2868 2278 0 1 {name=l370 lab=pen}
 T {pre-bias on only while starting, off in
 power-down, MPEN2 short against leakage at
 125 C} 3108 1946 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3148 2094 0 0 {name=MPEN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3168 2064 0 1 {name=l373 lab=pen}
-C {lab_pin.sym} 3128 2094 0 0 {name=l374 lab=okb}
-C {lab_pin.sym} 3168 2124 0 1 {name=l375 lab=pen2}
-C {lab_pin.sym} 3168 2094 0 1 {name=l376 lab=VSS}
+C {lab_pin.sym} 3168 2064 0 1 {name=l371 lab=pen}
+C {lab_pin.sym} 3128 2094 0 0 {name=l372 lab=okb}
+C {lab_pin.sym} 3168 2124 0 1 {name=l373 lab=pen2}
+C {lab_pin.sym} 3168 2094 0 1 {name=l374 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3368 2094 0 0 {name=MPEN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3388 2064 0 1 {name=l377 lab=pen2}
-C {lab_pin.sym} 3348 2094 0 0 {name=l378 lab=pdb}
-C {lab_pin.sym} 3388 2124 0 1 {name=l379 lab=VSS}
-C {lab_pin.sym} 3388 2094 0 1 {name=l380 lab=VSS}
+C {lab_pin.sym} 3388 2064 0 1 {name=l375 lab=pen2}
+C {lab_pin.sym} 3348 2094 0 0 {name=l376 lab=pdb}
+C {lab_pin.sym} 3388 2124 0 1 {name=l377 lab=VSS}
+C {lab_pin.sym} 3388 2094 0 1 {name=l378 lab=VSS}
 T {string end to VDD while off, so no node of
 it floats} 0 2538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 2660 0 0 {name=MPCL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2690 0 1 {name=l381 lab=pen}
-C {lab_pin.sym} 20 2660 0 0 {name=l382 lab=okb}
-C {lab_pin.sym} 60 2630 0 1 {name=l383 lab=VDD}
-C {lab_pin.sym} 60 2660 0 1 {name=l384 lab=VDD}
+C {lab_pin.sym} 60 2690 0 1 {name=l379 lab=pen}
+C {lab_pin.sym} 20 2660 0 0 {name=l380 lab=okb}
+C {lab_pin.sym} 60 2630 0 1 {name=l381 lab=VDD}
+C {lab_pin.sym} 60 2660 0 1 {name=l382 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2660 0 0 {name=MPCL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 2690 0 1 {name=l385 lab=pen}
-C {lab_pin.sym} 240 2660 0 0 {name=l386 lab=pdb}
-C {lab_pin.sym} 280 2630 0 1 {name=l387 lab=VDD}
-C {lab_pin.sym} 280 2660 0 1 {name=l388 lab=VDD}
+C {lab_pin.sym} 280 2690 0 1 {name=l383 lab=pen}
+C {lab_pin.sym} 240 2660 0 0 {name=l384 lab=pdb}
+C {lab_pin.sym} 280 2630 0 1 {name=l385 lab=VDD}
+C {lab_pin.sym} 280 2660 0 1 {name=l386 lab=VDD}
 T {pre-bias onto pgate, wide since both devices
 sit near threshold at slow_cold} 560 2538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2660 0 0 {name=MTGN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2630 0 1 {name=l389 lab=pgate}
-C {lab_pin.sym} 580 2660 0 0 {name=l390 lab=okb}
-C {lab_pin.sym} 620 2690 0 1 {name=l391 lab=pre}
-C {lab_pin.sym} 620 2660 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 620 2630 0 1 {name=l387 lab=pgate}
+C {lab_pin.sym} 580 2660 0 0 {name=l388 lab=okb}
+C {lab_pin.sym} 620 2690 0 1 {name=l389 lab=pre}
+C {lab_pin.sym} 620 2660 0 1 {name=l390 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 2660 0 0 {name=MTGP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 2690 0 1 {name=l393 lab=pgate}
-C {lab_pin.sym} 800 2660 0 0 {name=l394 lab=core_ok}
-C {lab_pin.sym} 840 2630 0 1 {name=l395 lab=pre}
-C {lab_pin.sym} 840 2660 0 1 {name=l396 lab=VDD}
+C {lab_pin.sym} 840 2690 0 1 {name=l391 lab=pgate}
+C {lab_pin.sym} 800 2660 0 0 {name=l392 lab=core_ok}
+C {lab_pin.sym} 840 2630 0 1 {name=l393 lab=pre}
+C {lab_pin.sym} 840 2660 0 1 {name=l394 lab=VDD}
 T {KICK leg, same target, twice the drive of
 the pre-bias leg} 0 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 3072 0 0 {name=MPREK l=10u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 3102 0 1 {name=l397 lab=prek}
-C {lab_pin.sym} 20 3072 0 0 {name=l398 lab=prek}
-C {lab_pin.sym} 60 3042 0 1 {name=l399 lab=VDD}
-C {lab_pin.sym} 60 3072 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 60 3102 0 1 {name=l395 lab=prek}
+C {lab_pin.sym} 20 3072 0 0 {name=l396 lab=prek}
+C {lab_pin.sym} 60 3042 0 1 {name=l397 lab=VDD}
+C {lab_pin.sym} 60 3072 0 1 {name=l398 lab=VDD}
 C {sg13g2_pr/rppd.sym} 260 3072 0 0 {name=RPREK0 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 3042 0 1 {name=l401 lab=prek}
-C {lab_pin.sym} 260 3102 0 1 {name=l402 lab=k1}
+C {lab_pin.sym} 260 3042 0 1 {name=l399 lab=prek}
+C {lab_pin.sym} 260 3102 0 1 {name=l400 lab=k1}
 C {sg13g2_pr/rppd.sym} 480 3072 0 0 {name=RPREK1 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 3042 0 1 {name=l403 lab=k1}
-C {lab_pin.sym} 480 3102 0 1 {name=l404 lab=k2}
+C {lab_pin.sym} 480 3042 0 1 {name=l401 lab=k1}
+C {lab_pin.sym} 480 3102 0 1 {name=l402 lab=k2}
 C {sg13g2_pr/rppd.sym} 700 3072 0 0 {name=RPREK2 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 3042 0 1 {name=l405 lab=k2}
-C {lab_pin.sym} 700 3102 0 1 {name=l406 lab=k3}
+C {lab_pin.sym} 700 3042 0 1 {name=l403 lab=k2}
+C {lab_pin.sym} 700 3102 0 1 {name=l404 lab=k3}
 C {sg13g2_pr/rppd.sym} 920 3072 0 0 {name=RPREK3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 3042 0 1 {name=l407 lab=k3}
-C {lab_pin.sym} 920 3102 0 1 {name=l408 lab=k4}
+C {lab_pin.sym} 920 3042 0 1 {name=l405 lab=k3}
+C {lab_pin.sym} 920 3102 0 1 {name=l406 lab=k4}
 C {sg13g2_pr/rppd.sym} 1140 3072 0 0 {name=RPREK4 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 3042 0 1 {name=l409 lab=k4}
-C {lab_pin.sym} 1140 3102 0 1 {name=l410 lab=k5}
+C {lab_pin.sym} 1140 3042 0 1 {name=l407 lab=k4}
+C {lab_pin.sym} 1140 3102 0 1 {name=l408 lab=k5}
 C {sg13g2_pr/rppd.sym} 1360 3072 0 0 {name=RPREK5 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 3042 0 1 {name=l411 lab=k5}
-C {lab_pin.sym} 1360 3102 0 1 {name=l412 lab=k6}
+C {lab_pin.sym} 1360 3042 0 1 {name=l409 lab=k5}
+C {lab_pin.sym} 1360 3102 0 1 {name=l410 lab=k6}
 C {sg13g2_pr/rppd.sym} 1580 3072 0 0 {name=RPREK6 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 3042 0 1 {name=l413 lab=k6}
-C {lab_pin.sym} 1580 3102 0 1 {name=l414 lab=k7}
+C {lab_pin.sym} 1580 3042 0 1 {name=l411 lab=k6}
+C {lab_pin.sym} 1580 3102 0 1 {name=l412 lab=k7}
 C {sg13g2_pr/rppd.sym} 1800 3072 0 0 {name=RPREK7 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 3042 0 1 {name=l415 lab=k7}
-C {lab_pin.sym} 1800 3102 0 1 {name=l416 lab=k8}
+C {lab_pin.sym} 1800 3042 0 1 {name=l413 lab=k7}
+C {lab_pin.sym} 1800 3102 0 1 {name=l414 lab=k8}
 C {sg13g2_pr/rppd.sym} 2020 3072 0 0 {name=RPREK8 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 3042 0 1 {name=l417 lab=k8}
-C {lab_pin.sym} 2020 3102 0 1 {name=l418 lab=k9}
+C {lab_pin.sym} 2020 3042 0 1 {name=l415 lab=k8}
+C {lab_pin.sym} 2020 3102 0 1 {name=l416 lab=k9}
 C {sg13g2_pr/rppd.sym} 2240 3072 0 0 {name=RPREK9 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 3042 0 1 {name=l419 lab=k9}
-C {lab_pin.sym} 2240 3102 0 1 {name=l420 lab=k10}
+C {lab_pin.sym} 2240 3042 0 1 {name=l417 lab=k9}
+C {lab_pin.sym} 2240 3102 0 1 {name=l418 lab=k10}
 C {sg13g2_pr/rppd.sym} 2460 3072 0 0 {name=RPREK10 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2460 3042 0 1 {name=l421 lab=k10}
-C {lab_pin.sym} 2460 3102 0 1 {name=l422 lab=k11}
+C {lab_pin.sym} 2460 3042 0 1 {name=l419 lab=k10}
+C {lab_pin.sym} 2460 3102 0 1 {name=l420 lab=k11}
 C {sg13g2_pr/rppd.sym} 2680 3072 0 0 {name=RPREK11 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 3042 0 1 {name=l423 lab=k11}
-C {lab_pin.sym} 2680 3102 0 1 {name=l424 lab=k12}
+C {lab_pin.sym} 2680 3042 0 1 {name=l421 lab=k11}
+C {lab_pin.sym} 2680 3102 0 1 {name=l422 lab=k12}
 C {sg13g2_pr/rppd.sym} 2900 3072 0 0 {name=RPREK12 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 3042 0 1 {name=l425 lab=k12}
-C {lab_pin.sym} 2900 3102 0 1 {name=l426 lab=k13}
+C {lab_pin.sym} 2900 3042 0 1 {name=l423 lab=k12}
+C {lab_pin.sym} 2900 3102 0 1 {name=l424 lab=k13}
 C {sg13g2_pr/rppd.sym} 3120 3072 0 0 {name=RPREK13 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 3042 0 1 {name=l427 lab=k13}
-C {lab_pin.sym} 3120 3102 0 1 {name=l428 lab=k14}
+C {lab_pin.sym} 3120 3042 0 1 {name=l425 lab=k13}
+C {lab_pin.sym} 3120 3102 0 1 {name=l426 lab=k14}
 C {sg13g2_pr/rppd.sym} 3340 3072 0 0 {name=RPREK14 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3340 3042 0 1 {name=l429 lab=k14}
-C {lab_pin.sym} 3340 3102 0 1 {name=l430 lab=k15}
+C {lab_pin.sym} 3340 3042 0 1 {name=l427 lab=k14}
+C {lab_pin.sym} 3340 3102 0 1 {name=l428 lab=k15}
 C {sg13g2_pr/rppd.sym} 40 3252 0 0 {name=RPREK15 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 3222 0 1 {name=l431 lab=k15}
-C {lab_pin.sym} 40 3282 0 1 {name=l432 lab=ken}
+C {lab_pin.sym} 40 3222 0 1 {name=l429 lab=k15}
+C {lab_pin.sym} 40 3282 0 1 {name=l430 lab=ken}
 T {KICK leg enable} 0 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 3638 0 0 {name=MKEN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 3608 0 1 {name=l433 lab=ken}
-C {lab_pin.sym} 20 3638 0 0 {name=l434 lab=KICK}
-C {lab_pin.sym} 60 3668 0 1 {name=l435 lab=ken2}
-C {lab_pin.sym} 60 3638 0 1 {name=l436 lab=VSS}
+C {lab_pin.sym} 60 3608 0 1 {name=l431 lab=ken}
+C {lab_pin.sym} 20 3638 0 0 {name=l432 lab=KICK}
+C {lab_pin.sym} 60 3668 0 1 {name=l433 lab=ken2}
+C {lab_pin.sym} 60 3638 0 1 {name=l434 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 3638 0 0 {name=MKEN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3608 0 1 {name=l437 lab=ken2}
-C {lab_pin.sym} 240 3638 0 0 {name=l438 lab=okb}
-C {lab_pin.sym} 280 3668 0 1 {name=l439 lab=pen2}
-C {lab_pin.sym} 280 3638 0 1 {name=l440 lab=VSS}
+C {lab_pin.sym} 280 3608 0 1 {name=l435 lab=ken2}
+C {lab_pin.sym} 240 3638 0 0 {name=l436 lab=okb}
+C {lab_pin.sym} 280 3668 0 1 {name=l437 lab=pen2}
+C {lab_pin.sym} 280 3638 0 1 {name=l438 lab=VSS}
 T {string end to VDD while off, so no node of
 it floats} 560 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3664 0 0 {name=MKCL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3694 0 1 {name=l441 lab=ken}
-C {lab_pin.sym} 580 3664 0 0 {name=l442 lab=KICK}
-C {lab_pin.sym} 620 3634 0 1 {name=l443 lab=VDD}
-C {lab_pin.sym} 620 3664 0 1 {name=l444 lab=VDD}
+C {lab_pin.sym} 620 3694 0 1 {name=l439 lab=ken}
+C {lab_pin.sym} 580 3664 0 0 {name=l440 lab=KICK}
+C {lab_pin.sym} 620 3634 0 1 {name=l441 lab=VDD}
+C {lab_pin.sym} 620 3664 0 1 {name=l442 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 3664 0 0 {name=MKCL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 3694 0 1 {name=l445 lab=ken}
-C {lab_pin.sym} 800 3664 0 0 {name=l446 lab=okb}
-C {lab_pin.sym} 840 3634 0 1 {name=l447 lab=VDD}
-C {lab_pin.sym} 840 3664 0 1 {name=l448 lab=VDD}
+C {lab_pin.sym} 840 3694 0 1 {name=l443 lab=ken}
+C {lab_pin.sym} 800 3664 0 0 {name=l444 lab=okb}
+C {lab_pin.sym} 840 3634 0 1 {name=l445 lab=VDD}
+C {lab_pin.sym} 840 3664 0 1 {name=l446 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3664 0 0 {name=MKCL3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 3694 0 1 {name=l449 lab=ken}
-C {lab_pin.sym} 1020 3664 0 0 {name=l450 lab=pdb}
-C {lab_pin.sym} 1060 3634 0 1 {name=l451 lab=VDD}
-C {lab_pin.sym} 1060 3664 0 1 {name=l452 lab=VDD}
+C {lab_pin.sym} 1060 3694 0 1 {name=l447 lab=ken}
+C {lab_pin.sym} 1020 3664 0 0 {name=l448 lab=pdb}
+C {lab_pin.sym} 1060 3634 0 1 {name=l449 lab=VDD}
+C {lab_pin.sym} 1060 3664 0 1 {name=l450 lab=VDD}
 T {kickb} 1340 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 3638 0 0 {name=MKIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 3668 0 1 {name=l453 lab=kickb}
-C {lab_pin.sym} 1360 3638 0 0 {name=l454 lab=KICK}
-C {lab_pin.sym} 1400 3608 0 1 {name=l455 lab=VDD}
-C {lab_pin.sym} 1400 3638 0 1 {name=l456 lab=VDD}
+C {lab_pin.sym} 1400 3668 0 1 {name=l451 lab=kickb}
+C {lab_pin.sym} 1360 3638 0 0 {name=l452 lab=KICK}
+C {lab_pin.sym} 1400 3608 0 1 {name=l453 lab=VDD}
+C {lab_pin.sym} 1400 3638 0 1 {name=l454 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3638 0 0 {name=MKIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3608 0 1 {name=l457 lab=kickb}
-C {lab_pin.sym} 1580 3638 0 0 {name=l458 lab=KICK}
-C {lab_pin.sym} 1620 3668 0 1 {name=l459 lab=VSS}
-C {lab_pin.sym} 1620 3638 0 1 {name=l460 lab=VSS}
+C {lab_pin.sym} 1620 3608 0 1 {name=l455 lab=kickb}
+C {lab_pin.sym} 1580 3638 0 0 {name=l456 lab=KICK}
+C {lab_pin.sym} 1620 3668 0 1 {name=l457 lab=VSS}
+C {lab_pin.sym} 1620 3638 0 1 {name=l458 lab=VSS}
 T {KICK leg onto pre, both halves since pre
 sits mid-rail} 1900 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 3664 0 0 {name=MKTG l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1960 3634 0 1 {name=l461 lab=prek}
-C {lab_pin.sym} 1920 3664 0 0 {name=l462 lab=KICK}
-C {lab_pin.sym} 1960 3694 0 1 {name=l463 lab=pre}
-C {lab_pin.sym} 1960 3664 0 1 {name=l464 lab=VSS}
+C {lab_pin.sym} 1960 3634 0 1 {name=l459 lab=prek}
+C {lab_pin.sym} 1920 3664 0 0 {name=l460 lab=KICK}
+C {lab_pin.sym} 1960 3694 0 1 {name=l461 lab=pre}
+C {lab_pin.sym} 1960 3664 0 1 {name=l462 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 3664 0 0 {name=MKTGP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 3694 0 1 {name=l465 lab=prek}
-C {lab_pin.sym} 2140 3664 0 0 {name=l466 lab=kickb}
-C {lab_pin.sym} 2180 3634 0 1 {name=l467 lab=pre}
-C {lab_pin.sym} 2180 3664 0 1 {name=l468 lab=VDD}
+C {lab_pin.sym} 2180 3694 0 1 {name=l463 lab=prek}
+C {lab_pin.sym} 2140 3664 0 0 {name=l464 lab=kickb}
+C {lab_pin.sym} 2180 3634 0 1 {name=l465 lab=pre}
+C {lab_pin.sym} 2180 3664 0 1 {name=l466 lab=VDD}
 T {estimated wire loads} 2460 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 3638 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2500 3608 0 1 {name=l469 lab=rep}
-C {lab_pin.sym} 2500 3668 0 1 {name=l470 lab=VSS}
+C {lab_pin.sym} 2500 3608 0 1 {name=l467 lab=rep}
+C {lab_pin.sym} 2500 3668 0 1 {name=l468 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2660 3638 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2660 3608 0 1 {name=l471 lab=out}
-C {lab_pin.sym} 2660 3668 0 1 {name=l472 lab=VSS}
+C {lab_pin.sym} 2660 3608 0 1 {name=l469 lab=out}
+C {lab_pin.sym} 2660 3668 0 1 {name=l470 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2820 3638 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2820 3608 0 1 {name=l473 lab=xa}
-C {lab_pin.sym} 2820 3668 0 1 {name=l474 lab=VSS}
+C {lab_pin.sym} 2820 3608 0 1 {name=l471 lab=xa}
+C {lab_pin.sym} 2820 3668 0 1 {name=l472 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2980 3638 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2980 3608 0 1 {name=l475 lab=xr}
-C {lab_pin.sym} 2980 3668 0 1 {name=l476 lab=VSS}
+C {lab_pin.sym} 2980 3608 0 1 {name=l473 lab=xr}
+C {lab_pin.sym} 2980 3668 0 1 {name=l474 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3140 3638 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3140 3608 0 1 {name=l477 lab=tail}
-C {lab_pin.sym} 3140 3668 0 1 {name=l478 lab=VSS}
+C {lab_pin.sym} 3140 3608 0 1 {name=l475 lab=tail}
+C {lab_pin.sym} 3140 3668 0 1 {name=l476 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 3638 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3300 3608 0 1 {name=l479 lab=core_ok}
-C {lab_pin.sym} 3300 3668 0 1 {name=l480 lab=VSS}
+C {lab_pin.sym} 3300 3608 0 1 {name=l477 lab=core_ok}
+C {lab_pin.sym} 3300 3668 0 1 {name=l478 lab=VSS}
