@@ -26,9 +26,7 @@ average VREF at the end of the transient.
 **A 1 ms supply ramp stopped with "timestep too small" in a Q2 unit.** The npn13G2's self-heating
 node stalls near zero current, and the bipolars sit there for most of a slow ramp. Fix: the
 schematic turns self-heating off (``selft=0``) on every emitter unit; at 60 nA a unit it is below
-1 mK. A scratch run showed the whole macro's operating point converging with that and an
-``rshunt`` of 1e12 ohm, which the benches do not use: the loop benches leave the start-up out
-instead (see ``ea_loop``).
+1 mK. The loop benches leave the start-up out (see ``ea_loop``).
 The ramp bench also steps at a thousandth of the ramp instead of 10 ns, which had made a 1 ms
 ramp take over 20 minutes.
 
@@ -37,6 +35,14 @@ ramp take over 20 minutes.
 their enables off, both 32-unit rppd strings of the start-up floated, held only by subthreshold
 leakage, which at ss and -40 C leaves their nodes undefined. Fix: PMOS switches tie the free end
 of each string to VDD whenever it is disabled, so no node floats in power-down or after the start.
+
+**Transients stopped with "timestep too small" at random places** once the amplifier had its own
+rppd reference and release delay: at PD release in ``wakeup`` at typical and 125 C, at 2.9 us in
+``tempco`` at fast_hot and 50 C, and at 0.5 ms on the 1 ms ramp at fast_hot and -40 C, in a Q1 unit
+or on the internal ``dt`` node of an rppd unit, which has no connection while self-heating is off.
+A smaller step or the trapezoidal method moved the stop elsewhere. Fix: every bench runs with an
+``rshunt`` of 1e12 ohm on every node (set in the sign-off configuration), which ties those
+internal nodes down. It adds about 1 pA a node, far below every current that a row reads.
 
 **One mismatch sample of the 10 us ramp stopped at slow_cold** with "timestep too small" in a Q1
 unit at 13.5 us, with no abrupt change on any node. A step of 0.02 us, the trapezoidal method or a
@@ -133,6 +139,26 @@ or less).
 
 **A one-stage comparator could not pull its output below its tail,** about 0.6 V. Fix: a
 symmetrical OTA with a rail-to-rail output.
+
+**After a 100 ns PD pulse the replica still read a running core.** The clamp at the top of the
+72-unit replica emptied only its end, and the string kept about 0.35 V inside, so the comparator
+tripped early after the pulse and the amplifier took over before its Cc had its charge. VREF
+wandered and settled only after 9.4 us at typical and 16.5 us at slow_hot (``pd_pulse`` of
+100 ns). Fix: the replica is clamped to VSS at its top and every 18 units, the comparator's
+internal nodes go to a rail in power-down, and ``core_ok`` rises about 1.2 us after the comparator
+trips.
+
+**The core started slowly at slow_cold,** with VREF still at 0 V 5.8 us after PD fell. The pre-bias
+transmission gate and the kick leg both sat near threshold. Fix: a 16 um transmission gate, a kick
+leg of twice the pre-bias drive with both halves of its gate, so that pgate reaches its pre-bias
+level within about 1 us.
+
+**The start-up drew 0.81 uA once the core ran** at typical (1.16 uA at fast_hot), against its
+0.5 uA budget. Fix: the comparator's bias copy is halved and its tail mirror set 2 to 1, with the
+pull-up made longer to match (0.49 uA at typical, 0.70 uA at fast_hot).
+
+**The delay capacitor leaked 180 nA at fast_hot.** It was a 6 um NMOS gate. Fix: a 13 um MIM
+capacitor for the same hand-over delay.
 
 Output buffer
 -------------
