@@ -42,7 +42,8 @@ rppd reference and release delay: at PD release in ``wakeup`` at typical and 125
 or on the internal ``dt`` node of an rppd unit, which has no connection while self-heating is off.
 A smaller step or the trapezoidal method moved the stop elsewhere. Fix: every bench runs with an
 ``rshunt`` of 1e12 ohm on every node (set in the sign-off configuration), which ties those
-internal nodes down. It adds about 1 pA a node, far below every current that a row reads.
+internal nodes down. It adds about 1 pA a node, a few nanoamps in all against the 0.5 uA
+power-down limit.
 
 **One mismatch sample of the 10 us ramp stopped at slow_cold** with "timestep too small" in a Q1
 unit at 13.5 us, with no abrupt change on any node. A step of 0.02 us, the trapezoidal method or a
