@@ -102,8 +102,9 @@ specification was eased.
        through about 2 Mohm for 1 to 2 us, reads as a running core, and keeps the start-up and KICK
        off while the sequencer counts on.
      - serious
-     - The replica node is clamped to VSS in power-down inside the start-up, as are a, b and vbg
-       in the power-down cell, so the start-up sees a dead core on every release.
+     - The replica is clamped to VSS in power-down at its top and every 18 units, the
+       comparator's internal nodes go to a rail, and a, b and vbg are clamped in the power-down
+       cell, so the start-up sees a dead core on every release.
      - ``wakeup`` bench with ``pd_pulse`` at 100 ns: wake-up after the pulse, held to the same
        8 us by the project's ``wakeup_after_pulse`` row.
    * - R13
