@@ -136,7 +136,10 @@ step to 0.2 us so that it follows the cycling.
 
 **Switches leaked at fast_hot.** Long NMOS leak about 30 nA/um at ff and 125 C. Fix: every off
 switch returns to a rail node at the opposite supply, so it is reverse biased (pgate leakage 53 pA
-or less).
+or less, read with the 4 um pre-bias gate of the time). An isolated-device run of the 16 um gate
+now in the design gives 78 nA from its off PMOS half into pgate at ff and 125 C, which the loop
+absorbs (VREF at fast_hot moved by 0.1 mV) but which is above the 0.1% of branch current that the
+plan allows. It stands on the pending list.
 
 **A one-stage comparator could not pull its output below its tail,** about 0.6 V. Fix: a
 symmetrical OTA with a rail-to-rail output.
