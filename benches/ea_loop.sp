@@ -11,13 +11,13 @@ rfastchg fastchg 0 10k
 * HANDED-OVER START-UP
 * The start-up is left out and core_ok is held high, as after every wake-up,
 * because the operating point of the whole macro does not converge in ngspice.
-* Its load on pgate is two small gates (about 35 um2) against the mirror's 1000 um2.
+* Its load on pgate is two small gates (about 30 um2) against the mirror's 800 um2.
 vcore_ok core_ok 0 {vdd}
 
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb x a b vbg vref power_down
-xcore vdd 0 x a b vbg ibias ibuf bandgap_core
-xamp vdd 0 b a y ibias pd pdb core_ok error_amp
+xcore vdd 0 x a b vbg ibuf bandgap_core
+xamp vdd 0 b a y pd pdb core_ok error_amp
 xbuf vdd 0 vbg vref vref ibuf fastchg pd pdb output_buffer
 cload vref 0 10p
 rload vref 0 100k

@@ -132,8 +132,8 @@ against the cases above before it went in, and the runs named cover it.
   Covered by the ``wakeup`` and ``error_amp_margin`` rows.
 - The error amplifier takes its bias from its own rppd reference from VDD instead of from the
   core's bias branch. Any bias taken from the core follows pgate, and either fed pgate back
-  positively or, through a filter, left a slow state in the loop. The core's bias branch now feeds
-  only the amplifier's unused diode and can be removed when the core is drawn. Covered by the
+  positively or, through a filter, left a slow state in the loop. The core's fourth mirror
+  branch, which fed that bias, is gone with it (2.4 uA less active current at typical). Covered by the
   ``wakeup`` and ``error_amp_margin`` rows.
 - The output buffer has no boost fingers. FASTCHG enables a slew enhancer instead, a small pair
   with a two-to-one mirror that pulls up to 5 uA out of the first-stage output when VREF is more

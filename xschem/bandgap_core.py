@@ -9,7 +9,7 @@ CORE = dict(
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "in"), ("a", "out"),
-         ("b", "out"), ("vbg", "out"), ("ibias", "out"), ("ibuf", "out")]
+         ("b", "out"), ("vbg", "out"), ("ibuf", "out")]
 
 WIRE_LOADS = [("pgate", "20f"), ("a", "10f"), ("b", "10f"), ("c2", "15f"), ("vbg", "10f")]
 
@@ -19,7 +19,7 @@ def core(p):
 
     # MIRROR
     s.group("PMOS mirror, 200 um2, gm/Id near 10, long L against Early effect")
-    for name, drain in (("MA", "a"), ("MB", "b"), ("MOUT", "vbg"), ("MBIAS", "ibias"), ("MBUF", "ibuf")):
+    for name, drain in (("MA", "a"), ("MB", "b"), ("MOUT", "vbg"), ("MBUF", "ibuf")):
         s.mos("pmos", name, p["mirror_w"], p["mirror_l"], p["mirror_ng"], drain, "pgate", "VDD")
 
     # BIPOLARS

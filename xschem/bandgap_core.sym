@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -20 -60 80 {}
+L 4 60 -20 60 80 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -29,11 +29,8 @@ T {b} 55 14 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=vbg dir=out}
 L 4 60 40 80 40 {}
 T {vbg} 55 34 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=ibias dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=ibuf dir=out}
 L 4 60 60 80 60 {}
-T {ibias} 55 54 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=ibuf dir=out}
-L 4 60 80 80 80 {}
-T {ibuf} 55 74 0 1 0.15 0.15 {}
+T {ibuf} 55 54 0 1 0.15 0.15 {}
 T {@symname} -50 -45 0 0 0.2 0.2 {}
 T {@name} -50 -65 0 0 0.2 0.2 {}

@@ -18,10 +18,9 @@ AMP = dict(
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("inp", "in"), ("inn", "in"),
-         ("out", "out"), ("ibias", "in"), ("pd", "in"), ("pdb", "in"), ("core_ok", "in")]
+         ("out", "out"), ("pd", "in"), ("pdb", "in"), ("core_ok", "in")]
 
-WIRE_LOADS = [("o1", "5f"), ("y", "5f"), ("x1", "5f"), ("tail", "5f"), ("out", "10f"), ("ibias", "5f"),
-              ("nref", "5f")]
+WIRE_LOADS = [("o1", "5f"), ("y", "5f"), ("x1", "5f"), ("tail", "5f"), ("out", "10f"), ("nref", "5f")]
 
 
 def amp(p):
@@ -46,8 +45,6 @@ def amp(p):
     s.group("short and narrow, stack the sink's leakage from pgate and the tail's from VDD in power-down")
     s.mos("nmos", "MSSINK", "1u", "0.13u", 1, "sinkfoot", "pdb", "VSS")
     s.mos("nmos", "MSTAILS", "1u", "0.13u", 1, "tail", "pdb", "tailfoot")
-    s.group("load of the core's bias branch, two units")
-    s.mos("nmos", "MNBIAS", units(2), bl, 2, "ibias", "ibias", "VSS")
 
     # FIRST STAGE
     s.group("input pair, 400 um2 for offset, wide so its VGS leaves the tail 0.19 V at slow and hot")
@@ -73,15 +70,13 @@ def amp(p):
 
     # POWER DOWN
     s.group("power-down clamps, all bias off, the tail at VDD so the wide pair has no drain voltage to leak on")
-    for name, net in (("MSREF", "nref"), ("MSBIAS", "ibias")):
-        s.mos("nmos", name, sw, sl, 1, net, "pd", "VSS")
+    s.mos("nmos", "MSREF", sw, sl, 1, "nref", "pd", "VSS")
     for name, net in (("MSO1", "o1"), ("MSX1", "x1"), ("MSY", "y"), ("MSZ1", "z1"), ("MSTAIL", "tail")):
         s.mos("pmos", name, sw, sl, 1, net, "pdb", "VDD")
 
     # HAND-OVER FROM THE START-UP
     s.group("okb for the hand-over ties")
-    s.mos("pmos", "MOKI", p["okb_w"], p["okb_l"], 1, "okb", "core_ok", "VDD")
-    s.mos("nmos", "MOKN", p["okb_w"], p["okb_l"], 1, "okb", "core_ok", "VSS")
+    s.inverter("MOK", "okb", "core_ok", p["okb_w"], p["okb_w"], p["okb_l"])
     s.group("x1 on pgate while the core starts, released first")
     s.mos("pmos", "MTXP", p["tie_w"], p["tie_l"], 1, "x1", "core_ok", "out")
     s.mos("nmos", "MTXN", p["tie_w"], p["tie_l"], 1, "x1", "okb", "out")
@@ -91,10 +86,8 @@ def amp(p):
     s.group("sets late at once when core_ok falls, so the ties close without delay")
     s.mos("pmos", "MSET", p["set_w"], p["logic_l"], 1, "late", "core_ok", "VDD")
     s.group("delayed core_ok and its complement")
-    s.mos("pmos", "MLI1P", p["logic_w"], p["logic_l"], 1, "okd", "late", "VDD")
-    s.mos("nmos", "MLI1N", p["logic_w"], p["logic_l"], 1, "okd", "late", "VSS")
-    s.mos("pmos", "MLI2P", p["logic_w"], p["logic_l"], 1, "okdb", "okd", "VDD")
-    s.mos("nmos", "MLI2N", p["logic_w"], p["logic_l"], 1, "okdb", "okd", "VSS")
+    s.inverter("MLI1", "okd", "late", p["logic_w"], p["logic_w"], p["logic_l"])
+    s.inverter("MLI2", "okdb", "okd", p["logic_w"], p["logic_w"], p["logic_l"])
     s.group("o1 on pgate until x1 has settled")
     s.mos("pmos", "MTOP", p["tie_w"], p["tie_l"], 1, "o1", "okd", "out")
     s.mos("nmos", "MTON", p["tie_w"], p["tie_l"], 1, "o1", "okdb", "out")

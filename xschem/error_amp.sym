@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.15 0.15 {}
@@ -26,17 +26,14 @@ T {inn} -55 54 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 60 0 80 0 {}
 T {out} 55 -6 0 1 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ibias dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
 L 4 -80 80 -60 80 {}
-T {ibias} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=pd dir=in}
+T {pd} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=pdb dir=in}
 L 4 -80 100 -60 100 {}
-T {pd} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=pdb dir=in}
+T {pdb} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=core_ok dir=in}
 L 4 -80 120 -60 120 {}
-T {pdb} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=core_ok dir=in}
-L 4 -80 140 -60 140 {}
-T {core_ok} -55 134 0 0 0.15 0.15 {}
+T {core_ok} -55 114 0 0 0.15 0.15 {}
 T {@symname} -50 -45 0 0 0.2 0.2 {}
 T {@name} -50 -65 0 0 0.2 0.2 {}

@@ -120,6 +120,10 @@ class Sheet:
         self.add(kind, name, f"l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X",
                  {"D": drain, "G": gate, "S": source, "B": body})
 
+    def inverter(self, name, output, input, wp, wn, l):
+        self.mos("pmos", f"{name}P", wp, l, 1, output, input, "VDD")
+        self.mos("nmos", f"{name}N", wn, l, 1, output, input, "VSS")
+
     # The kit's symbol passes Nx alone, so the format is given here to switch off
     # self-heating: at 60 nA a unit it is below 1 mK, and its thermal node stalls
     # the solver near zero current on slow supply ramps.

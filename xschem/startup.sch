@@ -445,12 +445,12 @@ C {lab_pin.sym} 3080 1604 0 0 {name=l292 lab=di}
 C {lab_pin.sym} 3120 1634 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 3120 1604 0 1 {name=l294 lab=VSS}
 T {okb} 3400 1508 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 1604 0 0 {name=MOP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 1604 0 0 {name=MOKP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 1634 0 1 {name=l295 lab=okb}
 C {lab_pin.sym} 3420 1604 0 0 {name=l296 lab=core_ok}
 C {lab_pin.sym} 3460 1574 0 1 {name=l297 lab=VDD}
 C {lab_pin.sym} 3460 1604 0 1 {name=l298 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3660 1604 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3660 1604 0 0 {name=MOKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 1574 0 1 {name=l299 lab=okb}
 C {lab_pin.sym} 3640 1604 0 0 {name=l300 lab=core_ok}
 C {lab_pin.sym} 3680 1634 0 1 {name=l301 lab=VSS}

@@ -41,23 +41,23 @@ built yet.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 6.30 us | slow_hot (3.46 to 6.30 over the four corners) | met |
-| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.13 us | slow_hot (3.48 to 6.13) | met |
-| READY after VREF's last entry into the band (project row) | at least 0 us | 2.32 us | slow_hot (2.32 to 5.17) | met |
+| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 6.27 us | slow_hot (3.44 to 6.27 over the four corners) | met |
+| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.08 us | slow_hot (3.46 to 6.08) | met |
+| READY after VREF's last entry into the band (project row) | at least 0 us | 2.36 us | slow_hot (2.36 to 5.19) | met |
 | VREF step when FASTCHG falls (project row) | at most 1 mV | 0.18 mV | fast_hot | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5937 to 0.6001 V | fast_hot 125 C, slow corners 125 C | met |
 | Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 19.9 ppm/C, 11.6 at typical | fast_hot | met |
-| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.96% | typical, 27 C | met |
+| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.97% | typical, 27 C | met |
 | Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 46.2 dB | slow_hot | met |
-| Active supply current, load included | at most 70 uA | 50.3 uA | typical | met |
-| Power-down current | at most 0.5 uA | 0.169 uA | fast_hot, 1.32 V, 125 C | met |
-| Core loop phase margin | at least 45 deg | 64.2 deg | fast_hot | met |
+| Active supply current, load included | at most 70 uA | 47.9 uA | typical | met |
+| Power-down current | at most 0.5 uA | 0.162 uA | fast_hot, 1.32 V, 125 C | met |
+| Core loop phase margin | at least 45 deg | 64.9 deg | fast_hot | met |
 | Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.5 deg | fast_hot, 100 pF | met |
 | VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5937 V | fast_hot, 125 C | met |
-| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5910 V | slow_cold | met |
+| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5902 V | slow_cold | met |
 | Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | met |
-| Wake-up at typical, stretch | at most 3 us | 4.20 us | typical | missed, not binding |
+| Wake-up at typical, stretch | at most 3 us | 4.19 us | typical | missed, not binding |
 | Model against transistors, sequencer bench, reset test, flow | see the specification | not built |  | pending |
 
 Rows not yet met stand in `signoff/pending` with their reasons, which CI prints.
