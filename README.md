@@ -44,6 +44,7 @@ built yet.
 | Wake-up, PD falling to VREF within 0.5% | at most 8 us | 6.27 us | slow_hot (3.44 to 6.27 over the four corners) | met |
 | Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.08 us | slow_hot (3.46 to 6.08) | met |
 | READY after VREF's last entry into the band (project row) | at least 0 us | 2.36 us | slow_hot (2.36 to 5.19) | met |
+| VREF drift over the last microsecond of the wake-up run (project row) | -0.3 to 0.3 mV | below 0.001 mV | all corners | met |
 | VREF step when FASTCHG falls (project row) | at most 1 mV | 0.18 mV | fast_hot | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5937 to 0.6001 V | fast_hot 125 C, slow corners 125 C | met |
