@@ -2,7 +2,7 @@ LEAVES := bandgap_core error_amp startup output_buffer power_down
 CONFIG := signoff/safestartref.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl test wakeup signoff clean
+.PHONY: all netlists rtl layout test wakeup signoff clean
 
 all: netlists rtl
 
@@ -20,6 +20,16 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := bandgap_core error_amp bandgap
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+$(DRAWN:%=build/gds/%.gds) &: layout/bandgap.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/bandgap.py -rd out=build/gds
 
 # CHECKS
 test:

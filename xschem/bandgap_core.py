@@ -11,8 +11,6 @@ CORE = dict(
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "in"), ("a", "out"),
          ("b", "out"), ("vbg", "out"), ("ibuf", "out")]
 
-WIRE_LOADS = [("pgate", "20f"), ("a", "10f"), ("b", "10f"), ("c2", "15f"), ("vbg", "10f")]
-
 
 def core(p):
     s = Sheet("bandgap_core", PORTS)
@@ -41,7 +39,6 @@ def core(p):
         s.group(reason, columns=40)
         s.chain(prefix, node, top, bottom, units, p["res_w"], p["res_l"])
 
-    s.wire_loads(WIRE_LOADS)
     s.save()
 
 

@@ -20,8 +20,6 @@ AMP = dict(
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("inp", "in"), ("inn", "in"),
          ("out", "out"), ("pd", "in"), ("pdb", "in"), ("core_ok", "in")]
 
-WIRE_LOADS = [("o1", "5f"), ("y", "5f"), ("x1", "5f"), ("tail", "5f"), ("out", "10f"), ("nref", "5f")]
-
 
 def amp(p):
     s = Sheet("error_amp", PORTS)
@@ -95,7 +93,6 @@ def amp(p):
     s.mos("pmos", "MTYP", p["tie_w"], p["tie_l"], 1, "y", "okd", "z1")
     s.mos("nmos", "MTYN", p["tie_w"], p["tie_l"], 1, "y", "okdb", "z1")
 
-    s.wire_loads(WIRE_LOADS)
     s.save()
 
 

@@ -632,22 +632,3 @@ C {lab_pin.sym} 1840 2706 0 1 {name=l417 lab=y}
 C {lab_pin.sym} 1800 2736 0 0 {name=l418 lab=okdb}
 C {lab_pin.sym} 1840 2766 0 1 {name=l419 lab=z1}
 C {lab_pin.sym} 1840 2736 0 1 {name=l420 lab=VSS}
-T {estimated wire loads} 2120 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 2736 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2160 2706 0 1 {name=l421 lab=o1}
-C {lab_pin.sym} 2160 2766 0 1 {name=l422 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2320 2736 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2320 2706 0 1 {name=l423 lab=y}
-C {lab_pin.sym} 2320 2766 0 1 {name=l424 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2480 2736 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2480 2706 0 1 {name=l425 lab=x1}
-C {lab_pin.sym} 2480 2766 0 1 {name=l426 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2640 2736 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2640 2706 0 1 {name=l427 lab=tail}
-C {lab_pin.sym} 2640 2766 0 1 {name=l428 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2800 2736 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2800 2706 0 1 {name=l429 lab=out}
-C {lab_pin.sym} 2800 2766 0 1 {name=l430 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2960 2736 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2960 2706 0 1 {name=l431 lab=nref}
-C {lab_pin.sym} 2960 2766 0 1 {name=l432 lab=VSS}
