@@ -61,8 +61,288 @@ def core(layout):
 
 
 # ERROR AMPLIFIER
+WIDTH, HEIGHT = 121.0, 221.0
+RREF_X, RDLY_X, RBODY_Y = 6.0, 98.0, 5.0
+RS_X, RS_Y, RS_PITCH = 6.0, 95.5, 1.4
+RS_PATTERN = "ABBAABBAABBAABBAABBA"
+PAIR_X, PAIR_Y, PAIR_PITCH = 6.35, 176.0, 21.5
+PAIR_PATTERN = "ABBA"
+BIAS_Y, SWITCH_Y, LOAD_X, LOAD_Y = 95.5, 202.0, 20.0, 214.0
+TOP_HEAD, BOTTOM_HEAD = 0.28, -0.28  # rppd contact heads about the body ends
+
+# M3 tracks, one a net in each channel
+BELOW_PAIR = {"tail": 164.8, "s2": 165.6, "s1": 166.4, "inp": 168.0, "inn": 170.6}
+ABOVE_PAIR = {"out": 187.8, "x1": 189.2, "o1": 190.0, "z1": 190.8, "y": 191.6, "pdb": 192.4,
+              "core_ok": 193.2, "okb": 194.0, "late": 194.8, "okd": 195.6, "okdb": 196.4,
+              "pd": 197.2, "rtop": 198.0}
+OVER_BIAS = {"late": 102.0, "nref": 103.0, "out": 103.8, "pdb": 104.6, "pd": 105.4}
+EAST = {"y": 110.0, "out": 110.8, "pdb": 111.6, "pd": 112.4, "late": 113.2, "okb": 114.0}
+NORTH = {"pdb": 101.0, "core_ok": 105.0, "pd": 109.0}
+
+# (device, w, l, x, gate, left strip, right strip)
+SWITCHES = [
+    ("pmos", 1, 0.3, 6.0, "pdb", "VDD", "x1"),  # MSX1
+    ("pmos", 1, 0.3, 8.5, "pdb", "VDD", "z1"),  # MSZ1
+    ("pmos", 1, 0.3, 11.0, "pdb", "VDD", "y"),  # MSY
+    ("pmos", 1, 0.3, 13.5, "pdb", "VDD", "o1"),  # MSO1
+    ("pmos", 1, 0.3, 16.0, "pd", "VDD", "rtop"),  # MPREN
+    ("pmos", 1, 0.3, 26.61, "pdb", "VDD", None),  # MSTAIL, drain straight down to tail
+    ("pmos", 4, 2, 35.0, "o1", "VDD", "out"),  # MP5
+    ("pmos", 0.3, 0.5, 40.0, "core_ok", "VDD", "okb"),  # MOKP
+    ("pmos", 0.5, 0.13, 43.0, "core_ok", "VDD", "late"),  # MSET
+    ("pmos", 0.3, 0.13, 50.5, "late", "VDD", "okd"),  # MLI1P
+    ("pmos", 0.3, 0.13, 53.0, "okd", "VDD", "okdb"),  # MLI2P
+    ("pmos", 1, 0.5, 56.0, "core_ok", "x1", "out"),  # MTXP
+    ("pmos", 1, 0.5, 59.0, "okd", "o1", "out"),  # MTOP
+    ("pmos", 1, 0.5, 62.0, "okd", "y", "z1"),  # MTYP
+]
+LOGIC = [
+    ("nmos", 0.3, 0.5, 93.5, "core_ok", "VSS", "okb"),  # MOKN
+    ("nmos", 0.3, 0.13, 96.0, "late", "VSS", "okd"),  # MLI1N
+    ("nmos", 0.3, 0.13, 98.5, "okd", "VSS", "okdb"),  # MLI2N
+    ("nmos", 1, 0.5, 101.0, "okb", "x1", "out"),  # MTXN
+    ("nmos", 1, 0.5, 104.0, "okdb", "o1", "out"),  # MTON
+    ("nmos", 1, 0.5, 107.0, "okdb", "y", "z1"),  # MTYN
+]
+
+
+def tap_row(cell, device, x1, x2, y):
+    """A horizontal tap, 1 um tall, from x1 to x2."""
+    place(cell, device, {"w": "1u", "l": f"{x2 - x1:g}u"}, x2, y, rotation=1)
+
+
+def implant_fill(cell, x1, x2, y1, y2):
+    """pSD and EXTBlock over a whole array of rppd bodies, so the gaps between units merge."""
+    rect(cell, "pSD", x1 - 0.18, y1 - 0.61, x2 + 0.18, y2 + 0.61)
+    cell.shapes(cell.layout().layer(111, 0)).insert(pya.DBox(x1 - 0.2, y1 - 0.61, x2 + 0.2, y2 + 0.61))
+
+
+def rppd_string(cell, x0, count, width, length, pitch, y0):
+    """Adjacent rppd units in series, links alternating bottom and top, both ends on top."""
+    for index in range(count):
+        place(cell, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, x0 + index * pitch, y0)
+    for index in range(count - 1):
+        x1 = x0 + index * pitch + 0.02
+        y = y0 - 0.43 if index % 2 == 0 else y0 + length + 0.13
+        rect(cell, "Metal1", x1, y, x1 + pitch + width - 0.04, y + 0.3)
+    implant_fill(cell, x0, x0 + (count - 1) * pitch + width, y0, y0 + length)
+
+
+def drop(cell, x, y1, y2, start="Metal1", end="Metal3"):
+    """A Metal2 run at x from a via on start at y1 to a via on end at y2."""
+    for name, y in ((start, y1), (end, y2)):
+        if name == "Metal1":
+            via(cell, "Metal1", "Metal2", x, y)
+        elif name == "Metal3":
+            via(cell, "Metal2", "Metal3", x, y)
+    rect(cell, "Metal2", x - 0.145, min(y1, y2) - 0.1, x + 0.145, max(y1, y2) + 0.1)
+
+
+def finger(cell, device, w, l, x, y, access, side=1):
+    """One finger, its gate contacted past one end and taken on Metal1 to x = access; returns the contact's y."""
+    place(cell, device, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}, x, y)
+    centre = x + 0.34 + l / 2
+    edge = y + w if side > 0 else y
+    contact = edge + 0.4 * side
+    half = min(max(l / 2, 0.15), 0.5)
+    rect(cell, "GatPoly", centre - half, edge + 0.12 * side, centre + half, contact)
+    via(cell, "GatPoly", "Metal1", centre, contact)
+    rect(cell, "Metal1", min(access, centre) - 0.2, contact - 0.15, max(access, centre) + 0.2, contact + 0.15)
+    return contact
+
+
+def landing(cell, x, y, w):
+    """Metal1 for a via on a narrow strip, which alone would be under the minimum area."""
+    if w < 0.5:
+        rect(cell, "Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+
+def tracks(cell, stops):
+    """Metal3 tracks, each spanning the points (x, y) that stop on it."""
+    spans = {}
+    for x, y in stops:
+        low, high = spans.get(y, (x, x))
+        spans[y] = (min(low, x), max(high, x))
+    for y, (low, high) in spans.items():
+        rect(cell, "Metal3", low - 0.145, y - 0.15, high + 0.145, y + 0.15)
+
+
 def amp(layout):
     cell = layout.create_cell("error_amp")
+    runs, stops = [], []
+
+    # SUPPLIES AND TAPS
+    rect(cell, "Metal3", 0, 0, WIDTH, 3)
+    rect(cell, "Metal3", 0, HEIGHT - 3, 96, HEIGHT)
+    for y in (1, 92, 172.5):
+        tap_row(cell, "ptap1", 2, WIDTH - 2, y)
+    for y in (199.5, 218.5):
+        tap_row(cell, "ntap1", 2, WIDTH - 2, y)
+    rect(cell, "NWell", 1.7, 199.2, WIDTH - 1.7, 219.8)
+    for index in range(12):
+        via(cell, "Metal1", "Metal3", 5 + 10 * index, 1.5, 2, 2)
+    for index in range(10):
+        via(cell, "Metal1", "Metal3", 5 + 10 * index, 219.0, 2, 2)
+    rect(cell, "Metal2", 117.5, 1.2, 119.0, 173.3)
+    for y in (1.5, 92.5, 173.0):
+        via(cell, "Metal1", "Metal2", 118.25, y)
+    for x in (18.5, 88.0):
+        drop(cell, x, 200.0, 219.0)
+
+    # BIAS AND DELAY STRINGS
+    rppd_string(cell, RREF_X, 100, 0.5, 85, 0.9, RBODY_Y)
+    rppd_string(cell, RDLY_X, 20, 0.5, 85, 0.9, RBODY_Y)
+    head = RBODY_Y + 85 + TOP_HEAD
+    rect(cell, "Metal1", 3.3, head - 0.15, RREF_X + 0.3, head + 0.15)
+    runs += [(3.5, head, ABOVE_PAIR["rtop"]), (RREF_X + 99 * 0.9 + 0.25, head, OVER_BIAS["nref"]),
+             (RDLY_X + 0.25, head, OVER_BIAS["late"])]
+    okb = RDLY_X + 19 * 0.9 + 0.25
+    via(cell, "Metal1", "Metal2", okb, head)
+    rect(cell, "Metal2", EAST["okb"] - 0.145, head - 0.1, okb + 0.145, head + 0.1)
+    drop(cell, EAST["okb"], head, ABOVE_PAIR["okb"], start="Metal2")
+    stops.append((EAST["okb"], ABOVE_PAIR["okb"]))
+
+    # DEGENERATION STRINGS
+    for index in range(len(RS_PATTERN)):
+        place(cell, "rppd", {"w": "1u", "l": "68u", "b": 0}, RS_X + RS_PITCH * index, RS_Y)
+    implant_fill(cell, RS_X, RS_X + RS_PITCH * 19 + 1, RS_Y, RS_Y + 68)
+    top, bottom = RS_Y + 68 + TOP_HEAD, RS_Y + BOTTOM_HEAD
+    centre = [RS_X + RS_PITCH * index + 0.5 for index in range(len(RS_PATTERN))]
+    for letter in "AB":
+        units = [index for index, unit in enumerate(RS_PATTERN) if unit == letter]
+        for step, (first, second) in enumerate(zip(units, units[1:])):
+            y = bottom if step % 2 == 0 else top
+            if second - first == 1:
+                rect(cell, "Metal1", centre[first] - 0.48, y - 0.15, centre[second] + 0.48, y + 0.15)
+            else:
+                via(cell, "Metal1", "Metal2", centre[first], y)
+                via(cell, "Metal1", "Metal2", centre[second], y)
+                rect(cell, "Metal2", centre[first] - 0.145, y - 0.1, centre[second] + 0.145, y + 0.1)
+    rect(cell, "Metal1", centre[18] - 0.48, top - 0.15, centre[19] + 0.48, top + 0.15)
+    drop(cell, centre[0], top, PAIR_Y + 0.3, end="Metal1")
+    via(cell, "Metal2", "Metal3", centre[0], BELOW_PAIR["s1"])
+    runs += [(centre[0], top, BELOW_PAIR["s1"]), (centre[1], top, BELOW_PAIR["s2"]),
+             (centre[19], top, BELOW_PAIR["tail"])]
+
+    # INPUT PAIR
+    for index, unit in enumerate(PAIR_PATTERN):
+        x = PAIR_X + PAIR_PITCH * index
+        gate = finger(cell, "nmos", 10, 20, x, PAIR_Y, x + 10.34, side=-1)
+        runs.append((x + 10.34, gate, BELOW_PAIR["inn" if unit == "A" else "inp"]))
+        runs.append((x + 20.53, PAIR_Y + 9.7, ABOVE_PAIR["x1" if unit == "A" else "o1"]))
+        if index > 0:
+            runs.append((x + 0.15, PAIR_Y + 0.3, BELOW_PAIR["s1" if unit == "A" else "s2"]))
+
+    # TAIL AND OUTPUT SINK
+    y = BIAS_Y
+    gate = finger(cell, "nmos", 1, 0.13, 37.0, y, 36.45)
+    runs += [(36.45, gate, OVER_BIAS["pdb"]), (37.15, y + 0.5, BELOW_PAIR["tail"])]
+    gate = finger(cell, "nmos", 4, 4, 38.5, y, 40.84)
+    runs.append((40.84, gate, OVER_BIAS["nref"]))
+    gate = finger(cell, "nmos", 1, 4, 44.5, y, 46.84)
+    runs.append((46.84, gate, OVER_BIAS["nref"]))
+    gate = finger(cell, "nmos", 1, 0.3, 50.5, y, 50.99)
+    runs.append((50.99, gate, OVER_BIAS["pd"]))
+    place(cell, "nmos", {"w": "8u", "l": "4u", "ng": 2}, 53.0, y)
+    rect(cell, "GatPoly", 53.34, y + 4.12, 61.72, y + 4.55)
+    via(cell, "GatPoly", "Metal1", 57.53, y + 4.4)
+    rect(cell, "Metal1", 55.14, y + 4.25, 57.73, y + 4.55)
+    runs += [(55.34, y + 4.4, OVER_BIAS["nref"]), (57.53, y + 2, OVER_BIAS["out"])]
+    gate = finger(cell, "nmos", 1, 0.13, 63.5, y, 63.905)
+    runs.append((63.905, gate, OVER_BIAS["pdb"]))
+    wires(cell, [
+        ("Metal1", 37.58, y + 0.05, 38.73, y + 0.3),  # tailfoot
+        ("Metal1", 46.64, y + 1.25, 49.11, y + 1.55),  # diode
+        ("Metal1", 48.95, y + 0.9, 49.11, y + 1.55),
+        ("Metal1", 48.95, y + 0.05, 50.73, y + 0.3),  # nref to its reset switch
+        ("Metal1", 53.07, y - 0.8, 63.73, y - 0.5),  # sinkfoot
+        ("Metal1", 53.07, y - 0.8, 53.23, y + 0.1),
+        ("Metal1", 61.83, y - 0.8, 61.99, y + 0.1),
+        ("Metal1", 63.57, y - 0.8, 63.73, y + 0.1),
+    ])
+    for x in (43.03, 44.65, 51.33, 64.16):
+        rect(cell, "Metal1", x - 0.08, 92.8, x + 0.08, y + 0.1)
+
+    # CASCODES, LOAD AND SWITCHES
+    y = SWITCH_Y
+    for x, outer, middle in ((22.0, "x1", "z1"), (30.0, "o1", "y")):
+        place(cell, "pmos", {"w": "20u", "l": "1u", "ng": 2}, x, y)
+        rect(cell, "GatPoly", x + 0.34, y + 10.12, x + 2.72, y + 10.55)
+        via(cell, "GatPoly", "Metal1", x + 1.53, y + 10.4)
+        runs += [(x + 0.15, y + 5, ABOVE_PAIR[outer]), (x + 1.53, y + 5, ABOVE_PAIR[middle])]
+    runs.append((32.91, y + 5, ABOVE_PAIR["o1"]))
+    wires(cell, [
+        ("Metal1", 22.07, y + 9.9, 22.23, y + 10.55),  # diode-connected cascode
+        ("Metal1", 24.83, y + 9.9, 24.99, y + 10.55),
+        ("Metal1", 22.07, y + 10.25, 31.73, y + 10.55),
+        ("Metal1", 23.4, y + 10.25, 23.66, LOAD_Y - 0.25),
+    ])
+    place(cell, "pmos", {"w": "14u", "l": "14u", "ng": 4}, LOAD_X, LOAD_Y)
+    rect(cell, "GatPoly", LOAD_X + 0.34, LOAD_Y - 0.55, LOAD_X + 57.48, LOAD_Y - 0.12)
+    via(cell, "GatPoly", "Metal1", 23.53, LOAD_Y - 0.4)
+    for index, net in enumerate(("z1", "VDD", "y", "VDD", "z1")):
+        x = LOAD_X + 0.15 + 14.38 * index
+        if net == "VDD":
+            rect(cell, "Metal1", x - 0.08, LOAD_Y + 3.4, x + 0.08, 218.7)
+        else:
+            runs.append((x, LOAD_Y + 1.75, ABOVE_PAIR[net]))
+    for device, w, l, x, gate, left, right in SWITCHES:
+        contact = finger(cell, device, w, l, x, y, x - 0.55)
+        runs.append((x - 0.55, contact, ABOVE_PAIR[gate]))
+        for strip, net in ((x + 0.15, left), (x + 0.53 + l, right)):
+            if net == "VDD":
+                rect(cell, "Metal1", strip - 0.08, 200.3, strip + 0.08, y + 0.1)
+            elif net:
+                runs.append((strip, y + w / 2, ABOVE_PAIR[net]))
+                landing(cell, strip, y + w / 2, w)
+    runs.append((27.44, y + 0.5, BELOW_PAIR["tail"]))
+
+    # DELAY AND HAND-OVER LOGIC
+    y = PAIR_Y
+    for device, w, l, x, gate, left, right in LOGIC:
+        contact = finger(cell, device, w, l, x, y, x - 0.55)
+        runs.append((x - 0.55, contact, ABOVE_PAIR[gate]))
+        for strip, net in ((x + 0.15, left), (x + 0.53 + l, right)):
+            if net == "VSS":
+                rect(cell, "Metal1", strip - 0.08, 173.3, strip + 0.08, y + 0.1)
+            else:
+                runs.append((strip, y + w / 2, ABOVE_PAIR[net]))
+                landing(cell, strip, y + w / 2, w)
+
+    # COMPENSATION AND DELAY CAPACITORS
+    place(cell, "cmim", {"w": "32u", "l": "32u"}, 75.0, 128.0)
+    place(cell, "cmim", {"w": "20u", "l": "20u"}, 86.0, 104.0)
+    top_metal = layout.layer(126, 0)
+    cell.shapes(top_metal).insert(pya.DBox(104.0, 156.0, 111.62, 163.82))
+    cell.shapes(top_metal).insert(pya.DBox(97.43, 101.18, 99.07, 105.0))
+    cell.shapes(layout.layer(67, 0)).insert(pya.DBox(107.5, 149.7, 110.35, 150.3))
+    cell.shapes(layout.layer(67, 0)).insert(pya.DBox(106.5, 110.0, 118.6, 110.6))
+    via(cell, "Metal2", "Metal5", EAST["y"], 150.0, 2, 2)
+    via(cell, "Metal2", "TopMetal1", EAST["out"], 163.0, 2, 2)
+    via(cell, "Metal3", "TopMetal1", RDLY_X + 0.25, OVER_BIAS["late"], 2, 2)
+    via(cell, "Metal2", "Metal5", 118.25, 110.3, 2, 2)
+    drop(cell, EAST["y"], 150.0, ABOVE_PAIR["y"], start="Metal2")
+    stops.append((EAST["y"], ABOVE_PAIR["y"]))
+    for net in ("out", "pdb", "pd", "late"):
+        drop(cell, EAST[net], OVER_BIAS[net], ABOVE_PAIR[net], start="Metal3")
+        stops += [(EAST[net], OVER_BIAS[net]), (EAST[net], ABOVE_PAIR[net])]
+
+    # WIRING AND PORTS
+    for x, y1, y2 in runs:
+        drop(cell, x, y1, y2)
+    for net, x in NORTH.items():
+        drop(cell, x, HEIGHT - 1.2, ABOVE_PAIR[net], start="Metal3")
+        rect(cell, "Metal3", x - 1, HEIGHT - 2, x + 1, HEIGHT)
+        port(cell, "Metal3", x - 1, HEIGHT - 2, x + 1, HEIGHT, net)
+        stops.append((x, ABOVE_PAIR[net]))
+    west = {"inp": BELOW_PAIR["inp"], "inn": BELOW_PAIR["inn"], "out": ABOVE_PAIR["out"]}
+    stops += [(1.0, y) for y in west.values()]
+    tracks(cell, stops + [(x, y2) for x, _, y2 in runs])
+    for net, y in west.items():
+        rect(cell, "Metal3", 0, y - 1, 2.2, y + 1)
+        port(cell, "Metal3", 0, y - 1, 2.2, y + 1, net)
+    port(cell, "Metal3", 0, 0, WIDTH, 3, "VSS")
+    port(cell, "Metal3", 0, HEIGHT - 3, 96, HEIGHT, "VDD")
     return cell
 
 
