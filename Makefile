@@ -31,6 +31,12 @@ $(DRAWN:%=build/gds/%.gds) &: layout/bandgap.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/bandgap.py -rd out=build/gds
 
+# LAYOUT RULES
+.PHONY: rules
+
+rules: layout
+	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
 # CHECKS
 test:
 	python3 -m pytest -q tests
