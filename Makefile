@@ -25,11 +25,14 @@ build/sequencer.vvp: rtl/sequencer.sv
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := bandgap_core error_amp bandgap
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) doc/bandgap_layout.png
 
 $(DRAWN:%=build/gds/%.gds) &: layout/bandgap.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/bandgap.py -rd out=build/gds
+
+doc/bandgap_layout.png: build/gds/bandgap.gds layout/png.py
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=$@
 
 # LAYOUT RULES
 .PHONY: rules

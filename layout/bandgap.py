@@ -627,8 +627,57 @@ def amp(layout):
 
 
 # ASSEMBLY
+# The amplifier is turned a quarter clockwise to stand as tall as the core. Its VSS strap then faces the
+# channel, its VDD strap forms the east edge and its inputs and output lie along its top.
+AMP_AT = pya.DTrans(3, False, 218.6, 121.0)
+
+# Each net leaves the core eastward, rises in the channel, runs east above the amplifier and drops onto its
+# port. The steps are ordered so that no two nets cross.
+JOINS = [
+    ("Metal3", 209.2, 108.6, 217.6, 109.6),  # b to inp
+    ("Metal3", 216.6, 108.6, 217.6, 123.1),
+    ("Metal3", 216.6, 122.1, 387.6, 123.1),
+    ("Metal3", 385.6, 118.8, 387.6, 123.1),
+    ("Metal3", 209.2, 110.1, 215.6, 111.1),  # a to inn
+    ("Metal3", 214.6, 110.1, 215.6, 124.6),
+    ("Metal3", 214.6, 123.6, 390.2, 124.6),
+    ("Metal3", 388.2, 118.8, 390.2, 124.6),
+    ("Metal3", 209.2, 115.9, 213.6, 118.3),  # pgate to out
+    ("Metal3", 212.6, 115.9, 213.6, 126.1),
+    ("Metal3", 212.6, 125.1, 407.4, 126.1),
+    ("Metal3", 405.4, 118.8, 407.4, 126.1),
+]
+
+# The VDD link over the core is kept under 10 um wide so that the joined strap is not wide metal (M3.f).
+STRAPS = [
+    ("Metal3", 203.6, 121.6, 211.6, 126.6),  # VDD
+    ("Metal3", 203.6, 126.6, 439.6, 129.6),
+    ("Metal3", 436.6, 121.0, 439.6, 126.6),
+    ("Metal3", 211.6, 0.0, 218.6, 3.0),  # VSS
+]
+
+PORTS = [
+    ("VDD", 203.6, 126.6, 439.6, 129.6),
+    ("VSS", 211.6, 0.0, 218.6, 3.0),
+    ("b", 211.6, 108.6, 216.6, 109.6),
+    ("a", 211.6, 110.1, 214.6, 111.1),
+    ("pgate", 211.6, 115.9, 212.6, 118.3),
+    ("vbg", 0.0, 107.1, 2.4, 108.1),  # over the leaves' own ports
+    ("ibuf", 0.0, 105.6, 2.4, 106.6),
+    ("pdb", 437.6, 19.0, 439.6, 21.0),
+    ("core_ok", 437.6, 15.0, 439.6, 17.0),
+    ("pd", 437.6, 11.0, 439.6, 13.0),
+]
+
+
 def assembly(layout, core_cell, amp_cell):
     cell = layout.create_cell("bandgap")
+    cell.insert(pya.DCellInstArray(core_cell.cell_index(), pya.DTrans()))
+    cell.insert(pya.DCellInstArray(amp_cell.cell_index(), AMP_AT))
+    wires(cell, JOINS + STRAPS)
+    for net, x1, y1, x2, y2 in PORTS:
+        rect(cell, "Metal3", x1, y1, x2, y2)
+        port(cell, "Metal3", x1, y1, x2, y2, net)
     return cell
 
 
