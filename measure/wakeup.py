@@ -37,6 +37,7 @@ def figures(time, vref, pd, fastchg, ready):
     after_boost = (time >= boost_end) & (time <= boost_end + STEP_WINDOW)
     step = float(max(abs(vref[after_boost] - base).max(), 0.0))
     at_ready = float(vref[time <= ready_rise][-1])
+    peak = float(vref[time >= released].max())
 
     return {
         "wakeup_us": (settled - released) * 1e6,
@@ -45,6 +46,7 @@ def figures(time, vref, pd, fastchg, ready):
         "fastchg_step_mv": step * 1e3,
         "vref_at_ready_v": at_ready,
         "ready_margin_us": (ready_rise - settled) * 1e6,
+        "overshoot_pct": (peak - final) / final * 100,
     }
 
 

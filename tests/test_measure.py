@@ -95,6 +95,26 @@ def test_wakeup_needs_a_falling_pd():
         wakeup.figures(time, vref, 1.2 - pd, fastchg, ready)
 
 
+def overshooting_waveforms():
+    time, _, pd, fastchg, ready = wake_waveforms()
+    ramp = np.clip((time - 2e-6) / 1e-6, 0.0, 1.0) * 0.63
+    decay = 0.6 + 0.03 * np.exp(-np.clip(time - 3e-6, 0.0, None) / 0.5e-6)
+    return time, np.where(time < 3e-6, ramp, decay), pd, fastchg, ready
+
+
+def test_wakeup_overshoot_is_the_peak_over_the_final_value():
+    found = wakeup.figures(*overshooting_waveforms())
+    assert found["overshoot_pct"] == pytest.approx(5.0, abs=0.05)
+    assert wakeup.figures(*wake_waveforms())["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wakeup_overshoot_ignores_an_undershoot_and_the_time_before_release():
+    time, vref, pd, fastchg, ready = wake_waveforms()
+    dip = vref - np.where((time > 5e-6) & (time < 6e-6), 0.03, 0.0)
+    spike = dip + np.where(time < 1e-6, 0.2, 0.0)
+    assert wakeup.figures(time, spike, pd, fastchg, ready)["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_wakeup_reads_its_table(tmp_path):
     time, vref, pd, fastchg, ready = wake_waveforms()
     write_table(tmp_path / "wakeup.txt", {"time": time, "v(vref)": vref, "v(pd)": pd, "v(fastchg)": fastchg, "v(ready)": ready})

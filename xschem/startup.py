@@ -2,16 +2,16 @@
 from sheet import Sheet
 
 START = dict(
-    copy_w="2.5u", copy_l="10u", rep_units=72, rep_w="0.5u", rep_l="85u",
+    copy_w="2.5u", copy_l="10u", rep_units=74, rep_w="0.5u", rep_l="85u",
     rep_taps=(18, 36, 54), clamp_w="0.5u", clamp_l="0.13u",
     bias_w="0.5u", bias_l="10u", diode_w="1u", tail_w="0.5u", tail_l="4u", pair_w="2u", pair_l="1u",
     load_w="1u", load_l="1u", gain_w="4u",
     pu_w="0.15u", pu_l="20u", enable_w="0.5u", enable_l="0.5u",
-    delay_w="0.15u", delay_l="40u", reset_w="0.5u", cap_w="13u",
+    delay_w="0.15u", delay_l="10u", delay_units=20, delay_c="20u", set_w="0.5u", reset_w="0.5u", cap_w="13u",
     logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
-    pre_w="40u", pre_l="10u", pre_ng=8, pre_units=32, pre_res_w="1u", pre_res_l="17u",
+    pre_w="40u", pre_l="10u", pre_ng=8, pre_units=40, pre_res_w="1u", pre_res_l="17u",
     switch_w="2u", gate_w="16u", switch_l="0.13u", leak_w="0.5u", foot_w="1u",
-    kick_w="80u", kick_ng=16, kick_units=16, kick_switch_w="4u", kick_gate_w="8u", park_w="0.3u",
+    kick_w="80u", kick_ng=16, kick_units=20, kick_switch_w="4u", kick_gate_w="8u", park_w="0.3u",
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "inout"), ("a", "in"),
@@ -26,7 +26,8 @@ def startup(p):
     # REPLICA OF R2
     s.group("one eighth of a mirror device, same L")
     s.mos("pmos", "MCOPY", p["copy_w"], p["copy_l"], 1, "rep", "pgate", "VDD")
-    s.group(f"replica, {p['rep_units']} rppd units, 0.90 of 8 times R2 so a dead core reads below a",
+    s.group(f"replica, {p['rep_units']} rppd units, 0.94 of 8 times R2, so a dead core reads below a "
+            "and a core whose Q1 carries a twentieth of the branch reads running",
             columns=24)
     s.chain("RREP", "r", "rep", "VSS", p["rep_units"], p["rep_w"], p["rep_l"])
     s.group("replica to VSS in power-down at its top and every 18 units, so a 100 ns pulse "
@@ -81,7 +82,7 @@ def startup(p):
     s.mos("pmos", "MOCL", p["enable_w"], p["enable_l"], 1, "out", "pdb", "VDD")
 
     # core_ok DELAY
-    s.group("starved charge, rise delay near 1.2 us, so the amplifier's Cc has its charge at the hand-over")
+    s.group("starved charge, core_ok about 0.3 us after the comparator, since y tied to z1 keeps Cc charged")
     s.mos("pmos", "MDS1", p["delay_w"], p["delay_l"], 1, "ds", "pd", "VDD")
     s.group("charge while the comparator says running")
     s.mos("pmos", "MDS2", p["logic_w"], p["logic_l"], 1, "d", "out", "ds")
@@ -95,31 +96,43 @@ def startup(p):
     s.group("okb")
     s.inverter("MOK", "okb", "core_ok", p["logic_wp"], p["logic_w"], p["logic_l"])
 
+    # RELEASE OF THE PRE-BIAS
+    s.group(f"twin of the amplifier's release delay, {p['delay_units']} units into 0.6 pF, so the "
+            "pre-bias lets go of pgate when the amplifier's o1 and y do", columns=10)
+    s.chain("RDLY", "dl", "okb", "late", p["delay_units"], p["rep_w"], p["rep_l"])
+    s.cmim("CDLY", "late", "VSS", p["delay_c"], p["delay_c"])
+    s.group("sets late at once when core_ok falls")
+    s.mos("pmos", "MSET", p["set_w"], p["logic_l"], 1, "late", "core_ok", "VDD")
+    s.group("delayed core_ok and its complement")
+    s.inverter("MLI1", "okd", "late", p["logic_w"], p["logic_w"], p["logic_l"])
+    s.inverter("MLI2", "okdb", "okd", p["logic_w"], p["logic_w"], p["logic_l"])
+
     # PRE-BIAS OF pgate
     s.group("pre-bias diode, two mirror units at the core density")
     s.mos("pmos", "MPRE", p["pre_w"], p["pre_l"], p["pre_ng"], "pre", "pre", "VDD")
-    s.group(f"{p['pre_units']} units set 4.8 uA, pgate near its operating point", columns=16)
+    s.group(f"{p['pre_units']} units from VDD, so the pre-bias stays below the operating point at 1.32 V "
+            "and above the comparator's threshold at 1.08 V", columns=16)
     s.chain("RPRE", "p", "pre", "pen", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
     s.group("pre-bias on only while starting, off in power-down, MPEN2 short against leakage at 125 C")
-    s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okb", "pen2")
+    s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okdb", "pen2")
     s.mos("nmos", "MPEN2", p["foot_w"], p["switch_l"], 1, "pen2", "pdb", "VSS")
     s.group("string end to VDD while off, so no node of it floats")
-    s.mos("pmos", "MPCL1", p["leak_w"], p["switch_l"], 1, "pen", "okb", "VDD")
+    s.mos("pmos", "MPCL1", p["leak_w"], p["switch_l"], 1, "pen", "okdb", "VDD")
     s.mos("pmos", "MPCL2", p["leak_w"], p["switch_l"], 1, "pen", "pdb", "VDD")
     s.group("pre-bias onto pgate, wide since both devices sit near threshold at slow_cold")
-    s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okb", "pre")
-    s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "core_ok", "pre")
+    s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okdb", "pre")
+    s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "okd", "pre")
 
     # KICK LEG
-    s.group("KICK leg, same target, twice the drive of the pre-bias leg", columns=16)
+    s.group("KICK leg, same target, twice the drive of the pre-bias leg", columns=20)
     s.mos("pmos", "MPREK", p["kick_w"], p["pre_l"], p["kick_ng"], "prek", "prek", "VDD")
     s.chain("RPREK", "k", "prek", "ken", p["kick_units"], p["pre_res_w"], p["pre_res_l"])
     s.group("KICK leg enable")
     s.mos("nmos", "MKEN1", p["kick_switch_w"], p["switch_l"], 1, "ken", "KICK", "ken2")
-    s.mos("nmos", "MKEN2", p["kick_switch_w"], p["switch_l"], 1, "ken2", "okb", "pen2")
+    s.mos("nmos", "MKEN2", p["kick_switch_w"], p["switch_l"], 1, "ken2", "okdb", "pen2")
     s.group("string end to VDD while off, so no node of it floats")
     s.mos("pmos", "MKCL1", p["leak_w"], p["switch_l"], 1, "ken", "KICK", "VDD")
-    s.mos("pmos", "MKCL2", p["leak_w"], p["switch_l"], 1, "ken", "okb", "VDD")
+    s.mos("pmos", "MKCL2", p["leak_w"], p["switch_l"], 1, "ken", "okdb", "VDD")
     s.mos("pmos", "MKCL3", p["leak_w"], p["switch_l"], 1, "ken", "pdb", "VDD")
     s.group("kickb")
     s.inverter("MKI", "kickb", "KICK", p["logic_w"], p["logic_w"], p["logic_l"])
