@@ -29,7 +29,10 @@ iinj 0 y dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x) v(y) i(vinj)
+save v(x) v(y) i(vinj) v(vbg)
+op
+let vbg_v = v(vbg)
+print vbg_v
 ac dec 40 10 1g
 wrdata loop_core_v.txt v(x) v(y)
 alter @vinj[acmag]=0
