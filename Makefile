@@ -2,7 +2,7 @@ LEAVES := bandgap_core error_amp startup output_buffer power_down
 CONFIG := signoff/safestartref.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl layout test wakeup signoff clean
+.PHONY: all netlists rtl layout test wakeup signoff clean crossings
 
 all: netlists rtl
 
@@ -39,6 +39,26 @@ doc/bandgap_layout.png: build/gds/bandgap.gds layout/png.py
 
 rules: layout
 	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# CROSSINGS
+# Each block's shortest bench and the wake-up at the corners of benches/crossings.toml, at the
+# corner's own temperature, without mismatch samples; make -j3 crossings runs three corners at once.
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot \
+	sf_cold sf_hot fs_cold fs_hot
+crossing_temp = $(if $(findstring cold,$(1)),-40,125)
+SIM_CROSSING = signoff sim benches/crossings.toml $(1) --corner $(2) --samples 0 \
+	--at temp=$(call crossing_temp,$(2)) $(3) --out build/crossings/$(2)_$(1)
+
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+
+build/crossings/%.txt: all
+	@mkdir -p build/crossings
+	{ $(call SIM_CROSSING,wakeup,$*,--at pd_pulse=0); \
+	  $(call SIM_CROSSING,ea_loop,$*); \
+	  $(call SIM_CROSSING,buffer_loop,$*); \
+	  $(call SIM_CROSSING,current,$*); \
+	  $(call SIM_CROSSING,ramp,$*,--at ramp=1e-5); } > $@.part
+	mv $@.part $@
 
 # CHECKS
 test:
