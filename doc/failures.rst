@@ -26,7 +26,7 @@ average VREF at the end of the transient.
 **A 1 ms supply ramp stopped with "timestep too small" in a Q2 unit.** The npn13G2's self-heating
 node stalls near zero current, and the bipolars sit there for most of a slow ramp. Fix: the
 schematic turns self-heating off (``selft=0``) on every emitter unit; at 60 nA a unit it is below
-1 mK. The loop benches leave the start-up out (see ``ea_loop``).
+1 mK.
 The ramp bench also steps at a thousandth of the ramp instead of 10 ns, which had made a 1 ms
 ramp take over 20 minutes.
 
@@ -163,6 +163,34 @@ pull-up made longer to match (0.49 uA at typical, 0.70 uA at fast_hot).
 
 **The delay capacitor leaked 180 nA at fast_hot.** It was a 6 um NMOS gate. Fix: a 13 um MIM
 capacitor for the same hand-over delay.
+
+**VREF overshot by up to 28% in the wake-up at 1.32 V** (design review R14): 0.770 V against a final
+0.5995 V at ss, 1.32 V and -40 C, 20% at fast_hot and 3.3% at typical. Two causes added up. The
+pre-bias and KICK legs are PMOS diodes into rppd strings from VDD, so their current is
+(VDD - VSG)/R and landed 12% above the operating current at ss, 1.32 V, -40 C and 22% above at
+fast_hot. At ``core_ok`` the pre-bias let go while the amplifier still held o1 on pgate, so for
+about 0.45 us pgate drifted to the level at which MP5 carries the sink current, which also follows
+VDD, and vbg rose from 0.673 to 0.784 V. We made three attempts, all on the schematic with the
+``wakeup`` bench at typical, slow_cold, fast_hot and the crossing ss_cold_high, and a probe copy of
+the deck that saved vbg, pgate and ``core_ok``:
+
+- The pre-bias is released by a twin of the amplifier's release delay (okd), so it lets go of pgate
+  together with o1 and y. The drift is gone (typical 1.4%, ss_cold_high 13%), but the pre-bias
+  level still followed VDD (fast_hot 23%).
+- The pre-bias and KICK strings went from 32 and 16 to 42 and 21 units. The overshoot fell to 2.2%
+  or less, but at slow_cold the pre-bias landed at 0.71 of the operating current, where Q1 carries
+  only a tenth of the branch and the comparator sat at its threshold for 2 us, so the wake-up took
+  8.14 us.
+- ``core_ok`` now follows the comparator by 0.3 us instead of 1.2 us (y tied to z1 already keeps
+  Cc charged), the replica is 0.94 of 8 times R2 so that the comparator reads a running core once
+  Q1 carries a twentieth of the branch, and the strings have 40 and 20 units. The worst wake-up is
+  6.68 us (slow_cold), and the overshoot is 2.99% at fast_hot and 3.03% at slow_cold, with 7.1% at
+  the crossing ss_bcs_cold and 3.7% at ff_wcs_hot. This is the design now.
+
+Where the pre-bias lands high VREF follows it, and where it lands low the amplifier closes the rest
+after the hand-over and overshoots by about a fifth of that step. A string from VDD spans 0.70 to
+1.02 of the operating current over the corners and crossings, so no string length meets 3%
+everywhere. The ``wakeup_overshoot`` row stays open until the pre-bias no longer follows VDD.
 
 Output buffer
 -------------
