@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed against the specification by working concrete cases through it, before any
 design work. Each finding below is a failing case of the plan as first written, the fix now in the
-design, and the run that covers it. A later reading of the plan added R12 and R13. Nothing in the
-specification was eased.
+design, and the run that covers it. A later reading of the plan added R12 and R13, and a second round
+on the simulated schematic added R14 to R21. Nothing in the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,60 @@ specification was eased.
        minus VREF's last entry into the band, which the project's ``ready_after_settling`` row holds
        positive at every corner.
      - ``ready_after_settling`` row.
+   * - R14
+     - VREF overshoots in the wake-up at high supply: 0.770 V peak (28% above final) at ss, 1.32 V,
+       -40 C, 20% at fast_hot, 3.3% at typical, growing with VDD.
+     - serious
+     - The pre-bias lets go of pgate together with the amplifier's o1 and y (a twin of its release
+       delay), its strings are longer and ``core_ok`` comes 0.3 us after the comparator. The level of
+       a pre-bias string from VDD still follows VDD, so the row is open (see the failure notes).
+     - ``wakeup`` prints ``overshoot_pct`` under the project's ``wakeup_overshoot`` row (at most 3%),
+       at every corner and in ``make crossings``.
+   * - R15
+     - The loop benches replace the start-up with an ideal ``core_ok`` source, so its gates and
+       leakage on pgate are left out of the stability runs.
+     - minor
+     - ``ea_loop`` and ``buffer_loop`` of the models configuration hold the start-up with KICK low and
+       nodesets on its logic in the handed-over state, and print ``core_ok`` at the operating
+       point. In the analog configuration ``core_ok`` is a bench input through 10 kohm.
+     - ``error_amp_margin``, ``buffer_margin`` and ``drawn_core_loop_margin`` rows.
+   * - R16
+     - The core creeps at partial current before the hand-over at the slow corners (VREF near
+       0.48 V for about 3 us at slow_hot), which sets the worst wake-up and misses the 3 us stretch.
+     - minor
+     - Not started: it waits until the layout stands.
+     - ``wakeup_time`` and ``wakeup_stretch`` rows.
+   * - R17
+     - Extraction turns self-heating back on in every npn13G2, because layout carries no instance
+       parameter, and the stops seen on the schematic come back on the extracted core.
+     - serious
+     - A build step after ``signoff extract`` sets ``selft=0`` on every npn13G2 line, and both
+       configurations take that netlist as the project's own extraction.
+     - Every row of both configurations on the extracted netlist.
+   * - R18
+     - With only the two leaves listed, the assembly's joining wires are never checked or extracted,
+       so a table that swaps a and b makes the loop positive in silicon while CI passes.
+     - serious
+     - ``bandgap`` is listed with its own layout in both configurations, beside the two leaves.
+     - DRC and LVS of ``bandgap`` in the analog configuration, and every macro bench on its flat
+       extraction.
+   * - R19
+     - One slew term cannot model the buffer in both modes, because FASTCHG changes the large-signal
+       pull but not the loop.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - ``model_agreement`` row, pending.
+   * - R20
+     - The model bench's core sweeps would cost about 10 core-minutes a corner.
+     - minor
+     - Belongs to the model, which is not built yet.
+     - CI time.
+   * - R21
+     - The sequencer's asynchronous clear has no stated timing, and an input delay on ``pd`` would
+       time the clear tree against the clock.
+     - minor
+     - Belongs to the sequencer's flow, which is not built yet.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` rows, pending.
 
 Changes to the plan
 -------------------
