@@ -37,6 +37,20 @@ $(DRAWN:%=build/gds/%.gds) &: layout/bandgap.py
 rules: layout
 	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
+# MISMATCH BREAKDOWN
+MISMATCH := python3 -m measure.mismatch
+SAMPLES := 30
+
+.PHONY: mismatch
+
+mismatch: netlists
+	$(MISMATCH) netlists $(LEAVES)
+	for source in $$($(MISMATCH) sources); do \
+	  signoff sim benches/mismatch.toml spread --corner typical --samples $(SAMPLES) -j 2 \
+	    -D source=$$source --out build/mismatch/runs/$$source || exit 1; \
+	done
+	$(MISMATCH) table --samples $(SAMPLES)
+
 # CHECKS
 test:
 	python3 -m pytest -q tests
