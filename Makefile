@@ -60,6 +60,20 @@ build/crossings/%.txt: all
 	  $(call SIM_CROSSING,ramp,$*,--at ramp=1e-5); } > $@.part
 	mv $@.part $@
 
+# MISMATCH BREAKDOWN
+MISMATCH := python3 -m measure.mismatch
+SAMPLES := 30
+
+.PHONY: mismatch
+
+mismatch: netlists
+	$(MISMATCH) netlists $(LEAVES)
+	for source in $$($(MISMATCH) sources); do \
+	  signoff sim benches/mismatch.toml spread --corner typical --samples $(SAMPLES) -j 2 \
+	    -D source=$$source --out build/mismatch/runs/$$source || exit 1; \
+	done
+	$(MISMATCH) table --samples $(SAMPLES)
+
 # CHECKS
 test:
 	python3 -m pytest -q tests
