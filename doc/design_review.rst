@@ -22,8 +22,8 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - serious
      - 16 and 128 emitter units, amplifier pair and load at 200 um2, mirrors at 200 um2 and gm/Id
        near 10, buffer pair at 100 um2 or more, budget of 0.90% with the loop weights.
-     - ``vref_spread`` row (30 samples). The run that turns each mismatch source on alone is not
-       built yet.
+     - ``vref_spread`` row (30 samples), and ``make mismatch``, which turns each source on alone
+       (see the mismatch breakdown).
    * - R2
      - A start-up that senses the mirror current lets go inside the dead zone below about 45% of
        nominal current, and the core can stall at a partial current with VREF near 0.15 V.
