@@ -122,8 +122,8 @@ stack switch keeps MNTAIL off the supply (0.155 uA for the macro).
 **The error amplifier's share of the VREF spread is over its budget** (``make mismatch``, schematic,
 typical, 30 samples): 0.55% against 0.40%, most of it from the load MP3 and MP4 (0.53% alone), which
 are 7 by 14 um, half the 200 um2 that the budget assumed. The total, 0.97%, is inside the 1.333%
-limit but above the 0.90% budget. The load was sized for its pole near 500 kHz, and the drawn
-amplifier keeps it. A load of twice the area is the fix, with the loop margins run again.
+limit but above the 0.90% budget. The load was sized for its pole near 500 kHz. The fix, a load of
+twice the area with the loop margins run again, is not made yet, and it stands on the pending list.
 
 Start-up and power-down
 -----------------------
