@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 LEAVES := bandgap_core error_amp startup output_buffer power_down
 CONFIG := signoff/safestartref.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
