@@ -2,9 +2,9 @@ LEAVES := bandgap_core error_amp startup output_buffer power_down
 CONFIG := signoff/safestartref.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl layout test wakeup signoff clean
+.PHONY: all netlists rtl layout extraction test wakeup signoff clean
 
-all: netlists rtl
+all: netlists rtl extraction
 
 # NETLISTS
 netlists: $(LEAVES:%=build/%.spice)
@@ -39,6 +39,20 @@ doc/bandgap_layout.png: build/gds/bandgap.gds layout/png.py
 
 rules: layout
 	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# EXTRACTION
+# Magic gives every npn13G2 the kit's default self-heating, which stalls at zero current and at
+# cold, so signoff is handed copies with selft=0. The extraction empties the configuration's
+# extracted path, or signoff would look for those copies before they exist.
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+extraction: $(DRAWN:%=build/pex/%.spice)
+
+$(EXTRACTED) &: $(DRAWN:%=build/gds/%.gds) build/bandgap_core.spice build/error_amp.spice netlist/bandgap.spice
+	signoff extract signoff/bandgap.toml -D extracted= $(DRAWN) --out build/signoff/extract
+
+build/pex/%.spice: build/extracted/%.spice layout/selft.py
+	python3 layout/selft.py $< $@
 
 # CHECKS
 test:
