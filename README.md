@@ -83,30 +83,34 @@ asserted for `cycles` clock cycles and `ready` rises four cycles after they fall
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the five analog leaves, schematics and symbols |
+| `xschem/` | the five analog leaves, schematics and symbols, and the scripts that type them out |
 | `netlist/` | the hand-written levels `bandgap` (core and amplifier) and `safestartref` (top) |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the figures computed from the tables that the decks write |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the KLayout script that draws `bandgap_core`, `error_amp` and `bandgap`, the PNG's generator, the own rule check and the `selft=0` step |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, planted faults (`tests/faults/`) |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossings, mismatch breakdown, schematic against extracted, layout PNG |
 
 ## Tools
 
 The project needs the `signoff` command, which judges every row of the specification on the
-project's benches. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+project's benches and checks the drawn cells (DRC, LVS and extraction through the kit's KLayout deck,
+Magic and Netgen). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list. It also needs xschem, ngspice (with d_cosim and Icarus Verilog's
-libvvp), Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+libvvp), Icarus Verilog, KLayout with its Python module, Python 3 with NumPy and pytest, and the
+IHP SG13G2 kit under `$PDK_ROOT`.
 
-On a fresh machine, the whole-macro wake-up at the typical corner, with the sequencer acting through
-d_cosim, is run and its figures printed by
+| Command | Does |
+|---|---|
+| `make all` | netlists the leaves, builds the sequencer image, draws the layout and writes the `selft=0` extraction into `build/pex/` |
+| `make test` | the tests of the measurements, the rule script and the `selft=0` step |
+| `make layout` | the GDS of the three drawn cells into `build/gds/` and `doc/bandgap_layout.png` |
+| `make rules` | the project's own LU.b and wide-metal spacing check on the drawn cells |
+| `make wakeup` | the whole-macro wake-up at the typical corner, with the sequencer through d_cosim |
+| `make -j3 crossings` | each block's shortest bench and the wake-up at the crossing corners (see doc/crossings.rst) |
+| `make mismatch` | the VREF spread with each mismatch source alone (see doc/mismatch.rst) |
 
-    make wakeup
-
-and the tests by
-
-    make test
-
-`bash .ci/run` installs what is missing, builds the netlists and the sequencer image, runs the tests
-and the whole sign-off.
+`bash .ci/run` installs what is missing, builds everything, runs the tests and the rule check, prints
+the pending list and runs `signoff run` on both configurations.
