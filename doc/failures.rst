@@ -155,7 +155,8 @@ trips.
 **The core started slowly at slow_cold,** with VREF still at 0 V 5.8 us after PD fell. The pre-bias
 transmission gate and the kick leg both sat near threshold. Fix: a 16 um transmission gate, a kick
 leg of twice the pre-bias drive with both halves of its gate, so that pgate reaches its pre-bias
-level within about 1 us.
+level within about 1 us. The kick leg was removed later, when a servo took over the pre-bias level
+(below).
 
 **The start-up drew 0.81 uA once the core ran** at typical (1.16 uA at fast_hot), against its
 0.5 uA budget. Fix: the comparator's bias copy is halved and its tail mirror set 2 to 1, with the
@@ -163,6 +164,76 @@ pull-up made longer to match (0.49 uA at typical, 0.70 uA at fast_hot).
 
 **The delay capacitor leaked 180 nA at fast_hot.** It was a 6 um NMOS gate. Fix: a 13 um MIM
 capacitor for the same hand-over delay.
+
+**VREF overshot its final value by up to 7% in the wake-up** (3.0% at slow_cold and fast_hot,
+7.1% at ss_bcs_cold and 3.7% at ff_wcs_hot among the crossings). The pre-bias and kick legs were
+PMOS diodes into rppd strings from VDD, so their current, (VDD - VSG)/R, landed at 0.70 to 1.02 of
+the operating current and was 1.37 times higher at 1.32 V than at 1.08 V. Where it landed high,
+VREF followed it. Where it landed low, the amplifier closed the rest after the hand-over and
+overshot by about a fifth of the step. Longer or shorter strings only traded one case for the
+other. Fix: a servo on the core's own operating point sets the level.
+
+- A copy of Q1 (16 npn13G2 units) and a twin of Q2 (32 units over 19 R1 units) have their bases
+  on a, and a PMOS mirror doubles the twin's current onto the node ``err`` against the copy's. The
+  two balance where the twin's delta VBE across its resistor equals the core's, which 16 units
+  would put at the operating point and 19 units put 4 to 8% below it, whatever the supply.
+- ``err`` integrates the difference on 0.15 pF and drives a pull on the pre-bias node, degenerated
+  by 22 rppd units, so the loop crosses over at 0.3 to 0.8 MHz with 66 degrees of margin or more.
+  A floor of two diodes less a follower starts ``err`` near the pull's threshold instead of VSS.
+- A 60-unit string still starts the core on its own and lands at 0.64 to 0.89 of the operating
+  current, below it at every corner, and the servo adds the rest. At ff_wcs_hot the string and the
+  floor alone set the level, at 0.94.
+- The kick leg is gone. With the string it landed above the operating point at 1.32 V (1.01 at
+  ff_wcs_hot), where a servo that only pulls cannot correct it, and at 1.08 V it added nothing.
+  KICK no longer drives anything in the start-up.
+
+The largest overshoot is now 1.4% (ff_cold_low) and the longest wake-up 6.9 us (slow_cold). The
+attempts on the way, in order:
+
+- A detector on pre that charged ``err`` until the core carried a third of its current, with no
+  string, ran the core to 1.6 times its current and rang (VREF 72 to 106% high). ``err`` reached
+  VDD before the detector tripped, and the undegenerated pull put the crossover above the pgate
+  pole.
+- A string with an 8-unit copy, an equal mirror and 0.5 pF was still climbing when ``core_ok``
+  came at slow_cold (4.2%). With the core at two thirds of its current the copy and twin carry
+  tens of nanoamps, and ``err`` rose from VSS at 0.1 V/us. Fix: the 16-unit copy, the doubled
+  mirror, 0.15 pF and the floor.
+- With the balance at the operating point the worst case was 2.7% (ss_bcs_cold), where the output
+  buffer wakes only once vbg passes about 0.9 of its final value and then slews past it. Fix: the
+  19-unit twin resistor, which lands the core below the operating point.
+- A copy of the comparator's bias drawn from the twin's node kept its mirror conducting while a
+  rose and cut 0.7 to 1.2 us from the cold wake-up. It scales with the whole core current, the twin
+  with its PTAT part, so it raised the landing at -40 C by 4 to 8%, and VREF overshot 3.5 to 4.5%
+  at ss_bcs_cold. Dropped.
+- Holding the pull's gate on a switch, so that ``err`` could go to VDD after ``core_ok``, let the
+  hold leak towards VDD at 1 V/us at fast_hot (VREF 12% high). Dropped.
+
+**The copy and twin kicked a when they were switched off.** Driving both collector nodes to VDD at
+the hand-over lifted a by 18 mV at fast_hot through their base-collector capacitance, and the
+amplifier, released at the same moment, ran the core 4% high. Clamping ``err`` to VSS instead
+forward biased the copy's 16 base-collector junctions from a, and VREF settled 3.5 mV low. Fix:
+the emitters open at ``core_ok``, while o1 and y are still tied, the twin's node goes to VDD then,
+and ``err`` keeps its charge until power-down, when a is at VSS too.
+
+**The copy still loads a at 125 C.** At fast_hot ``err`` holds about 0.2 V once the start-up has
+let go, below a, so the copy's base-collector junctions pass a few nanoamps from a. VREF ends the
+wake-up 0.27 mV lower than with the old pre-bias, and the temperature coefficient at fast_hot is
+21.1 ppm/C against 19.8. Not fixed.
+
+**The wake-up at typical takes 4.2 us, against 3.8 us before.** The rise of a lifts the twin's
+collectors above VDD through their junctions, and its mirror passes nothing until the twin has
+drawn that charge off, so the servo starts late. Not fixed.
+
+**Mismatch moves the landing by about 2.3%** (one sigma, 20 samples at typical), mostly through the
+copy against Q1, the twin's mirror and the amplifier's offset, which the servo does not see. No row
+covers it.
+
+**The operating point in power-down at -40 C converges only through gmin stepping,** with the old
+start-up as with the new. With the servo, netlists that differed only in device order or in a wire
+load on ``err`` failed it in one bench or another (``wakeup`` at typical and -40 C, ``tempco`` at
+typical), although every node of the servo has a rail in power-down. The wire loads on ``err`` and
+the twin, which the integrator capacitor and the 32 collectors outweigh anyway, are left out, and
+the netlist as it stands converges in every bench run at -40 C.
 
 Output buffer
 -------------

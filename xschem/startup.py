@@ -9,9 +9,10 @@ START = dict(
     pu_w="0.15u", pu_l="20u", enable_w="0.5u", enable_l="0.5u",
     delay_w="0.15u", delay_l="10u", delay_units=20, delay_c="20u", set_w="0.5u", reset_w="0.5u", cap_w="13u",
     logic_w="0.3u", logic_wp="0.6u", logic_l="0.13u",
-    pre_w="40u", pre_l="10u", pre_ng=8, pre_units=40, pre_res_w="1u", pre_res_l="17u",
-    switch_w="2u", gate_w="16u", switch_l="0.13u", leak_w="0.5u", foot_w="1u",
-    kick_w="80u", kick_ng=16, kick_units=20, kick_switch_w="4u", kick_gate_w="8u", park_w="0.3u",
+    pre_w="40u", pre_l="10u", pre_ng=8, pre_units=60, pre_res_w="1u", pre_res_l="17u",
+    switch_w="2u", gate_w="16u", switch_l="0.13u", leak_w="0.5u", foot_w="1u", park_w="0.3u",
+    copy_units=16, twin_units=32, twin_res_units=19, twin_w="1u", twin2_w="2u", twin_l="4u",
+    err_c="10u", floor_w="12u", pull_w="2u", pull_l="1u", deg_units=22,
 )
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("pgate", "inout"), ("a", "in"),
@@ -110,8 +111,8 @@ def startup(p):
     # PRE-BIAS OF pgate
     s.group("pre-bias diode, two mirror units at the core density")
     s.mos("pmos", "MPRE", p["pre_w"], p["pre_l"], p["pre_ng"], "pre", "pre", "VDD")
-    s.group(f"{p['pre_units']} units from VDD, so the pre-bias stays below the operating point at 1.32 V "
-            "and above the comparator's threshold at 1.08 V", columns=16)
+    s.group(f"{p['pre_units']} units from VDD land below the operating point even at 1.32 V, "
+            "the servo adds the rest", columns=16)
     s.chain("RPRE", "p", "pre", "pen", p["pre_units"], p["pre_res_w"], p["pre_res_l"])
     s.group("pre-bias on only while starting, off in power-down, MPEN2 short against leakage at 125 C")
     s.mos("nmos", "MPEN1", p["switch_w"], p["switch_l"], 1, "pen", "okdb", "pen2")
@@ -123,22 +124,43 @@ def startup(p):
     s.mos("nmos", "MTGN", p["gate_w"], p["switch_l"], 1, "pgate", "okdb", "pre")
     s.mos("pmos", "MTGP", p["gate_w"], p["switch_l"], 1, "pgate", "okd", "pre")
 
-    # KICK LEG
-    s.group("KICK leg, same target, twice the drive of the pre-bias leg", columns=20)
-    s.mos("pmos", "MPREK", p["kick_w"], p["pre_l"], p["kick_ng"], "prek", "prek", "VDD")
-    s.chain("RPREK", "k", "prek", "ken", p["kick_units"], p["pre_res_w"], p["pre_res_l"])
-    s.group("KICK leg enable")
-    s.mos("nmos", "MKEN1", p["kick_switch_w"], p["switch_l"], 1, "ken", "KICK", "ken2")
-    s.mos("nmos", "MKEN2", p["kick_switch_w"], p["switch_l"], 1, "ken2", "okdb", "pen2")
-    s.group("string end to VDD while off, so no node of it floats")
-    s.mos("pmos", "MKCL1", p["leak_w"], p["switch_l"], 1, "ken", "KICK", "VDD")
-    s.mos("pmos", "MKCL2", p["leak_w"], p["switch_l"], 1, "ken", "okdb", "VDD")
-    s.mos("pmos", "MKCL3", p["leak_w"], p["switch_l"], 1, "ken", "pdb", "VDD")
-    s.group("kickb")
-    s.inverter("MKI", "kickb", "KICK", p["logic_w"], p["logic_w"], p["logic_l"])
-    s.group("KICK leg onto pre, both halves since pre sits mid-rail")
-    s.mos("nmos", "MKTG", p["kick_gate_w"], p["switch_l"], 1, "prek", "KICK", "pre")
-    s.mos("pmos", "MKTGP", p["kick_gate_w"], p["switch_l"], 1, "prek", "kickb", "pre")
+    # SERVO ON THE CORE'S OPERATING POINT
+    s.group(f"copy of Q1, {p['copy_units']} units on a", columns=8)
+    for k in range(p["copy_units"]):
+        s.npn(f"QCOPY{k}", "err", "a", "ecopy")
+    s.group(f"twin of Q2, {p['twin_units']} units on a over {p['twin_res_units']} R1 units, carries half "
+            "the copy's current a few percent below the core's operating point", columns=16)
+    for k in range(p["twin_units"]):
+        s.npn(f"QTWIN{k}", "twin", "a", "etwin")
+    s.chain("RTWIN", "tw", "etwin", "twinfoot", p["twin_res_units"], p["pre_res_w"], p["pre_res_l"])
+    s.group("emitter feet, open from core_ok while the amplifier is still tied, "
+            "so the step this puts on a has settled by the hand-over")
+    s.mos("nmos", "MFOOTC", p["foot_w"], p["switch_l"], 1, "ecopy", "okb", "VSS")
+    s.mos("nmos", "MFOOTT", p["foot_w"], p["switch_l"], 1, "twinfoot", "okb", "VSS")
+    s.group("twin current doubled onto err against the copy")
+    s.mos("pmos", "MTWIN", p["twin_w"], p["twin_l"], 1, "twin", "twin", "VDD")
+    s.mos("pmos", "MTWIN2", p["twin2_w"], p["twin_l"], 2, "err", "twin", "VDD")
+    s.group("integrator")
+    s.cmim("CERR", "err", "VSS", p["err_c"], p["err_c"])
+    s.group("floor of two diodes less a follower, so err starts near the pull's threshold instead of VSS")
+    s.mos("pmos", "MFLB1", p["pu_w"], p["pu_l"], 1, "floorbias", "pd", "VDD")
+    s.mos("pmos", "MFLB2", p["pu_w"], p["pu_l"], 1, "floor", "okd", "floorbias")
+    s.mos("nmos", "MFLOOR1", p["floor_w"], p["pull_l"], 1, "floor", "floor", "floormid")
+    s.mos("nmos", "MFLOOR2", p["floor_w"], p["pull_l"], 1, "floormid", "floormid", "VSS")
+    s.mos("nmos", "MFOLLOW", p["pull_w"], p["pull_l"], 1, "floorbias", "floor", "err")
+    s.group("floor nodes to VSS in power-down, so none floats at -40 C")
+    s.mos("nmos", "MCFLOOR1", p["leak_w"], p["switch_l"], 1, "floor", "pd", "VSS")
+    s.mos("nmos", "MCFLOOR2", p["leak_w"], p["switch_l"], 1, "floormid", "pd", "VSS")
+    s.mos("nmos", "MCFLOOR3", p["leak_w"], p["switch_l"], 1, "floorbias", "pd", "VSS")
+    s.group("degenerated pull on pre, adds to the string")
+    s.mos("nmos", "MPULL", p["pull_w"], p["pull_l"], 1, "pre", "err", "pullsource")
+    s.chain("RDEG", "dg", "pullsource", "pen", p["deg_units"], p["pre_res_w"], p["pre_res_l"])
+    s.group("twin to VDD from core_ok, so err holds until the hand-over")
+    s.mos("pmos", "MCTWIN1", p["leak_w"], p["switch_l"], 1, "twin", "okb", "VDD")
+    s.mos("pmos", "MCTWIN2", p["leak_w"], p["switch_l"], 1, "twin", "pdb", "VDD")
+    s.group("err to VSS in power-down only, since a collector driven once the amplifier runs "
+            "kicks a through its junction")
+    s.mos("nmos", "MCERR", p["leak_w"], p["switch_l"], 1, "err", "pd", "VSS")
 
     s.group("estimated wire loads")
     for name, net in WIRE_LOADS:
