@@ -120,8 +120,9 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
        -40 C, 20% at fast_hot, 3.3% at typical, growing with VDD.
      - serious
      - The pre-bias lets go of pgate together with the amplifier's o1 and y (a twin of its release
-       delay), its strings are longer and ``core_ok`` comes 0.3 us after the comparator. The level of
-       a pre-bias string from VDD still follows VDD, so the row is open (see the failure notes).
+       delay), and ``core_ok`` comes 0.3 us after the comparator. A servo on the core's own node a
+       (a copy of Q1 against a twin of Q2 over R1 units) lands the core 4 to 8% below its operating
+       point whatever the supply, where a string from VDD had spanned 0.70 to 1.02 of it.
      - ``wakeup`` prints ``overshoot_pct`` under the project's ``wakeup_overshoot`` row (at most 3%),
        at every corner and in ``make crossings``.
    * - R15
