@@ -47,7 +47,9 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
        when KICK is released, with VREF out of band after READY.
      - serious
      - KICK only strengthens the start-up's own gated path, which is off once the core runs, and
-       READY rises four cycles after KICK and FASTCHG fall.
+       READY rises four cycles after KICK and FASTCHG fall. Since the servo pre-bias went in (R14),
+       KICK drives nothing in the start-up, and a leg gated by the comparator overshot (see the
+       failure notes), so this is open on the pending list.
      - ``wakeup_time`` and ``vref_corners`` rows, ``vref_at_ready_v`` printed by ``wakeup``.
    * - R5
      - A sequence started by a synchronised falling edge of PD never starts after a 60 ns PD pulse

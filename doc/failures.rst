@@ -242,6 +242,16 @@ attempts on the way, in order:
 - Holding the pull's gate on a switch, so that ``err`` could go to VDD after ``core_ok``, let the
   hold leak towards VDD at 1 V/us at fast_hot (VREF 12% high). Dropped.
 
+**A KICK leg gated by the comparator overshot** (``wakeup``, schematic). With the servo in place,
+KICK drives nothing in the start-up, so we tried to give it back its function, a stronger pull while
+the core is off, through an enable on the comparator's dead reading (``out``, combined with KICK in a
+NAND). A 20-unit leg overshot 3.18% at ss_bcs_cold, a 30-unit leg 4.51% with a 9.18 us wake-up, and a
+120-unit string straight from pre 5.53% at ff, 1.32 V and -40 C. Near the dead zone ``out`` stays
+high for microseconds while the core sits at a partial current and then falls over about 1 us, so
+the leg lets go late and at no well-defined moment, and any kick that lifts pre above the string's
+level runs the core past its operating point at 1.32 V before it lets go. The leg is left out, and
+the KICK pin drives nothing for now (see the pending list).
+
 **The copy and twin kicked a when they were switched off.** Driving both collector nodes to VDD at
 the hand-over lifted a by 18 mV at fast_hot through their base-collector capacitance, and the
 amplifier, released at the same moment, ran the core 4% high. Clamping ``err`` to VSS instead
