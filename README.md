@@ -10,7 +10,7 @@ regulators can duty-cycle their reference. It runs from 1.08 to 1.32 V on sg13_l
               |                                                      |
   PD ----+--> power_down --- pd/pdb to every block, clamps on pgate, a, b, vbg, VREF
          |
-  KICK ---------> startup ----------+ pgate (pulls low while the core is off)
+  KICK ---------> startup ----------+ pgate (pre-biased while the core is off)
                       | core_ok     |
                +------+------------ bandgap ---------------------+
                | error_amp  (a, b) -> pgate                       |
@@ -28,7 +28,9 @@ through a PMOS common-gate current buffer, which removes the right-half-plane ze
 microamps. The amplifier has its own rppd bias reference, so no bias inside the core loop follows
 `pgate`. A self-biased start-up compares node a with a replica of R2 fed from `pgate`, pre-biases
 `pgate` while the core is off, and holds the amplifier's stages tied (`core_ok` low) until the core
-runs. A two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
+runs. The pre-bias is set by a servo on node a (a copy of Q1 against a twin of Q2), which lands the
+core a few percent below its operating point whatever the supply, so VREF does not overshoot when the
+amplifier takes over. KICK drives nothing in the start-up for now (see the pending list). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
 output within 25 to 40 mV of balance, pulls the buffer's output stage on, so releasing FASTCHG
 moves nothing. The power-down cell clamps every node to a rail.
 
