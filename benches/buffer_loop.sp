@@ -9,15 +9,16 @@ vfastchg fastchg_source 0 0
 rfastchg fastchg_source fastchg 1k
 
 * HANDED-OVER START-UP
-* The start-up is in place with KICK low, and nodesets hold its logic in the
-* state that every wake-up hands over in (comparator reading running, core_ok high,
-* pre-bias and KICK legs off).
-rkick kick 0 10k
+* The start-up is left out and core_ok is held high, as after every wake-up.
+* With the start-up's servo in place the operating point of this bench stalled
+* at typical (its integrator and floor nodes float once core_ok is high), so
+* its load on pgate, two small gates against the mirror's 800 um2, is left out.
+* ea_loop holds the start-up in its handed-over state.
+vcore_ok core_ok 0 {vdd}
 
 * BLOCKS
 xpdn vdd 0 pd_pin pd pdb pgate a b vbg y power_down
 xbg vdd 0 pd pdb pgate a b vbg ibuf core_ok bandgap
-xstart vdd 0 pgate a kick pd pdb core_ok startup
 xbuf vdd 0 vbg x y ibuf fastchg pd pdb output_buffer
 cload y 0 {cload}
 rload y 0 100k
@@ -26,8 +27,6 @@ rload y 0 100k
 * Nodesets steer the operating point to the running core; without them the
 * solver can settle in the start-up's hand-over state.
 .nodeset v(pgate)=0.70 v(a)=0.59 v(b)=0.59 v(vbg)=0.60 v(y)=0.60
-.nodeset v(core_ok)={vdd} v(xstart.out)=0 v(xstart.d)={vdd} v(xstart.di)=0 v(xstart.okb)=0
-.nodeset v(xstart.late)=0 v(xstart.okd)={vdd} v(xstart.okdb)=0 v(xstart.pre)={vdd} v(xstart.prek)={vdd}
 
 * PROBE
 vinj x y dc 0 ac 1
@@ -37,10 +36,8 @@ iinj 0 y dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x) v(y) i(vinj) v(vdd) v(core_ok)
+save v(x) v(y) i(vinj) v(vdd)
 op
-let core_ok_v = v(core_ok)
-print core_ok_v
 let level = v(vdd)
 set high = "$&level"
 

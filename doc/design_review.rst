@@ -131,9 +131,12 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - The loop benches replace the start-up with an ideal ``core_ok`` source, so its gates and
        leakage on pgate are left out of the stability runs.
      - minor
-     - ``ea_loop`` and ``buffer_loop`` of the models configuration hold the start-up with KICK low and
-       nodesets on its logic in the handed-over state, and print ``core_ok`` at the operating
-       point. In the analog configuration ``core_ok`` is a bench input through 10 kohm.
+     - Tried and recorded, not in the benches. With the start-up and nodesets on its logic the
+       operating point converged at every corner on the schematic with the string pre-bias, but
+       with the servo pre-bias it stalled in ``buffer_loop`` at typical and in ``ea_loop`` on the
+       extracted core at slow_cold, because the servo's integrator and floor nodes float once
+       ``core_ok`` is high. Both benches hold ``core_ok`` from a source and say why. In the analog
+       configuration ``core_ok`` is a bench input through 10 kohm.
      - ``error_amp_margin``, ``buffer_margin`` and ``drawn_core_loop_margin`` rows.
    * - R16
      - The core creeps at partial current before the hand-over at the slow corners (VREF near

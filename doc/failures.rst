@@ -252,6 +252,14 @@ the leg lets go late and at no well-defined moment, and any kick that lifts pre 
 level runs the core past its operating point at 1.32 V before it lets go. The leg is left out, and
 the KICK pin drives nothing for now (see the pending list).
 
+**The loop benches lost their operating point with the start-up in place** (design review R15). With
+the string pre-bias, ``ea_loop`` and ``buffer_loop`` held the start-up with nodesets on its logic in
+the handed-over state and converged at every corner. With the servo, whose integrator ``err`` and
+floor nodes float once ``core_ok`` is high, ``buffer_loop`` stalled at typical for over ten minutes
+and the extracted ``ea_loop`` stopped at slow_cold ("timestep too small"), even with nodesets on
+those nodes. Both benches are back to a ``core_ok`` source, and the start-up's two gates on pgate
+are left out of the loop runs. Not fixed.
+
 **The copy and twin kicked a when they were switched off.** Driving both collector nodes to VDD at
 the hand-over lifted a by 18 mV at fast_hot through their base-collector capacitance, and the
 amplifier, released at the same moment, ran the core 4% high. Clamping ``err`` to VSS instead
