@@ -99,5 +99,8 @@ netlist, with these commands:
 
 Every row met its limit but two. ``wakeup_overshoot`` misses at slow_cold (3.44%) and is on the
 pending list, and the stretch row ``wakeup_stretch`` is not met at typical (3.83 us). The
-``vref_spread`` row gives a sigma over mean of 0.76% over 30 samples, against 1.333%. The 1 ms ramp
-and the ten mismatch samples of the 10 us ramp at slow_cold all settle, the lowest at 0.5933 V.
+``vref_spread`` row gives a sigma over mean of 0.76% over 30 samples, against 1.333%, and 1.00% on
+the schematic (``signoff sim signoff/safestartref.toml spread --schematic --corner typical``). The
+extraction has one instance a finger where the schematic has one a device, so the seeded draws
+differ, and 30 samples give sigma only to about 13%. The 1 ms ramp and the ten mismatch samples
+of the 10 us ramp at slow_cold all settle, the lowest at 0.5933 V.
