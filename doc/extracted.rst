@@ -34,8 +34,9 @@ We ran the 1 ms supply ramp at slow_cold and -40 C on three netlists with
    * - ``build/pex/bandgap.spice``, ``selft=0``
      - runs through, VREF 0.5993 V, core branch 2.22 uA
 
-The schematic's stop is not self-heating, because its units already carry ``selft=0``. The wire
-capacitance of the extraction lets the same ramp run through once self-heating is off.
+The schematic's stop is not self-heating, because its units already carry ``selft=0``. The
+extraction, with its wire capacitance and one instance a finger, runs the same ramp through once
+self-heating is off.
 
 Schematic and extracted figures
 -------------------------------
