@@ -58,13 +58,17 @@ samples and, for ``wakeup``, no PD pulse.
 Results
 -------
 
-All figures are from the schematic (the leaves as xschem netlists them, the hand-written
-``bandgap`` and the macro top), at commit a10d281, made by::
+The wake-up, ``current`` and ``ramp`` figures were made at commit 4f41a6e and the loop margins at
+e5b0c32 (the loop benches' nodesets had named a start-up node that the servo pre-bias removed), by::
 
    make -j3 crossings
 
-which writes one log a corner to ``build/crossings/``. Loop margins are the lower of the normal and
-boosted modes and, for the buffer, of 10 pF and 100 pF (100 pF is the lower everywhere).
+and, for the loop benches alone, the same ``signoff sim benches/crossings.toml ea_loop`` and
+``buffer_loop`` commands that the target runs. The logs are in ``build/crossings/``. The drawn block
+(core, error amplifier and their assembly) ran from its extracted layout with ``selft=0``, and the
+start-up, output buffer and power-down cells from their schematics. Loop margins are the lower of
+the normal and boosted modes and, for the buffer, of 10 pF and 100 pF (100 pF is the lower
+everywhere).
 
 .. list-table::
    :header-rows: 1
@@ -79,116 +83,117 @@ boosted modes and, for the buffer, of 10 pF and 100 pF (100 pF is the lower ever
      - Active (uA)
      - VREF after ramp (V)
    * - ss_cold_high
-     - 3.80
-     - 0.01
+     - 4.86
+     - 0.12
      - 0.5995
-     - 71.8
-     - 56.6
-     - 0.001
+     - 63.7
+     - 57.0
+     - 0.002
      - 45.1
      - 0.5995
    * - ff_hot_low
-     - 3.48
-     - 0.02
-     - 0.5928
-     - 66.0
-     - 53.4
-     - 0.143
-     - 51.1
-     - 0.5928
+     - 3.95
+     - 0.59
+     - 0.5926
+     - 64.4
+     - 53.6
+     - 0.145
+     - 51.0
+     - 0.5925
    * - ff_cold_low
-     - 4.45
-     - 2.23
+     - 5.45
+     - 1.42
      - 0.5953
-     - 60.4
-     - 47.0
+     - 55.0
+     - 47.7
      - 0.004
      - 52.5
      - 0.5953
    * - ff_wcs_cold
-     - 3.43
-     - 2.89
-     - 0.5991
-     - 71.1
-     - 55.0
+     - 4.29
+     - 0.24
+     - 0.5992
+     - 62.9
+     - 55.5
      - 0.009
      - 46.1
-     - 0.5991
+     - 0.5992
    * - ff_wcs_hot
-     - 3.30
-     - **3.70**
-     - 0.6008
-     - 72.0
-     - 60.2
-     - 0.170
+     - 4.41
+     - 0.04
+     - 0.6004
+     - 70.6
+     - 60.3
+     - 0.172
      - 45.0
-     - 0.6008
+     - 0.6004
    * - ss_bcs_cold
-     - 5.73
-     - **7.11**
+     - 6.55
+     - 0.66
      - 0.5953
-     - 60.5
-     - 48.5
+     - 55.1
+     - 49.1
      - 0.001
      - 51.2
      - 0.5953
    * - ss_bcs_hot
-     - 4.14
-     - 0.09
+     - 4.48
+     - 0.53
      - 0.5931
-     - 67.5
-     - 54.1
-     - 0.018
+     - 65.8
+     - 54.3
+     - 0.021
      - 49.9
-     - 0.5931
+     - 0.5930
    * - sf_cold
-     - 5.14
-     - 0.93
+     - 5.52
+     - 0.50
      - 0.5969
-     - 67.7
-     - 52.4
+     - 59.8
+     - 53.0
      - 0.002
      - 47.6
      - 0.5969
    * - sf_hot
-     - 3.81
-     - 2.37
-     - 0.5967
-     - 69.6
-     - 57.9
-     - 0.051
+     - 4.12
+     - 0.02
+     - 0.5966
+     - 68.1
+     - 58.1
+     - 0.054
      - 47.5
-     - 0.5967
+     - 0.5965
    * - fs_cold
-     - 5.80
-     - 1.25
+     - 7.15
+     - 0.86
      - 0.5968
-     - 65.3
-     - 51.2
+     - 58.5
+     - 51.8
      - 0.002
      - 47.9
      - 0.5968
    * - fs_hot
-     - 3.80
-     - 0.02
-     - 0.5968
-     - 69.4
-     - 56.9
-     - 0.072
+     - 4.07
+     - 0.04
+     - 0.5965
+     - 67.8
+     - 57.2
+     - 0.075
      - 47.8
-     - 0.5968
+     - 0.5965
 
-Every block works at every crossing. The wake-up is at most 5.80 us against 8 us, VREF stays
-within 0.5928 to 0.6008 V, the core loop keeps at least 60.4 deg and the buffer at least 47.0 deg
-(ff_cold_low with 100 pF), the power-down current is at most 0.17 uA and the active current at
-most 52.5 uA. The 10 us ramp starts the core everywhere.
+Every block works at every crossing, and every figure meets its row. The wake-up is at most
+7.15 us (fs_cold) against 8 us, the overshoot at most 1.42% (ff_cold_low) against the project's 3%,
+VREF stays within 0.5925 to 0.6004 V, the core loop keeps at least 55.0 deg (ff_cold_low) and the
+buffer at least 47.7 deg (ff_cold_low, 100 pF), the power-down current is at most 0.17 uA and the
+active current at most 52.5 uA. The 10 us ramp starts the core everywhere.
 
-Two figures miss. The wake-up overshoots by 3.70% at ff_wcs_hot and by 7.11% at ss_bcs_cold,
-against the project's 3% row (design review R14). Both come from the start-up's pre-bias, which
-follows VDD, and they stand on the pending list with that row. The logs also print two rows that
-do not apply at these corners: ``vref_typical`` (0.594 to 0.606 V) holds at the typical corner
-only and reads 0.5928 V at ff_hot_low and 0.5931 V at ss_bcs_hot, both within the 0.582 to
-0.618 V of ``vref_corners``, and the stretch row ``wakeup_stretch`` holds at typical only.
+Two margins are thin and are watched rather than mended: the buffer's 47.7 deg at ff_cold_low with
+100 pF, 2.7 deg above the limit, and the wake-up of 7.15 us at fs_cold. The logs also print two rows
+that do not apply at these corners: ``vref_typical`` (0.594 to 0.606 V) holds at the typical corner
+only and reads 0.5925 V at ff_hot_low and 0.5931 V at ss_bcs_hot, both within the 0.582 to 0.618 V
+of ``vref_corners``, and the stretch row ``wakeup_stretch`` holds at typical only.
 
-The buffer's 47.0 deg at ff_cold_low with 100 pF is the lowest margin found, 2 deg above the
-limit. No block was changed for the crossings.
+The first run of the crossings, on the schematic with the start-up's string pre-bias (commit
+a10d281), found the wake-up overshooting by 3.70% at ff_wcs_hot and 7.11% at ss_bcs_cold. That is
+what led to the servo pre-bias (see the design failures).
