@@ -36,34 +36,53 @@ moves nothing. The power-down cell clamps every node to a rail.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/safestartref.toml` on the schematic
-(transistor level, with estimated wire loads, the sequencer through d_cosim in the wake-up runs),
-which ended SIGNOFF OPEN. None comes from the model or from an extracted layout, since neither is
-built yet.
+Every figure below comes from the `.ci/run` of commit e5b0c32 in a clean clone: `signoff run
+signoff/safestartref.toml` (SIGNOFF OPEN, with every miss on the pending list) and `signoff run
+signoff/bandgap.toml` (SIGNOFF PASS). None comes from a model, which is not built yet. In the column
+"From", *extracted* means that the drawn block `bandgap` (core, error amplifier and their joining
+wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer and
+power-down cells, which are not drawn yet, ran from their schematics. The sequencer acts through
+d_cosim in the wake-up runs.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 6.27 us | slow_hot (3.44 to 6.27 over the four corners) | met |
-| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.08 us | slow_hot (3.46 to 6.08) | met |
-| READY after VREF's last entry into the band (project row) | at least 0 us | 2.36 us | slow_hot (2.36 to 5.19) | met |
-| VREF drift over the last microsecond of the wake-up run (project row) | -0.3 to 0.3 mV | below 0.001 mV | all corners | met |
-| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.18 mV | fast_hot | met |
-| VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | met |
-| VREF at both temperature ends | 0.582 to 0.618 V | 0.5937 to 0.6001 V | fast_hot 125 C, slow corners 125 C | met |
-| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 19.9 ppm/C, 11.6 at typical | fast_hot | met |
-| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.97% | typical, 27 C | met |
-| Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 46.2 dB | slow_hot | met |
-| Active supply current, load included | at most 70 uA | 47.9 uA | typical | met |
-| Power-down current | at most 0.5 uA | 0.162 uA | fast_hot, 1.32 V, 125 C | met |
-| Core loop phase margin | at least 45 deg | 64.9 deg | fast_hot | met |
-| Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.5 deg | fast_hot, 100 pF | met |
-| VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5937 V | fast_hot, 125 C | met |
-| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5902 V | slow_cold | met |
-| Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | met |
-| Wake-up at typical, stretch | at most 3 us | 4.19 us | typical | missed, not binding |
-| Model against transistors, sequencer bench, reset test, flow | see the specification | not built |  | pending |
+| Row | Limit | Worst figure | Corner | From | Status |
+|---|---|---|---|---|---|
+| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 7.23 us | slow_cold (3.09 to 7.23 over the four corners) | extracted | met |
+| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.66 us | slow_cold | extracted | met |
+| READY after VREF's last entry into the band (project row) | at least 0 us | 1.39 us | slow_cold | extracted | met |
+| VREF overshoot in the wake-up (project row) | at most 3% | 0.19% | typical | extracted | met |
+| VREF drift over the last microsecond of the wake-up run (project row) | -0.3 to 0.3 mV | -0.004 mV | slow_hot | extracted | met |
+| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.21 mV | slow_cold | extracted | met |
+| VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
+| VREF at both temperature ends | 0.582 to 0.618 V | 0.5935 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
+| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.0 ppm/C, 12.3 at typical | fast_hot | extracted | met |
+| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.79% | typical, 27 C | extracted | met |
+| Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 47.1 dB | slow_hot | extracted | met |
+| Active supply current, load included | at most 70 uA | 47.9 uA | typical | extracted | met |
+| Power-down current | at most 0.5 uA | 0.172 uA | fast_hot, 1.32 V, 125 C | extracted | met |
+| Core loop phase margin | at least 45 deg | 63.4 deg | fast_hot | extracted leaves | met |
+| Core loop phase margin, drawn cells and kit devices only (analog configuration) | at least 45 deg | 63.3 deg | fast_hot | extracted leaves | met |
+| Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.7 deg | fast_hot, 100 pF | extracted | met |
+| VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5935 V | fast_hot, 125 C | extracted | met |
+| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5933 to 0.6090 V | slow_cold | extracted | met |
+| Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | extracted | met |
+| vbg of the drawn core at its operating point (project row) | 0.582 to 0.618 V | 0.5934 V | fast_hot | extracted leaves | met |
+| Wake-up at typical, stretch | at most 3 us | 4.37 us | typical | extracted | missed, not binding |
+| Model against transistors, sequencer bench, reset test, flow | see the specification | not built | | | pending |
 
-Rows not yet met stand in `signoff/pending` with their reasons, which CI prints.
+The drawn cells, from the same run of the analog configuration, where DRC had no violation and LVS
+matched all three:
+
+| Cell | Area (signoff's `area_um2`) | Wiring capacitance | Layout |
+|---|---|---|---|
+| `bandgap_core` | 25,731 um2 | 1,899 fF | 14 by 14 npn13G2 array with Q1 in the centre and a dummy ring, 4 rows of rppd strips, interdigitated mirror row |
+| `error_amp` | 26,741 um2 | 1,821 fF | common-centroid pair, load and degeneration, bias and delay strings, Cc and Cdly |
+| `bandgap` | 56,972 um2 | 3,802 fF | the two, amplifier turned a quarter, joined by one Metal3 track a net |
+
+![bandgap layout](doc/bandgap_layout.png)
+
+doc/extracted.rst compares schematic and extracted figures at every corner, doc/crossings.rst
+gives the crossing corners and doc/mismatch.rst the spread by source. Rows not yet met stand in
+`signoff/pending` with their reasons, which CI prints.
 
 ## Pins
 
