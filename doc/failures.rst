@@ -50,6 +50,13 @@ unit at 13.5 us, with no abrupt change on any node. A step of 0.02 us, the trape
 1e12 ohm shunt each let it through. Fix: the ramp bench limits the step to a five-hundredth of the
 ramp, at most 0.2 us.
 
+**The extracted core stalled in the 1 ms ramp at slow_cold** ("timestep too small" in a Q1 unit at
+0.881 ms, design review R17). Magic's netlist carries no instance parameter, so every extracted
+npn13G2 unit, the 52 dummies included, came back with the kit's self-heating on. Fix: ``make
+extraction`` writes a copy of each extracted netlist with ``selft=0`` on every npn13G2 line
+(``layout/selft.py``), and both configurations take it as the project's own extraction. The ramp
+then settles at 0.5993 V (see the comparison of schematic and extracted).
+
 Core and error amplifier
 ------------------------
 
