@@ -582,13 +582,12 @@ C {lab_pin.sym} 2580 2200 0 1 {name=l382 lab=late}
 C {sg13g2_pr/cap_cmim.sym} 600 2350 0 0 {name=CDLY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2320 0 1 {name=l383 lab=late}
 C {lab_pin.sym} 600 2380 0 1 {name=l384 lab=VSS}
-T {sets late at once when core_ok falls, so the
-ties close without delay} 2880 1868 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 1990 0 0 {name=MSET l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 2020 0 1 {name=l385 lab=late}
-C {lab_pin.sym} 2900 1990 0 0 {name=l386 lab=core_ok}
-C {lab_pin.sym} 2940 1960 0 1 {name=l387 lab=VDD}
-C {lab_pin.sym} 2940 1990 0 1 {name=l388 lab=VDD}
+T {sets late at once when core_ok falls} 2880 1868 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 1964 0 0 {name=MSET l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 1994 0 1 {name=l385 lab=late}
+C {lab_pin.sym} 2900 1964 0 0 {name=l386 lab=core_ok}
+C {lab_pin.sym} 2940 1934 0 1 {name=l387 lab=VDD}
+C {lab_pin.sym} 2940 1964 0 1 {name=l388 lab=VDD}
 T {delayed core_ok and its complement} 0 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 2736 0 0 {name=MLI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 2766 0 1 {name=l389 lab=okd}

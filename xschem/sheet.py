@@ -144,6 +144,16 @@ class Sheet:
         self.add("cmim", name, f"model=cap_cmim w={w} l={l} m=1 spiceprefix=X",
                  {"P": plus, "M": minus})
 
+    def release_delay(self, node, units, w, l, side, set_w, logic_w, logic_l):
+        """okb through an rppd string into a MIM capacitor, reset by core_ok, squared up as okd and okdb."""
+        self.chain("RDLY", node, "okb", "late", units, w, l)
+        self.cmim("CDLY", "late", "VSS", side, side)
+        self.group("sets late at once when core_ok falls")
+        self.mos("pmos", "MSET", set_w, logic_l, 1, "late", "core_ok", "VDD")
+        self.group("delayed core_ok and its complement")
+        self.inverter("MLI1", "okd", "late", logic_w, logic_w, logic_l)
+        self.inverter("MLI2", "okdb", "okd", logic_w, logic_w, logic_l)
+
     def wire_load(self, name, net, capacitance):
         self.add("cpara", name, f"model=cparasitic C={capacitance} spiceprefix=X",
                  {"P": net, "M": "VSS"})

@@ -100,13 +100,8 @@ def startup(p):
     # RELEASE OF THE PRE-BIAS
     s.group(f"twin of the amplifier's release delay, {p['delay_units']} units into 0.6 pF, so the "
             "pre-bias lets go of pgate when the amplifier's o1 and y do", columns=10)
-    s.chain("RDLY", "dl", "okb", "late", p["delay_units"], p["rep_w"], p["rep_l"])
-    s.cmim("CDLY", "late", "VSS", p["delay_c"], p["delay_c"])
-    s.group("sets late at once when core_ok falls")
-    s.mos("pmos", "MSET", p["set_w"], p["logic_l"], 1, "late", "core_ok", "VDD")
-    s.group("delayed core_ok and its complement")
-    s.inverter("MLI1", "okd", "late", p["logic_w"], p["logic_w"], p["logic_l"])
-    s.inverter("MLI2", "okdb", "okd", p["logic_w"], p["logic_w"], p["logic_l"])
+    s.release_delay("dl", p["delay_units"], p["rep_w"], p["rep_l"], p["delay_c"], p["set_w"],
+                    p["logic_w"], p["logic_l"])
 
     # PRE-BIAS OF pgate
     s.group("pre-bias diode, two mirror units at the core density")
