@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/output_buffer.py: edit the script, not this file} -700 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -460 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -420 0 0 {name=p3 lab=inp}
@@ -294,62 +293,53 @@ C {lab_pin.sym} 1080 4078 0 1 {name=l184 lab=VDD}
 C {lab_pin.sym} 1080 4108 0 1 {name=l185 lab=VDD}
 T {Miller compensation} 0 4398 0 0 0.3 0.3 {}
 T {nulling resistor near 2/gm2, 4 rppd units} 0 4458 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 4554 0 0 {name=RZ1 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 4524 0 1 {name=l186 lab=x}
-C {lab_pin.sym} 40 4584 0 1 {name=l187 lab=rz1}
-C {sg13g2_pr/rppd.sym} 200 4554 0 0 {name=RZ2 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4524 0 1 {name=l188 lab=rz1}
-C {lab_pin.sym} 200 4584 0 1 {name=l189 lab=rz2}
-C {sg13g2_pr/rppd.sym} 360 4554 0 0 {name=RZ3 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 4524 0 1 {name=l190 lab=rz2}
-C {lab_pin.sym} 360 4584 0 1 {name=l191 lab=rz3}
-C {sg13g2_pr/rppd.sym} 520 4554 0 0 {name=RZ4 w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4524 0 1 {name=l192 lab=rz3}
-C {lab_pin.sym} 520 4584 0 1 {name=l193 lab=comp}
-T {Cc near 5 pF, sets GBW near 350 kHz} 760 4458 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 4554 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 4524 0 1 {name=l194 lab=comp}
-C {lab_pin.sym} 800 4584 0 1 {name=l195 lab=out}
-T {estimated wire loads} 1125 4458 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1165 4554 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1165 4524 0 1 {name=l196 lab=x}
-C {lab_pin.sym} 1165 4584 0 1 {name=l197 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1325 4554 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1325 4524 0 1 {name=l198 lab=mirror}
-C {lab_pin.sym} 1325 4584 0 1 {name=l199 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1485 4554 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1485 4524 0 1 {name=l200 lab=tail}
-C {lab_pin.sym} 1485 4584 0 1 {name=l201 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1645 4554 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1645 4524 0 1 {name=l202 lab=ibias}
-C {lab_pin.sym} 1645 4584 0 1 {name=l203 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1805 4554 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1805 4524 0 1 {name=l204 lab=nboost}
-C {lab_pin.sym} 1805 4584 0 1 {name=l205 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1965 4554 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1965 4524 0 1 {name=l206 lab=outp}
-C {lab_pin.sym} 1965 4584 0 1 {name=l207 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2125 4554 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2125 4524 0 1 {name=l208 lab=sense}
-C {lab_pin.sym} 2125 4584 0 1 {name=l209 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2285 4554 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2285 4524 0 1 {name=l210 lab=gslew}
-C {lab_pin.sym} 2285 4584 0 1 {name=l211 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2445 4554 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2445 4524 0 1 {name=l212 lab=gslewn}
-C {lab_pin.sym} 2445 4584 0 1 {name=l213 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2605 4554 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2605 4524 0 1 {name=l214 lab=stail}
-C {lab_pin.sym} 2605 4584 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2765 4554 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2765 4524 0 1 {name=l216 lab=srect}
-C {lab_pin.sym} 2765 4584 0 1 {name=l217 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2925 4554 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2925 4524 0 1 {name=l218 lab=sdiode}
-C {lab_pin.sym} 2925 4584 0 1 {name=l219 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1165 4734 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1165 4704 0 1 {name=l220 lab=ssink}
-C {lab_pin.sym} 1165 4764 0 1 {name=l221 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1325 4734 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1325 4704 0 1 {name=l222 lab=smid}
-C {lab_pin.sym} 1325 4764 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/rppd.sym} 40 4554 0 0 {name=RZ[1:4] w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 4524 0 1 {name=l186 lab=x,rz[1:3]}
+C {lab_pin.sym} 40 4584 0 1 {name=l187 lab=rz[1:3],comp}
+T {Cc near 5 pF, sets GBW near 350 kHz} 407 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 447 4554 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 447 4524 0 1 {name=l188 lab=comp}
+C {lab_pin.sym} 447 4584 0 1 {name=l189 lab=out}
+T {estimated wire loads} 772 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 812 4554 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 812 4524 0 1 {name=l190 lab=x}
+C {lab_pin.sym} 812 4584 0 1 {name=l191 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 972 4554 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 972 4524 0 1 {name=l192 lab=mirror}
+C {lab_pin.sym} 972 4584 0 1 {name=l193 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1132 4554 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1132 4524 0 1 {name=l194 lab=tail}
+C {lab_pin.sym} 1132 4584 0 1 {name=l195 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1292 4554 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1292 4524 0 1 {name=l196 lab=ibias}
+C {lab_pin.sym} 1292 4584 0 1 {name=l197 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1452 4554 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1452 4524 0 1 {name=l198 lab=nboost}
+C {lab_pin.sym} 1452 4584 0 1 {name=l199 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1612 4554 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1612 4524 0 1 {name=l200 lab=outp}
+C {lab_pin.sym} 1612 4584 0 1 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1772 4554 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1772 4524 0 1 {name=l202 lab=sense}
+C {lab_pin.sym} 1772 4584 0 1 {name=l203 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1932 4554 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1932 4524 0 1 {name=l204 lab=gslew}
+C {lab_pin.sym} 1932 4584 0 1 {name=l205 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2092 4554 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2092 4524 0 1 {name=l206 lab=gslewn}
+C {lab_pin.sym} 2092 4584 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2252 4554 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2252 4524 0 1 {name=l208 lab=stail}
+C {lab_pin.sym} 2252 4584 0 1 {name=l209 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2412 4554 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2412 4524 0 1 {name=l210 lab=srect}
+C {lab_pin.sym} 2412 4584 0 1 {name=l211 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2572 4554 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2572 4524 0 1 {name=l212 lab=sdiode}
+C {lab_pin.sym} 2572 4584 0 1 {name=l213 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 812 4734 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 812 4704 0 1 {name=l214 lab=ssink}
+C {lab_pin.sym} 812 4764 0 1 {name=l215 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 972 4734 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 972 4704 0 1 {name=l216 lab=smid}
+C {lab_pin.sym} 972 4764 0 1 {name=l217 lab=VSS}

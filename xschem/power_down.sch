@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/power_down.py: edit the script, not this file} -700 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -460 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -420 0 0 {name=p3 lab=PDIN}

@@ -104,7 +104,7 @@ asserted for `cycles` clock cycles and `ready` rises four cycles after they fall
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the five analog leaves, schematics and symbols, and the scripts that type them out |
+| `xschem/` | the five analog leaves, schematics and symbols, edited in xschem (see doc/schematics.rst) |
 | `netlist/` | the hand-written levels `bandgap` (core and amplifier) and `safestartref` (top) |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one a bench |
