@@ -91,6 +91,15 @@ mismatch: netlists
 	done
 	$(MISMATCH) table --samples $(SAMPLES)
 
+# SEQUENCER BENCH AND FLOW
+.PHONY: logic flow
+
+logic:
+	python3 tests/logic/run.py
+
+flow:
+	flow/run.sh
+
 # CHECKS
 test:
 	python3 -m pytest -q tests

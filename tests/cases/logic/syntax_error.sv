@@ -1,0 +1,3 @@
+module sequencer (input logic clk
+  output logic kick);
+endmodule
