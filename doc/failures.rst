@@ -294,6 +294,24 @@ typical), although every node of the servo has a rail in power-down. The wire lo
 the twin, which the integrator capacitor and the 32 collectors outweigh anyway, are left out, and
 the netlist as it stands converges in every bench run at -40 C.
 
+**The core took 3 to 5.6 us to reach 90% of its current** (``core_start``, extracted bandgap, 2.96
+us at typical and 5.56 us at slow_cold, against the 1.5 us budget). The pre-bias string, about
+2 uA, slews the 8 to 10 pF of pgate from VDD, and the servo's integrator then adds the last quarter
+of the current while the comparator waits on its slow replica. Three changes were run at the four
+corners (times at typical, slow_cold, slow_hot and fast_hot):
+
+- String current and pre-bias diode doubled, pull degeneration halved: 2.93, 8.66, 3.03 and
+  1.46 us. The servo lost ground at slow_cold.
+- Integrator capacitor from 10 by 10 um to 6 by 6 um: 2.69, 4.89, 2.85 and 1.61 us.
+- That capacitor with 50 string units instead of 60: 2.50, 4.19, 2.66 and 1.39 us. With the servo
+  held off, the string alone still lands vbg below its final value at fast_hot and 1.32 V.
+
+The last is kept. The wake-up at slow_cold went from 7.23 to 6.27 us and at typical from 4.37 to
+4.01 us, with overshoot at most 0.61% (wakeup, four corners). The budget is still missed at three
+corners, because after the pre-bias the comparator's replica (3.3 Mohm) settles over microseconds
+and the hand-over waits for it. A faster start needs the stronger gated pull that KICK was meant to
+drive (see the pending list), so the row stays pending.
+
 Output buffer
 -------------
 
