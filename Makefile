@@ -5,9 +5,9 @@ LEAVES := bandgap_core error_amp startup output_buffer power_down
 CONFIG := signoff/safestartref.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl layout extraction test wakeup signoff clean crossings
+.PHONY: all netlists rtl layout extraction model test wakeup signoff clean crossings
 
-all: netlists rtl extraction
+all: netlists rtl extraction model
 
 # NETLISTS
 netlists: $(LEAVES:%=build/%.spice)
@@ -23,6 +23,13 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# VERILOG-A MODEL
+model: build/safestartref.osdi
+
+build/safestartref.osdi: model/safestartref.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # LAYOUT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
