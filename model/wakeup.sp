@@ -2,7 +2,6 @@ safestartref wake-up, model and transistors side by side, sequencer through d_co
 
 .include ${header}
 .include ${netlist}
-.include ${root}/netlist/bandgap.spice
 .include ${root}/netlist/safestartref.spice
 .include ${card}
 
