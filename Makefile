@@ -91,6 +91,17 @@ mismatch: netlists
 	done
 	$(MISMATCH) table --samples $(SAMPLES)
 
+# DATASHEET CURVES
+# RUN is a folder left by signoff run or signoff sim. SPREAD names the folder of the spread row when
+# it was simulated apart from the other benches.
+RUN := build/signoff/safestartref
+SPREAD := $(RUN)
+
+.PHONY: datasheet
+
+datasheet:
+	python3 -m doc.plots $(RUN) --spread $(SPREAD) --config $(CONFIG) --out doc
+
 # CHECKS
 test:
 	python3 -m pytest -q tests

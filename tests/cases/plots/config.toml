@@ -1,0 +1,5 @@
+include = "tests/cases/plots/limits.toml"
+
+[[bench]]
+name = "tempco"
+deck = "benches/tempco.sp"
