@@ -249,7 +249,7 @@ def colours(corners):
 
 def finish(figure, footer, path):
     figure.supxlabel(footer, x=0.01, ha="left", fontsize=7, color="0.3")
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Source": "doc/plots.py (make datasheet)", "Comment": footer})
     size = path.stat().st_size
     if size > PNG_LIMIT:
         raise PlotError(f"{path}: {size} bytes, more than {PNG_LIMIT}")

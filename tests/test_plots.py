@@ -326,6 +326,7 @@ def test_datasheet_writes_every_png(run, tmp_path):
         data = path.read_bytes()
         assert data.startswith(b"\x89PNG")
         assert 10_000 < len(data) < plots.PNG_LIMIT
+        assert b"doc/plots.py" in data and str(run).encode() in data
 
 
 def test_missing_values_file_writes_nothing(run, tmp_path, capsys):
