@@ -1,5 +1,3 @@
-"""The model and buffer_fit command benches: block decks at the corner, the fit, and the model's wake-up."""
-
 import os
 import shutil
 import subprocess

@@ -1,5 +1,3 @@
-"""Parameters of the Verilog-A model of safestartref, taken from the block benches' records."""
-
 import math
 
 import numpy as np
