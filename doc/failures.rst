@@ -303,14 +303,17 @@ corners (times at typical, slow_cold, slow_hot and fast_hot):
 - String current and pre-bias diode doubled, pull degeneration halved: 2.93, 8.66, 3.03 and
   1.46 us. The servo lost ground at slow_cold.
 - Integrator capacitor from 10 by 10 um to 6 by 6 um: 2.69, 4.89, 2.85 and 1.61 us.
-- That capacitor with 50 string units instead of 60: 2.50, 4.19, 2.66 and 1.39 us. With the servo
-  held off, the string alone still lands vbg below its final value at fast_hot and 1.32 V.
+- That capacitor with 50 string units instead of 60: 2.50, 4.19, 2.66 and 1.39 us, and the
+  slow_cold wake-up fell from 7.23 to 6.27 us. With the servo held off, the string alone still
+  lands vbg below its final value at fast_hot and 1.32 V. It was dropped, because the ``tempco``
+  run at typical then lost its power-down operating point at -40 C (every node NaN after gmin and
+  source stepping), the fragility noted above.
 
-The last is kept. The wake-up at slow_cold went from 7.23 to 6.27 us and at typical from 4.37 to
-4.01 us, with overshoot at most 0.61% (wakeup, four corners). The budget is still missed at three
-corners, because after the pre-bias the comparator's replica (3.3 Mohm) settles over microseconds
-and the hand-over waits for it. A faster start needs the stronger gated pull that KICK was meant to
-drive (see the pending list), so the row stays pending.
+The second is kept: the wake-up is 4.32 us at typical and 6.91 us at slow_cold, with overshoot at
+most 0.13% (wakeup, four corners), and ``tempco`` converges at every corner. The budget is still
+missed at every corner, because after the pre-bias the comparator's replica (3.3 Mohm) settles over
+microseconds and the hand-over waits for it. A faster start needs the stronger gated pull that KICK
+was meant to drive (see the pending list), so the row stays pending.
 
 Output buffer
 -------------

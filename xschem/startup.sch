@@ -286,12 +286,12 @@ C {lab_pin.sym} 3552 966 0 1 {name=l185 lab=pre}
 C {lab_pin.sym} 3512 936 0 0 {name=l186 lab=pre}
 C {lab_pin.sym} 3552 906 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 3552 936 0 1 {name=l188 lab=VDD}
-T {50 units from VDD land below the operating
+T {60 units from VDD land below the operating
 point even at 1.32 V, the servo adds the
 rest} 0 1252 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 1400 0 0 {name=RPRE[0:49] w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 1370 0 1 {name=l189 lab=pre,p[1:49]}
-C {lab_pin.sym} 40 1430 0 1 {name=l190 lab=p[1:49],pen}
+C {sg13g2_pr/rppd.sym} 40 1400 0 0 {name=RPRE[0:59] w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1370 0 1 {name=l189 lab=pre,p[1:59]}
+C {lab_pin.sym} 40 1430 0 1 {name=l190 lab=p[1:59],pen}
 T {pre-bias on only while starting, off in
 power-down, MPEN2 short against leakage at
 125 C} 414 1252 0 0 0.2 0.2 {}
