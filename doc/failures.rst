@@ -309,11 +309,13 @@ corners (times at typical, slow_cold, slow_hot and fast_hot):
   run at typical then lost its power-down operating point at -40 C (every node NaN after gmin and
   source stepping), the fragility noted above.
 
-The second is kept: the wake-up is 4.32 us at typical and 6.91 us at slow_cold, with overshoot at
-most 0.13% (wakeup, four corners), and ``tempco`` converges at every corner. The budget is still
-missed at every corner, because after the pre-bias the comparator's replica (3.3 Mohm) settles over
-microseconds and the hand-over waits for it. A faster start needs the stronger gated pull that KICK
-was meant to drive (see the pending list), so the row stays pending.
+The second was kept at first, with the wake-up at 4.32 us at typical and 6.91 us at slow_cold and
+overshoot at most 0.13% (wakeup, four corners). The full sign-off run then stopped the 1 ms supply
+ramps at -40 C at three corners ("timestep too small" in an npn13G2 of the extracted core), which
+pass again with the 10 by 10 um capacitor. None of the three is kept, and the start-up is as
+before. What holds the start back is the pgate slew on 2 uA and the comparator's replica (3.3
+Mohm), which settles over microseconds while the hand-over waits for it. A faster start needs the
+stronger gated pull that KICK was meant to drive (see the pending list), so the row stays pending.
 
 Output buffer
 -------------

@@ -372,7 +372,7 @@ C {lab_pin.sym} 240 1812 0 0 {name=l238 lab=twin}
 C {lab_pin.sym} 280 1782 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 280 1812 0 1 {name=l240 lab=VDD}
 T {integrator} 560 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1786 0 0 {name=CERR model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1786 0 0 {name=CERR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1756 0 1 {name=l241 lab=err}
 C {lab_pin.sym} 600 1816 0 1 {name=l242 lab=VSS}
 T {floor of two diodes less a follower, so err
