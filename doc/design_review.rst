@@ -142,8 +142,10 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - The core creeps at partial current before the hand-over at the slow corners (VREF near
        0.48 V for about 3 us at slow_hot), which sets the worst wake-up and misses the 3 us stretch.
      - minor
-     - Not started: it waits until the layout stands.
-     - ``wakeup_time`` and ``wakeup_stretch`` rows.
+     - Tried after the layout: three changes to the pre-bias string and the servo's integrator
+       (see the design failures) either slowed slow_cold or broke a -40 C run, and none is kept.
+       The core start is measured by a project row of its own, which stays pending.
+     - ``wakeup_time``, ``wakeup_stretch`` and ``core_start`` rows.
    * - R17
      - Extraction turns self-heating back on in every npn13G2, because layout carries no instance
        parameter, and the stops seen on the schematic come back on the extracted core.
@@ -162,19 +164,24 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - One slew term cannot model the buffer in both modes, because FASTCHG changes the large-signal
        pull but not the loop.
      - serious
-     - Belongs to the model, which is not built yet.
-     - ``model_agreement`` row, pending.
+     - The model's buffer is a linear term with the normal-mode time constant in both modes, plus
+       a pull enabled by FASTCHG through a softplus dead zone, limited to the enhancer's slew
+       rate. All four are fitted from the buffer step benches at each corner.
+     - ``model_agreement`` row at every corner, and the ``buffer_tau`` row that the planted
+       ``buffer_cc_doubled`` fault fails.
    * - R20
      - The model bench's core sweeps would cost about 10 core-minutes a corner.
      - minor
-     - Belongs to the model, which is not built yet.
-     - CI time.
+     - Four temperatures and two supplies, 10 us a point, one ngspice process at a time: the
+       model bench takes about 5 minutes a corner.
+     - CI time, printed at the end of the CI run.
    * - R21
      - The sequencer's asynchronous clear has no stated timing, and an input delay on ``pd`` would
        time the clear tree against the clock.
      - minor
-     - Belongs to the sequencer's flow, which is not built yet.
-     - ``flow_setup_slack`` and ``flow_hold_slack`` rows, pending.
+     - Recovery and removal from ``pd`` and ``rst_n`` are false paths in the flow's SDC, with the
+       reason beside them.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` rows.
 
 Changes to the plan
 -------------------

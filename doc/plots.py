@@ -153,6 +153,19 @@ def wakeups(run, corners):
     return traces
 
 
+def model_wakeups(run, corners):
+    """Each corner's model bench: the macro and the fitted model under one stimulus, with both sets of figures."""
+    names = ["time", "v(vref)", "v(vref_model)", "v(pd)", "v(fastchg)", "v(ready)"]
+    traces = {}
+    for corner in corners:
+        found = table(run.run("model", corner) / "wakeup.txt", names)
+        time, vref, model, pd, fastchg, ready = (found[name] for name in names)
+        traces[corner] = (time, vref, model, pd,
+                          measured(wakeup.figures, time, vref, pd, fastchg, ready),
+                          measured(wakeup.figures, time, model, pd, fastchg, ready))
+    return traces
+
+
 def loop_run(folder, mode):
     voltage = table(folder / f"loop_{mode}_v.txt", ["frequency", "v(x)", "v(y)"])
     current = table(folder / f"loop_{mode}_i.txt", ["frequency", "i(vinj)"])
@@ -343,6 +356,33 @@ def draw_wakeup(traces, footer, path):
     return finish(figure, footer, path)
 
 
+def draw_model_wakeup(traces, footer, path):
+    rows = len(traces)
+    figure = Figure(figsize=(WIDTH, 1.7 * rows + 0.6), layout="constrained")
+    axes = figure.subplots(rows, 1, squeeze=False)
+    for (corner, (time, vref, model, pd, transistors, fitted)), (side,) in zip(traces.items(), axes):
+        released = measured(wakeup.last_fall, time, pd, pd.max() / 2)
+        microseconds = (time - released) * 1e6
+        error = 100 * (fitted["wakeup_us"] - transistors["wakeup_us"]) / transistors["wakeup_us"]
+        final = transistors["vref_v"]
+        side.axhspan(final * (1 - wakeup.BAND) * 1e3, final * (1 + wakeup.BAND) * 1e3, color="tab:blue", alpha=0.12)
+        side.plot(microseconds, vref * 1e3, color="tab:blue", lw=1.5, label="transistors")
+        side.plot(microseconds, model * 1e3, color="tab:red", lw=1.2, ls="--", label="Verilog-A model")
+        side.axvline(transistors["wakeup_us"], color="tab:blue", ls=":", lw=1)
+        side.axvline(fitted["wakeup_us"], color="tab:red", ls=":", lw=1)
+        side.set_xlim(-0.5, microseconds[-1])
+        side.set_ylim(-20, final * 1.1e3)
+        side.set_ylabel("VREF (mV)")
+        side.set_title(f"{corner}: transistors {transistors['wakeup_us']:.2f} us, model {fitted['wakeup_us']:.2f} us "
+                       f"({error:+.1f}%)", fontsize=9)
+        side.grid(alpha=0.3)
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    axes[-1][0].set_xlabel("Time after PD falls (us)")
+    figure.suptitle("Wake-up of the model against the transistors, sequencer acting, 10 pF in parallel with 100 kohm",
+                    fontsize=10)
+    return finish(figure, footer, path)
+
+
 def phase_degrees(gain):
     """Phase drawn with the unwrapping that measure.loop_gain.margins uses."""
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -427,11 +467,14 @@ def datasheet(run_folder, spread_folder, config, out):
     temperature = sweeps(run, corners, "tempco", "temperature")
     supplies = sweeps(run, corners, "supply", "supply")
     traces = wakeups(run, corners)
+    models = model_wakeups(run, corners)
     core = core_loops(run, corners)
     buffer = buffer_loops(run, corners)
     spread_corner, vref = spread_samples(spread_run)
     footers = {bench: run.footer(bench) for bench in ("tempco", "supply", "wakeup", "ea_loop", "buffer_loop")}
     footers["spread"] = spread_run.footer("spread")
+    footers["model"] = (f"Run {run.name}, model bench: the model fitted at each corner against the macro, "
+                        f"with {', '.join(run.extracted('wakeup')) or 'no block'} extracted as in the wake-up runs.")
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -439,6 +482,7 @@ def datasheet(run_folder, spread_folder, config, out):
         draw_temperature(temperature, limits, footers["tempco"], out / "vref_temperature.png"),
         draw_supply(supplies, footers["supply"], out / "vref_supply.png"),
         draw_wakeup(traces, footers["wakeup"], out / "wakeup.png"),
+        draw_model_wakeup(models, footers["model"], out / "model_wakeup.png"),
         draw_core_loop(core, footers["ea_loop"], out / "loop_core.png"),
         draw_buffer_loop(buffer, footers["buffer_loop"], out / "loop_buffer.png"),
         draw_spread(spread_corner, vref, footers["spread"], out / "vref_spread.png"),

@@ -48,6 +48,18 @@ def write_wakeup(folder, final):
     write_table(folder / "wakeup.txt", {"time": time, "v(vref)": vref, "v(pd)": pd, "v(fastchg)": fastchg, "v(ready)": ready})
 
 
+def write_model(folder, final, model_tau):
+    time = np.arange(0, 14e-6 + 1e-12, 20e-9)
+    pd = np.where(time <= RELEASE, 1.2, 0.0)
+    after = np.clip(time - RELEASE, 0, None)
+    vref = np.where(time > RELEASE, final * (1 - np.exp(-after / TAU)), 0.0)
+    model = np.where(time > RELEASE, final * (1 - np.exp(-after / model_tau)), 0.0)
+    fastchg = np.where((time > 2.3e-6) & (time < 6.3e-6), 1.2, 0.0)
+    ready = np.where(time > 6.7e-6, 1.2, 0.0)
+    write_table(folder / "wakeup.txt", {"time": time, "v(vref)": vref, "v(vref_model)": model, "v(pd)": pd,
+                                        "v(fastchg)": fastchg, "v(ready)": ready})
+
+
 FREQUENCY = np.logspace(1, 9, 161)
 
 
@@ -73,6 +85,7 @@ def run(tmp_path, monkeypatch):
         for where, final in ((corner, 0.600), (f"{corner}_temp_-40", 0.590), (f"{corner}_pd_pulse_1e-07", 0.610)):
             write_wakeup(spec / "wakeup" / where, final)
             write_cells(spec / "wakeup" / where, "wakeup", ["bandgap"])
+        write_model(spec / "model" / corner, 0.600, 0.8 * TAU)
         write_loop(spec / "ea_loop" / corner, "core", two_poles(3e6))
         write_cells(spec / "ea_loop" / corner, "ea_loop", ["bandgap_core", "error_amp"])
         for cload, pole in (("1e-11", 10e6), ("1e-10", 1e6)):
@@ -177,6 +190,25 @@ def test_wakeup_with_only_at_values_fails(run):
     shutil.rmtree(run / "spec" / "wakeup" / "slow_cold")
     with pytest.raises(PlotError, match="no wakeup run slow_cold"):
         plots.wakeups(found, corners)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_model_and_transistor_wakeups_are_told_apart(run):
+    corners, found = load(run)
+    traces = plots.model_wakeups(found, corners)
+    for corner in CORNERS:
+        transistors, model = traces[corner][-2:]
+        assert transistors["wakeup_us"] == pytest.approx(TAU * np.log(200) * 1e6, abs=0.03)
+        assert model["wakeup_us"] == pytest.approx(0.8 * TAU * np.log(200) * 1e6, abs=0.03)
+
+
+def test_model_run_without_model_column_fails(run):
+    corners, found = load(run)
+    path = run / "spec" / "model" / "typical" / "wakeup.txt"
+    path.write_text(path.read_text().replace("v(vref_model)", "v(vbg)"))
+    with pytest.raises(PlotError, match="no column v\\(vref_model\\)"):
+        plots.model_wakeups(found, corners)
 
 
 # LOOPS
@@ -321,7 +353,7 @@ def test_datasheet_writes_every_png(run, tmp_path):
     out = tmp_path / "doc"
     plots.main([str(run), "--config", str(CONFIG), "--out", str(out)])
     names = sorted(path.name for path in out.glob("*.png"))
-    assert names == sorted(["vref_temperature.png", "vref_supply.png", "wakeup.png", "loop_core.png", "loop_buffer.png", "vref_spread.png"])
+    assert names == sorted(["vref_temperature.png", "vref_supply.png", "wakeup.png", "model_wakeup.png", "loop_core.png", "loop_buffer.png", "vref_spread.png"])
     for path in out.glob("*.png"):
         data = path.read_bytes()
         assert data.startswith(b"\x89PNG")

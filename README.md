@@ -107,12 +107,14 @@ asserted for `cycles` clock cycles and `ready` rises four cycles after they fall
 | `xschem/` | the five analog leaves, schematics and symbols, edited in xschem (see doc/schematics.rst) |
 | `netlist/` | the hand-written levels `bandgap` (core and amplifier) and `safestartref` (top) |
 | `rtl/` | the sequencer |
+| `model/` | the Verilog-A model, its fit and the `model` and `buffer_fit` command benches |
+| `flow/` | the sequencer's OpenROAD flow: its configuration, SDC and the script that prints slack and violations |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the figures computed from the tables that the decks write |
 | `layout/` | the KLayout script that draws `bandgap_core`, `error_amp` and `bandgap`, the PNG's generator, the own rule check and the `selft=0` step |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurements, planted faults (`tests/faults/`) |
-| `doc/` | design review, design failures, crossings, mismatch breakdown, schematic against extracted, layout PNG |
+| `tests/` | tests of the measurements, the fit and the curve generator, the sequencer's testbench and reset test (`tests/logic/`), planted faults (`tests/faults/`) |
+| `doc/` | datasheet and its curves (with their generator `doc/plots.py`), design review, design failures, crossings, mismatch breakdown, schematic against extracted, schematics |
 
 ## Tools
 
@@ -120,18 +122,24 @@ The project needs the `signoff` command, which judges every row of the specifica
 project's benches and checks the drawn cells (DRC, LVS and extraction through the kit's KLayout deck,
 Magic and Netgen). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list. It also needs xschem, ngspice (with d_cosim and Icarus Verilog's
-libvvp), Icarus Verilog, KLayout with its Python module, Python 3 with NumPy and pytest, and the
-IHP SG13G2 kit under `$PDK_ROOT`.
+libvvp), Icarus Verilog, OpenVAF, KLayout with its Python module, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 | Command | Does |
 |---|---|
-| `make all` | netlists the leaves, builds the sequencer image, draws the layout and writes the `selft=0` extraction into `build/pex/` |
-| `make test` | the tests of the measurements, the rule script and the `selft=0` step |
+| `make all` | netlists the leaves, builds the sequencer image and the model, draws the layout and writes the `selft=0` extraction into `build/pex/` |
+| `make test` | the tests of the measurements, the model fit, the curve generator, the schematics, the rule script, the `selft=0` step and the sequencer's bench and flow scripts |
 | `make layout` | the GDS of the three drawn cells into `build/gds/` and `doc/bandgap_layout.png` |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the drawn cells |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/safestartref.osdi` |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, slack and routing violations |
+| `make datasheet` | the datasheet's curves from a run folder (`RUN=`, default the last `signoff run`) |
 | `make wakeup` | the whole-macro wake-up at the typical corner, with the sequencer through d_cosim |
 | `make -j3 crossings` | each block's shortest bench and the wake-up at the crossing corners (see doc/crossings.rst) |
 | `make mismatch` | the VREF spread with each mismatch source alone (see doc/mismatch.rst) |
 
 `bash .ci/run` installs what is missing, builds everything, runs the tests and the rule check, prints
-the pending list and runs `signoff run` on both configurations.
+the pending list, runs `signoff run` on both configurations, draws the datasheet's curves from that
+run and prints its own run time.
