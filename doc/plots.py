@@ -370,7 +370,7 @@ def draw_model_wakeup(traces, footer, path):
         side.plot(microseconds, model * 1e3, color="tab:red", lw=1.2, ls="--", label="Verilog-A model")
         side.axvline(transistors["wakeup_us"], color="tab:blue", ls=":", lw=1)
         side.axvline(fitted["wakeup_us"], color="tab:red", ls=":", lw=1)
-        side.set_xlim(-0.5, microseconds[-1])
+        side.set_xlim(-0.5, min(microseconds[-1], 1.5 * max(transistors["wakeup_us"], fitted["wakeup_us"]) + 1))
         side.set_ylim(-20, final * 1.1e3)
         side.set_ylabel("VREF (mV)")
         side.set_title(f"{corner}: transistors {transistors['wakeup_us']:.2f} us, model {fitted['wakeup_us']:.2f} us "
@@ -473,8 +473,7 @@ def datasheet(run_folder, spread_folder, config, out):
     spread_corner, vref = spread_samples(spread_run)
     footers = {bench: run.footer(bench) for bench in ("tempco", "supply", "wakeup", "ea_loop", "buffer_loop")}
     footers["spread"] = spread_run.footer("spread")
-    footers["model"] = (f"Run {run.name}, model bench: the model fitted at each corner against the macro, "
-                        f"with {', '.join(run.extracted('wakeup')) or 'no block'} extracted as in the wake-up runs.")
+    footers["model"] = run.footer("model")
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -86,6 +86,7 @@ def run(tmp_path, monkeypatch):
             write_wakeup(spec / "wakeup" / where, final)
             write_cells(spec / "wakeup" / where, "wakeup", ["bandgap"])
         write_model(spec / "model" / corner, 0.600, 0.8 * TAU)
+        write_cells(spec / "model" / corner, "model", ["bandgap"])
         write_loop(spec / "ea_loop" / corner, "core", two_poles(3e6))
         write_cells(spec / "ea_loop" / corner, "ea_loop", ["bandgap_core", "error_amp"])
         for cload, pole in (("1e-11", 10e6), ("1e-10", 1e6)):
