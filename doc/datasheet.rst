@@ -1,0 +1,564 @@
+safestartref datasheet
+======================
+
+safestartref is a buffered 0.6 V bandgap reference hard macro for IHP SG13G2. It is meant to be
+switched off between uses: after PD falls, VREF is back within 0.5% of its final value in at most
+8 us at every corner, so that supervisors and regulators can duty-cycle their reference. It runs
+from 1.08 to 1.32 V on sg13_lv devices, from -40 to 125 C, and draws about 48 uA when active and
+under 0.2 uA in power-down.
+
+The core is a current-mode (Banba) bandgap with 16 and 128 npn13G2 emitter units and rppd
+resistors. Its error amplifier is a two-stage amplifier whose compensation capacitor returns
+through a PMOS common-gate current buffer, which removes the right-half-plane zero at a few
+microamps. A self-biased start-up pre-bias holds the core just below its operating point until the
+amplifier takes over, and a two-stage Miller buffer at unity gain drives VREF. While FASTCHG is
+high, a slew enhancer with no output near balance charges VREF. A small sequencer on the digital
+supply times FASTCHG and KICK from a pin-set count of clock cycles and then raises READY.
+
+.. code-block:: text
+
+                VDD                                                   VDDD
+                 |                                                      |
+     PD ----+--> power_down --- pd/pdb to every block, clamps on pgate, a, b, vbg, VREF
+            |
+     KICK ---------> startup ----------+ pgate (pre-biased while the core is off)
+                         | core_ok     |
+                  +------+------------ bandgap ---------------------+
+                  | error_amp  (a, b) -> pgate                       |
+                  | bandgap_core  pgate -> mirrors -> Q1/Q2, R1 R2 R3 | vbg 0.6 V, ibuf
+                  +--------------------------------------------------+
+                                       | vbg, ibuf
+     FASTCHG ------> output_buffer ----+----> VREF (10 pF || 100 kohm)
+
+     sequencer (VDDD): clk, rst_n, pd, cycles[6:0] -> kick, fastchg, ready
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply
+   * - VSS
+     - ground
+     - 0 V
+     - analog and substrate ground
+   * - PD
+     - input
+     - VDD CMOS
+     - power-down, active high, acts at once on every block
+   * - KICK
+     - input
+     - VDD CMOS
+     - start-up kick from the sequencer (drives no circuit in this release)
+   * - FASTCHG
+     - input
+     - VDD CMOS
+     - output fast-charge from the sequencer
+   * - VREF
+     - output
+     - 0.6 V
+     - buffered reference, for 10 pF in parallel with 100 kohm
+
+The sequencer (``rtl/sequencer.sv``) sits beside the macro on the digital supply:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - reset, active low, leaves the outputs low and the synchroniser set
+   * - pd
+     - input
+     - power-down, asynchronous, the same signal as the macro's PD
+   * - cycles[6:0]
+     - input
+     - static count of clock cycles for KICK and FASTCHG
+   * - kick, fastchg
+     - output
+     - high for ``cycles`` clock cycles once the synchronised pd is low
+   * - ready
+     - output
+     - rises four cycles after kick and fastchg fall, cleared at once by pd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corner set
+   * - Analog supply VDD
+     - 1.08 to 1.32 V
+     - 1.08 V at the slow corners, 1.32 V at fast_hot
+   * - Junction temperature
+     - -40 to 125 C
+     - -40 and 125 C at the slow corners, 125 C at fast_hot
+   * - Load on VREF
+     - 10 pF in parallel with 100 kohm
+     - stable up to 100 pF
+   * - Sequencer clock
+     - 10 MHz
+     -
+   * - Process
+     - sg13_lv MOS, npn13G2, rppd and cmim
+     - tt, ss with worst-case passives and bipolars, ff with best-case
+
+The four corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss,
+1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C).
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from ``signoff run signoff/safestartref.toml`` on commit
+f0ce198 (the circuits, benches and configuration of this release), which ended SIGNOFF OPEN with
+the one miss on the pending list, and from ``signoff run signoff/bandgap.toml`` on the same
+circuits, which ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
+``bandgap`` (core, error amplifier and their joining wires) ran from its extracted layout with
+``selft=0``, while the start-up, output buffer and power-down cells ran from their schematics.
+*Extracted leaves* means the two drawn leaves alone, broken at pgate. *Model* means a figure of the
+Verilog-A model, fitted at that corner from block benches on the same netlists. The worst figure is
+the one closest to its limit over the four corners. The sign-off report labels these runs "met on
+the schematic" all the same, while each run's ``cells.spice`` names ``bandgap`` as extracted by the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 10 8
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - From
+     - Status
+   * - Wake-up, PD falling to VREF within 0.5%, sequencer acting
+     - at most 8 us
+     - 7.23 us
+     - slow_cold
+     - extracted
+     - met
+   * - Wake-up at typical (stretch)
+     - at most 3 us
+     - 4.37 us
+     - typical
+     - extracted
+     - missed, not binding
+   * - Wake-up after a 100 ns PD pulse on a running core
+     - at most 8 us
+     - 6.66 us
+     - slow_cold
+     - extracted
+     - met
+   * - READY after VREF's last entry into the band
+     - at least 0 us
+     - 1.39 us
+     - slow_cold
+     - extracted
+     - met
+   * - VREF overshoot in the wake-up
+     - at most 3%
+     - 0.19%
+     - typical
+     - extracted
+     - met
+   * - VREF step when FASTCHG falls
+     - at most 1 mV
+     - 0.21 mV
+     - slow_cold
+     - extracted
+     - met
+   * - VREF drift over the end of the wake-up run
+     - -0.3 to 0.3 mV
+     - -0.004 mV
+     - slow_hot
+     - extracted
+     - met
+   * - VREF at typical
+     - 0.594 to 0.606 V
+     - 0.5966 V
+     - typical
+     - extracted
+     - met
+   * - VREF at -40 and 125 C
+     - 0.582 to 0.618 V
+     - 0.5935 V
+     - fast_hot, 125 C
+     - extracted
+     - met
+   * - Temperature coefficient, box method, -40 to 125 C
+     - at most 100 ppm/C
+     - 21.0 ppm/C
+     - fast_hot
+     - extracted
+     - met
+   * - Temperature coefficient at typical (stretch)
+     - at most 40 ppm/C
+     - 12.3 ppm/C
+     - typical
+     - extracted
+     - met
+   * - VREF spread, sigma over mean, 30 samples, 27 C
+     - at most 1.333% (4% as 3 sigma)
+     - 0.79%
+     - typical
+     - extracted
+     - met
+   * - DC supply rejection, 1.08 to 1.32 V
+     - at least 40 dB
+     - 47.1 dB
+     - slow_hot
+     - extracted
+     - met
+   * - Active supply current, load included
+     - at most 70 uA
+     - 47.9 uA
+     - typical
+     - extracted
+     - met
+   * - Power-down current, sequencer excluded
+     - at most 0.5 uA
+     - 0.172 uA
+     - fast_hot
+     - extracted
+     - met
+   * - Core loop phase margin
+     - at least 45 deg
+     - 63.4 deg
+     - fast_hot
+     - extracted leaves
+     - met
+   * - Buffer phase margin, 10 pF and 100 pF, both modes
+     - at least 45 deg
+     - 53.7 deg
+     - fast_hot, 100 pF
+     - extracted
+     - met
+   * - VREF after a 10 us and a 1 ms supply ramp, -40 and 125 C
+     - 0.582 to 0.618 V
+     - 0.5935 V
+     - fast_hot, 125 C
+     - extracted
+     - met
+   * - VREF after a 10 us ramp, 10 mismatch samples
+     - 0.582 to 0.618 V
+     - 0.6090 V
+     - slow_cold
+     - extracted
+     - met
+   * - Core branch current in every DC and mismatch run
+     - 1.6 to 3.4 uA
+     - 2.16 to 2.68 uA
+     - all
+     - extracted
+     - met
+   * - Start-up current into node a, share of the branch current
+     - at most 0.1%
+     - 0.089%
+     - fast_hot
+     - extracted
+     - met
+   * - Core at 90% of its current after PD falls
+     - at most 1.5 us
+     - 5.56 us
+     - slow_cold
+     - extracted
+     - missed, pending
+   * - Model wake-up against the transistors'
+     - -15 to 15%
+     - -7.3%
+     - fast_hot
+     - model
+     - met
+   * - Buffer's normal-mode time constant
+     - at most 0.6 us
+     - 0.48 us
+     - slow_hot
+     - model
+     - met
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - (Icarus)
+     - RTL
+     - met
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - (Icarus)
+     - RTL
+     - met
+   * - Sequencer setup slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 78.9 ns
+     - (flow)
+     - routed
+     - met
+   * - Sequencer hold slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.126 ns
+     - (flow)
+     - routed
+     - met
+   * - Sequencer violations after detailed routing
+     - 0
+     - 0
+     - (flow)
+     - routed
+     - met
+   * - Core loop phase margin, drawn cells and kit devices only
+     - at least 45 deg
+     - 63.3 deg
+     - fast_hot
+     - extracted leaves
+     - met
+   * - vbg of the drawn core at its operating point
+     - 0.582 to 0.618 V
+     - 0.5934 V
+     - fast_hot
+     - extracted leaves
+     - met
+
+The last two rows belong to ``signoff/bandgap.toml``, which also holds the drawn cells to zero DRC
+violations and an LVS match. The core-start row is a budget of the wake-up, not a limit of the
+specification: the start-up's pre-bias slews pgate on about 2 uA and its comparator waits on a
+3.3 Mohm replica, and the three changes tried (recorded in the design failures) either slowed
+slow_cold or broke a run at -40 C. The wake-up row, which it serves, is met at every corner.
+
+Curves
+------
+
+Each curve below was drawn by ``make datasheet`` (``doc/plots.py``) from the folder of the
+sign-off run above, ``build/signoff/safestartref``, and names that run in its footer.
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature at each corner's process and supply (``tempco``, extracted). The two
+   slow corners differ only in temperature, which the bench sweeps, so they share one curve.
+
+.. figure:: vref_supply.png
+
+   VREF against VDD at each corner's process and temperature (``supply``, extracted).
+
+.. figure:: wakeup.png
+
+   Wake-up at each corner with PD, FASTCHG and READY, ``cycles`` = 80, 10 MHz clock, the sequencer
+   acting through d_cosim and its outputs through sg13g2 buffers (``wakeup``, extracted). The right
+   column shows the 0.5% band around the final value.
+
+.. figure:: model_wakeup.png
+
+   Wake-up of the Verilog-A model against the transistors at each corner, under one stimulus with
+   the sequencer acting (``model``, model and extracted). The model is fitted to the wake-up time,
+   not to the waveform: its core fraction rises from the start, while the transistors hold VREF
+   near 0 V until the start-up hands over.
+
+.. figure:: loop_core.png
+
+   Loop gain of the core loop, broken at pgate (``ea_loop``, extracted leaves).
+
+.. figure:: loop_buffer.png
+
+   Loop gain of the output buffer at unity gain with 10 pF and 100 pF, normal and with FASTCHG
+   (``buffer_loop``, extracted bandgap supplying its bias).
+
+.. figure:: vref_spread.png
+
+   VREF of the 30 mismatch samples at typical and 27 C (``spread``, extracted bandgap with the
+   kit's mismatch on every device).
+
+Wake-up and READY
+-----------------
+
+Once PD falls, the analog blocks start at once, while the sequencer sees ``pd`` through its
+two-stage synchroniser and holds KICK and FASTCHG for ``cycles`` clock cycles. READY rises four
+cycles after they fall, so with a 10 MHz clock it rises at (``cycles`` + 6.3) x 100 ns after PD
+falls. We recommend ``cycles`` = 80, which puts READY at 8.63 us, after the 8 us limit of the
+wake-up row, so that a macro meeting that row has always settled when READY rises. The benches use
+this count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Wake-up
+     - READY after PD falls
+     - READY margin
+   * - typical
+     - 4.37 us
+     - 8.63 us
+     - 4.25 us
+   * - slow_cold
+     - 7.23 us
+     - 8.63 us
+     - 1.39 us
+   * - slow_hot
+     - 5.63 us
+     - 8.63 us
+     - 3.00 us
+   * - fast_hot
+     - 3.09 us
+     - 8.63 us
+     - 5.53 us
+
+The margin is READY's rise less VREF's last entry into the 0.5% band (``wakeup``, extracted). A
+count below 67 would raise READY before VREF settles at slow_cold. FASTCHG may fall at any time
+after the buffer has charged VREF: its release moves VREF by at most 0.21 mV. KICK drives no circuit
+in this release, so its timing does not matter.
+
+Power-down
+----------
+
+With PD high, pgate is held at VDD, every bias line and amplifier node is clamped to a rail, the
+start-up is off and VREF is pulled to VSS through an NMOS switch, so the macro always wakes from the
+same state. The analog supply current in power-down is 0.172 uA at fast_hot (ff, 1.32 V, 125 C),
+against 0.5 uA (``current``, extracted). A PD pulse as short as 100 ns on a running core ends in the
+same wake-up, 6.66 us at slow_cold.
+
+Drawn cells
+-----------
+
+The core and the error amplifier are drawn by ``layout/bandgap.py`` and are clean in DRC and
+matched in LVS (``signoff run signoff/bandgap.toml``). The start-up, output buffer and power-down
+cells are not drawn in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Cell
+     - Area
+     - Contents
+   * - ``bandgap_core``
+     - 25,731 um2
+     - 14 by 14 npn13G2 array with Q1 in the centre and a dummy ring, rppd strips, mirror row
+   * - ``error_amp``
+     - 26,741 um2
+     - common-centroid pair, load and degeneration, bias and delay strings, Cc and the delay capacitor
+   * - ``bandgap``
+     - 56,972 um2
+     - the two, joined by one Metal3 track a net
+   * - ``sequencer``
+     - 1,604 um2 of standard cells
+     - 111 sg13g2 cells after the stock OpenROAD flow, fill excluded
+
+.. figure:: bandgap_layout.png
+
+   The drawn ``bandgap``: core and error amplifier (``make layout``).
+
+Verilog-A model
+---------------
+
+``model/safestartref.va`` has the macro's six pins and is compiled by OpenVAF (``make model``
+writes ``build/safestartref.osdi``). VREF settles to a cubic in temperature and a line in supply.
+The wake-up is continuous: the core's current fraction rises through four first-order lags while
+PD is low, and the buffer output follows vbg through a linear term with the normal-mode time
+constant, plus a pull that FASTCHG enables beyond a smooth dead zone, limited to the enhancer's
+slew rate. PD takes every state back to zero through a smooth function of its level. The model
+draws ``iactive`` from VDD when running and ``ipd`` in power-down. It has no events, so it runs in
+any transient analysis.
+
+In ngspice, load the compiled model before the netlist is parsed and give it a parameter card:
+
+.. code-block:: spice
+
+   .control
+   pre_osdi build/safestartref.osdi
+   .endc
+
+   nref vdd 0 pd kick fastchg vref safestartref_fit
+   .model safestartref_fit safestartref
+   + vref0=0.59664087 tc1=-1.3220242e-05 tc2=-4.5212743e-08 tc3=1.1721925e-09
+   + supply_slope=0.001640854 tnom=27 vnom=1.2
+   + tau_core=3.4864467e-07 tau_kick=3.4864467e-07 tau_buffer=3.0851637e-07
+   + pull=5.3895617e+08 dead_zone=0.042 dead_width=0.005 slew_limit=676628.43
+   + iactive=4.3130452e-05 ipd=3.0030322e-09
+
+This card is the one that the model bench fitted at typical in the run above, and each corner's
+card is in that run's folder (``spec/model/CORNER/model.spice``). The fitted parameters at each
+corner are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - VREF at 27 C and 1.2 V (``vref0``)
+     - 0.5966 V
+     - 0.5994 V
+     - 0.6001 V
+     - 0.5948 V
+   * - Supply slope (``supply_slope``)
+     - 1.64 mV/V
+     - -0.17 mV/V
+     - 3.97 mV/V
+     - 3.15 mV/V
+   * - Core lag (``tau_core``, each of four)
+     - 0.35 us
+     - 0.61 us
+     - 0.42 us
+     - 0.21 us
+   * - Buffer time constant (``tau_buffer``)
+     - 0.31 us
+     - 0.32 us
+     - 0.52 us
+     - 0.32 us
+   * - Enhancer dead zone (``dead_zone``)
+     - 42 mV
+     - 32 mV
+     - 51 mV
+     - 42 mV
+   * - Enhancer slew (``slew_limit``)
+     - 0.68 V/us
+     - 0.63 V/us
+     - 0.56 V/us
+     - 0.68 V/us
+   * - Model wake-up against transistors
+     - 4.23 against 4.37 us
+     - 6.98 against 7.23 us
+     - 5.39 against 5.63 us
+     - 2.87 against 3.09 us
+
+In a chip-level simulation, take the card of the corner being run, since the temperature and supply
+terms of one card are fitted around its own corner. The model's wake-up time is 3 to 7% early at
+every corner, within the 15% of the specification. Its waveform is not the transistors' (see the
+curve above), so it suits timing a system's wake-up and its use of READY, not the shape of VREF
+during the first microseconds. KICK has the same time constant as the plain start (``tau_kick`` =
+``tau_core``), because KICK drives no circuit in this release. The model has no noise, mismatch,
+supply ripple rejection or load regulation beyond its 10 ohm output resistance, and it is not
+fitted below 1.08 V.
+
+Open items
+----------
+
+The items below are listed in ``signoff/pending`` and printed by every CI run:
+
+- The core reaches 90% of its current in up to 5.56 us at slow_cold against its 1.5 us budget.
+- KICK drives nothing in the start-up, because the gated kick legs that were tried overshot.
+- The error amplifier's load is 98 um2 a device against 200 um2 planned, and its share of the VREF
+  spread is 0.55% against its 0.40% budget (the total spread meets its row).
+- The loop-gain benches hold ``core_ok`` from a source, so the start-up's gates on pgate are left
+  out of the stability runs.

@@ -30,19 +30,27 @@ microamps. The amplifier has its own rppd bias reference, so no bias inside the 
 `pgate` while the core is off, and holds the amplifier's stages tied (`core_ok` low) until the core
 runs. The pre-bias is set by a servo on node a (a copy of Q1 against a twin of Q2), which lands the
 core a few percent below its operating point whatever the supply, so VREF does not overshoot when the
-amplifier takes over. KICK drives nothing in the start-up for now (see the pending list). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
+amplifier takes over. KICK drives nothing in the start-up for now (see the pending list). A
+two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
 output within 25 to 40 mV of balance, pulls the buffer's output stage on, so releasing FASTCHG
 moves nothing. The power-down cell clamps every node to a rail.
 
+The sequencer (`rtl/sequencer.sv`) has a self-checking testbench and a reset test in Icarus
+(`tests/logic/`) and goes through the stock OpenROAD flow on sg13g2_stdcell (`flow/`). A Verilog-A
+model (`model/safestartref.va`) gives VREF against temperature and supply and the wake-up as
+continuous dynamics. The `model` bench fits it at each corner from block benches and compares its
+wake-up with the transistors'. The datasheet is doc/datasheet.rst.
+
 ## Results
 
-Every figure below comes from the `.ci/run` of commit e5b0c32 in a clean clone: `signoff run
-signoff/safestartref.toml` (SIGNOFF OPEN, with every miss on the pending list) and `signoff run
-signoff/bandgap.toml` (SIGNOFF PASS). None comes from a model, which is not built yet. In the column
-"From", *extracted* means that the drawn block `bandgap` (core, error amplifier and their joining
-wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer and
-power-down cells, which are not drawn yet, ran from their schematics. The sequencer acts through
-d_cosim in the wake-up runs.
+Every figure below comes from `signoff run signoff/safestartref.toml` on commit f0ce198 (SIGNOFF
+OPEN, with the one miss on the pending list) and `signoff run signoff/bandgap.toml` on the same
+circuits (SIGNOFF PASS); later commits change documents, tests and the curve generator only. In the
+column "From", *extracted* means that the drawn block `bandgap` (core, error amplifier and their
+joining wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer and
+power-down cells, which are not drawn, ran from their schematics. *Model* is a figure of the
+Verilog-A model fitted at that corner. The sequencer acts through d_cosim in the wake-up runs. The
+datasheet (doc/datasheet.rst) has the same table with its curves.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
@@ -50,7 +58,7 @@ d_cosim in the wake-up runs.
 | Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.66 us | slow_cold | extracted | met |
 | READY after VREF's last entry into the band (project row) | at least 0 us | 1.39 us | slow_cold | extracted | met |
 | VREF overshoot in the wake-up (project row) | at most 3% | 0.19% | typical | extracted | met |
-| VREF drift over the last microsecond of the wake-up run (project row) | -0.3 to 0.3 mV | -0.004 mV | slow_hot | extracted | met |
+| VREF drift over the end of the wake-up run (project row) | -0.3 to 0.3 mV | -0.004 mV | slow_hot | extracted | met |
 | VREF step when FASTCHG falls (project row) | at most 1 mV | 0.21 mV | slow_cold | extracted | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5935 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
@@ -65,9 +73,20 @@ d_cosim in the wake-up runs.
 | VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5935 V | fast_hot, 125 C | extracted | met |
 | VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5933 to 0.6090 V | slow_cold | extracted | met |
 | Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | extracted | met |
+| Start-up current into node a, share of the branch current (project row) | at most 0.1% | 0.089% | fast_hot | extracted | met |
 | vbg of the drawn core at its operating point (project row) | 0.582 to 0.618 V | 0.5934 V | fast_hot | extracted leaves | met |
+| Model wake-up against the transistors' | -15 to 15% | -7.3% (-3.3 to -7.3) | fast_hot | model | met |
+| Buffer's normal-mode time constant, fitted (project row) | at most 0.6 us | 0.48 us | slow_hot | model | met |
+| Sequencer testbench failures, outputs unknown after reset | 0 and 0 | 0 and 0 | Icarus | RTL | met |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 78.9 ns and 0.126 ns | flow | routed | met |
+| Sequencer violations after detailed routing | 0 | 0 | flow | routed | met |
 | Wake-up at typical, stretch | at most 3 us | 4.37 us | typical | extracted | missed, not binding |
-| Model against transistors, sequencer bench, reset test, flow | see the specification | not built | | | pending |
+| Core at 90% of its current after PD falls (project row, wake-up budget) | at most 1.5 us | 5.56 us (1.70 to 5.56) | slow_cold | extracted | missed, pending |
+
+Four planted faults are caught: the error amplifier's Cc moved to the first stage (`error_amp_margin`
+fails), the buffer's Cc doubled (`buffer_tau`, a figure of the model, fails), R3's layout tap one
+unit off (LVS fails) and the PD synchroniser sampling pd instead of being set by it
+(`sequencer_bench` fails).
 
 The drawn cells, from the same run of the analog configuration, where DRC had no violation and LVS
 matched all three:
