@@ -59,7 +59,8 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - The state follows the level of the synchronised PD, raw PD sets both synchroniser flops
        asynchronously, reset leaves the state off with the synchroniser set, and a count of zero is
        defined.
-     - The logic bench with these cases is not built yet (``sequencer_bench`` is pending).
+     - ``sequencer_bench`` row: the self-checking testbench runs each of these cases against its
+       reference model, and the planted ``pd_sampled_by_synchroniser`` fault fails it.
    * - R6
      - The slow pole of the core loop is ``pgate`` (8 to 14 pF of mirror gate), not the collector
        nodes, so core settling is near 2.6 us, and the current buffer's complex pair near 6 MHz can
