@@ -131,7 +131,8 @@ Electrical characteristics
 Every figure in this section comes from ``signoff run signoff/safestartref.toml`` on commit
 f0ce198 (the circuits, benches and configuration of this release), which ended SIGNOFF OPEN with
 the one miss on the pending list, and from ``signoff run signoff/bandgap.toml`` on the same
-circuits, which ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
+circuits, which ended SIGNOFF PASS. ``.ci/run`` in a clean clone of commit caf1fc3 gave every
+figure and every curve again unchanged. In the column "From", *extracted* means that the drawn
 ``bandgap`` (core, error amplifier and their joining wires) ran from its extracted layout with
 ``selft=0``, while the start-up, output buffer and power-down cells ran from their schematics.
 *Extracted leaves* means the two drawn leaves alone, broken at pgate. *Model* means a figure of the
