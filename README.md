@@ -48,8 +48,9 @@ OPEN, with the one miss on the pending list) and `signoff run signoff/bandgap.to
 circuits (SIGNOFF PASS). `.ci/run` in a clean clone of commit caf1fc3, which differs from it in
 documents, tests, the pending list and the curve generator only, gave every figure and every curve
 again unchanged, in 1180 s. In the column "From", *extracted* means that the drawn block `bandgap`
-(core, error amplifier and their joining wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer and
-power-down cells, which are not drawn, ran from their schematics. *Model* is a figure of the
+(core, error amplifier and their joining wires) ran from its extracted layout with `selft=0`,
+while the start-up, output buffer and power-down cells, which are not drawn, ran from their
+schematics. *Model* is a figure of the
 Verilog-A model fitted at that corner. The sequencer acts through d_cosim in the wake-up runs. The
 datasheet (doc/datasheet.rst) has the same table with its curves.
 
