@@ -6,19 +6,12 @@ import pytest
 
 from measure.table import MeasureError
 from model import bench, fit
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases" / "model"
 RELEASE = 0.5e-6
 CORE_STOP = 10.5e-6
 BUFFER_STOP = 4.5e-6
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    text = " " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
-    path.write_text(text)
-    return path
 
 
 def core_record(path, tau, final=0.597, stop=CORE_STOP):

@@ -5,22 +5,7 @@ import pytest
 
 from measure import current, loop_gain, supply, tempco, wakeup
 from measure.table import MeasureError, read
-
-
-def write_table(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = np.column_stack(data)
-    text = " " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
-    path.write_text(text)
-    return path
+from tables import write_table
 
 
 # TABLES

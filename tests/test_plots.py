@@ -6,6 +6,7 @@ import pytest
 
 from doc import plots
 from doc.plots import PlotError
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plots"
@@ -13,21 +14,6 @@ CONFIG = CASES / "config.toml"
 CORNERS = ["typical", "slow_cold"]
 RELEASE = 2e-6
 TAU = 0.5e-6
-
-
-def write_table(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = np.column_stack(data)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
 def write_cells(folder, bench, extracted):
@@ -39,25 +25,17 @@ def write_cells(folder, bench, extracted):
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
-def write_wakeup(folder, final):
+def write_wakeup(folder, final, model_tau=None):
+    """A first-order wake-up of time constant TAU; with model_tau, a model's trace beside it, as the model bench writes."""
     time = np.arange(0, 14e-6 + 1e-12, 20e-9)
-    pd = np.where(time <= RELEASE, 1.2, 0.0)
-    vref = np.where(time > RELEASE, final * (1 - np.exp(-(time - RELEASE) / TAU)), 0.0)
-    fastchg = np.where((time > 2.3e-6) & (time < 6.3e-6), 1.2, 0.0)
-    ready = np.where(time > 6.7e-6, 1.2, 0.0)
-    write_table(folder / "wakeup.txt", {"time": time, "v(vref)": vref, "v(pd)": pd, "v(fastchg)": fastchg, "v(ready)": ready})
-
-
-def write_model(folder, final, model_tau):
-    time = np.arange(0, 14e-6 + 1e-12, 20e-9)
-    pd = np.where(time <= RELEASE, 1.2, 0.0)
     after = np.clip(time - RELEASE, 0, None)
-    vref = np.where(time > RELEASE, final * (1 - np.exp(-after / TAU)), 0.0)
-    model = np.where(time > RELEASE, final * (1 - np.exp(-after / model_tau)), 0.0)
-    fastchg = np.where((time > 2.3e-6) & (time < 6.3e-6), 1.2, 0.0)
-    ready = np.where(time > 6.7e-6, 1.2, 0.0)
-    write_table(folder / "wakeup.txt", {"time": time, "v(vref)": vref, "v(vref_model)": model, "v(pd)": pd,
-                                        "v(fastchg)": fastchg, "v(ready)": ready})
+    columns = {"time": time, "v(vref)": np.where(time > RELEASE, final * (1 - np.exp(-after / TAU)), 0.0)}
+    if model_tau is not None:
+        columns["v(vref_model)"] = np.where(time > RELEASE, final * (1 - np.exp(-after / model_tau)), 0.0)
+    columns["v(pd)"] = np.where(time <= RELEASE, 1.2, 0.0)
+    columns["v(fastchg)"] = np.where((time > 2.3e-6) & (time < 6.3e-6), 1.2, 0.0)
+    columns["v(ready)"] = np.where(time > 6.7e-6, 1.2, 0.0)
+    write_table(folder / "wakeup.txt", columns)
 
 
 FREQUENCY = np.logspace(1, 9, 161)
@@ -85,7 +63,7 @@ def run(tmp_path, monkeypatch):
         for where, final in ((corner, 0.600), (f"{corner}_temp_-40", 0.590), (f"{corner}_pd_pulse_1e-07", 0.610)):
             write_wakeup(spec / "wakeup" / where, final)
             write_cells(spec / "wakeup" / where, "wakeup", ["bandgap"])
-        write_model(spec / "model" / corner, 0.600, 0.8 * TAU)
+        write_wakeup(spec / "model" / corner, 0.600, model_tau=0.8 * TAU)
         write_cells(spec / "model" / corner, "model", ["bandgap"])
         write_loop(spec / "ea_loop" / corner, "core", two_poles(3e6))
         write_cells(spec / "ea_loop" / corner, "ea_loop", ["bandgap_core", "error_amp"])
