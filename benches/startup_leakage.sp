@@ -10,9 +10,10 @@ rpd pd_source pd 1k
 rkick kick 0 10k
 rfastchg fastchg 0 10k
 
-* MACRO WITH A PROBE ON THE START-UP'S PGATE PIN
-* The blocks are joined as in the macro top, except that the start-up reaches
-* pgate and node a through zero-volt sources.
+* MACRO WITH PROBES ON THE START-UP'S PINS
+* The blocks are joined as in the macro top, which tests/test_benches.py
+* checks, except that the start-up reaches pgate and node a through
+* zero-volt sources.
 xpdn vdd 0 pd pd_int pdb_int pgate a b vbg vref power_down
 xbg vdd 0 pd_int pdb_int pgate a b vbg ibuf core_ok bandgap
 vprobe pgate pgate_startup 0
