@@ -15,15 +15,15 @@ xdut vdd 0 pd kick fastchg vref safestartref
 cload vref 0 10p
 rload vref 0 100k
 
-* vbg is R3 times the branch current, so the core's current fraction is
-* V(vbg) over its final value.
+* vbg is R3 times the branch current. The level is 90% of the nominal 0.6 V,
+* not of the settled vbg, so a core that stalls at a partial current never
+* crosses it and the measure fails.
 .control
 set num_threads=1
 save v(xdut.vbg)
 tran 5n 14u
 meas tran vbg_final avg v(xdut.vbg) from=12u to=14u
-let level = 0.9 * vbg_final
-meas tran core_at when v(xdut.vbg)=level rise=last
+meas tran core_at when v(xdut.vbg)=0.54 rise=last
 let core_start_us = (core_at - 1.001u) * 1e6
 print core_start_us
 set wr_singlescale

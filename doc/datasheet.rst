@@ -277,7 +277,7 @@ project.
      - fast_hot
      - extracted
      - met
-   * - Core at 90% of its current after PD falls
+   * - Core at 90% of its nominal current after PD falls
      - at most 1.5 us
      - 5.56 us
      - slow_cold

@@ -298,7 +298,9 @@ the netlist as it stands converges in every bench run at -40 C.
 us at typical and 5.56 us at slow_cold, against the 1.5 us budget). The pre-bias string, about
 2 uA, slews the 8 to 10 pF of pgate from VDD, and the servo's integrator then adds the last quarter
 of the current while the comparator waits on its slow replica. Three changes were run at the four
-corners (times at typical, slow_cold, slow_hot and fast_hot):
+corners (times at typical, slow_cold, slow_hot and fast_hot, read then at 90% of the settled vbg;
+the bench now reads vbg at 0.54 V, 90% of nominal, so that a stalled core cannot pass, which gives
+2.98, 5.56, 3.18 and 1.74 us for the design as it stands):
 
 - String current and pre-bias diode doubled, pull degeneration halved: 2.93, 8.66, 3.03 and
   1.46 us. The servo lost ground at slow_cold.

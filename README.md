@@ -83,7 +83,7 @@ datasheet (doc/datasheet.rst) has the same table with its curves.
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 78.9 ns and 0.126 ns | flow | routed | met |
 | Sequencer violations after detailed routing | 0 | 0 | flow | routed | met |
 | Wake-up at typical, stretch | at most 3 us | 4.37 us | typical | extracted | missed, not binding |
-| Core at 90% of its current after PD falls (project row, wake-up budget) | at most 1.5 us | 5.56 us (1.70 to 5.56) | slow_cold | extracted | missed, pending |
+| Core at 90% of its nominal current after PD falls (project row, wake-up budget) | at most 1.5 us | 5.56 us (1.74 to 5.56) | slow_cold | extracted | missed, pending |
 
 Four planted faults are caught: the error amplifier's Cc moved to the first stage (`error_amp_margin`
 fails), the buffer's Cc doubled (`buffer_tau`, a figure of the model, fails), R3's layout tap one
