@@ -128,11 +128,9 @@ The four corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), s
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``signoff run signoff/safestartref.toml`` on commit
-f0ce198 (the circuits, benches and configuration of this release), which ended SIGNOFF OPEN with
-the one miss on the pending list, and from ``signoff run signoff/bandgap.toml`` on the same
-circuits, which ended SIGNOFF PASS. ``.ci/run`` in a clean clone of commit caf1fc3 gave every
-figure and every curve again unchanged. In the column "From", *extracted* means that the drawn
+Every figure in this section comes from ``.ci/run`` in a clean clone of commit 6b7e23f: its
+``signoff run signoff/safestartref.toml`` ended SIGNOFF OPEN with the one miss on the pending list,
+and its ``signoff run signoff/bandgap.toml`` ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
 ``bandgap`` (core, error amplifier and their joining wires) ran from its extracted layout with
 ``selft=0``, while the start-up, output buffer and power-down cells ran from their schematics.
 *Extracted leaves* means the two drawn leaves alone, broken at pgate. *Model* means a figure of the
@@ -348,7 +346,8 @@ Curves
 ------
 
 Each curve below was drawn by ``make datasheet`` (``doc/plots.py``) from the folder of the
-sign-off run above, ``build/signoff/safestartref``, and names that run in its footer.
+sign-off run above, ``build/signoff/safestartref``, and names that run in its footer. The CI run
+draws them again and they came out byte for byte the same.
 
 .. figure:: vref_temperature.png
 

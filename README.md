@@ -43,14 +43,13 @@ wake-up with the transistors'. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/safestartref.toml` on commit f0ce198 (SIGNOFF
-OPEN, with the one miss on the pending list) and `signoff run signoff/bandgap.toml` on the same
-circuits (SIGNOFF PASS). `.ci/run` in a clean clone of commit caf1fc3, which differs from it in
-documents, tests, the pending list and the curve generator only, gave every figure and every curve
-again unchanged, in 1180 s. In the column "From", *extracted* means that the drawn block `bandgap`
-(core, error amplifier and their joining wires) ran from its extracted layout with `selft=0`,
-while the start-up, output buffer and power-down cells, which are not drawn, ran from their
-schematics. *Model* is a figure of the
+Every figure below comes from `.ci/run` in a clean clone of commit 6b7e23f, with an empty HOME, in
+1132 s: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with the one miss on the pending
+list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. Later commits change documents
+only. In the column "From", *extracted* means that the drawn block `bandgap` (core, error
+amplifier and their joining wires) ran from its extracted layout with `selft=0`, while the
+start-up, output buffer and power-down cells, which are not drawn, ran from their schematics.
+*Model* is a figure of the
 Verilog-A model fitted at that corner. The sequencer acts through d_cosim in the wake-up runs. The
 datasheet (doc/datasheet.rst) has the same table with its curves.
 
