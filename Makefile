@@ -119,14 +119,17 @@ datasheet:
 	python3 -m doc.plots $(RUN) --spread $(SPREAD) --config $(CONFIG) --out doc
 
 # CHECKS
-test:
+# The tests read the leaves' netlists, so they build them first.
+test: netlists
 	python3 -m pytest -q tests
 
 wakeup: all
 	signoff sim $(CONFIG) wakeup --corner typical
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -41,6 +41,16 @@ model (`model/safestartref.va`) gives VREF against temperature and supply and th
 continuous dynamics. The `model` bench fits it at each corner from block benches and compares its
 wake-up with the transistors'. The datasheet is doc/datasheet.rst.
 
+## Use
+
+```
+make test       # builds the leaves' netlists, then runs every test of the project
+make signoff    # builds everything, then runs signoff on each configuration in signoff/
+```
+
+`make signoff` takes about half an hour on 8 cores. Its last line for each configuration is the
+verdict, and only SIGNOFF PASS is signed off. The other commands are listed under Tools.
+
 ## Results
 
 Every figure below comes from `.ci/run` in a clean clone of commit 6b7e23f, with an empty HOME, in
