@@ -65,11 +65,13 @@ build/pex/%.spice: build/extracted/%.spice layout/selft.py
 	python3 layout/selft.py $< $@
 
 # CROSSINGS
+, := ,
 # Each block's shortest bench and the wake-up at the corners of benches/crossings.toml, at the
 # corner's own temperature, without mismatch samples; make -j3 crossings runs three corners at once.
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot \
 	sf_cold sf_hot fs_cold fs_hot
 crossing_temp = $(if $(findstring cold,$(1)),-40,125)
+crossing_vdd = $(if $(filter ss_cold_high ff_wcs_cold ff_wcs_hot sf_hot fs_hot,$(1)),1.32,1.08)
 SIM_CROSSING = signoff sim benches/crossings.toml $(1) --corner $(2) --samples 0 \
 	--at temp=$(call crossing_temp,$(2)) $(3) --out build/crossings/$(2)_$(1)
 
@@ -77,11 +79,13 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 
 build/crossings/%.txt: all
 	@mkdir -p build/crossings
-	{ $(call SIM_CROSSING,wakeup,$*,--at pd_pulse=0); \
+	{ $(call SIM_CROSSING,wakeup,$*,--at pd_pulse=0 --at vddd=$(call crossing_vdd,$*) --at cload=1e-11$(,)1e-10); \
+	  $(call SIM_CROSSING,core_start,$*,--at cycles=0$(,)80); \
 	  $(call SIM_CROSSING,ea_loop,$*); \
 	  $(call SIM_CROSSING,buffer_loop,$*); \
+	  $(call SIM_CROSSING,startup_loop,$*); \
 	  $(call SIM_CROSSING,current,$*); \
-	  $(call SIM_CROSSING,ramp,$*,--at ramp=1e-5); } > $@.part
+	  $(call SIM_CROSSING,ramp,$*,--at ramp=1e-5$(,)1e-3); } > $@.part
 	mv $@.part $@
 
 # MISMATCH BREAKDOWN

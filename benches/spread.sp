@@ -20,7 +20,7 @@ rload vref 0 100k
 .control
 set num_threads=1
 save v(vref) v(xdut.vbg) i(vr3_replica)
-tran 10n 25u
+tran 20n 25u
 meas tran vref_v avg v(vref) from=20u to=25u
 meas tran vbg_v avg v(xdut.vbg) from=20u to=25u
 meas tran replica_a avg i(vr3_replica) from=20u to=25u

@@ -28,7 +28,7 @@ let k = 0
 foreach level 1.08 1.14 1.20 1.26 1.32
   alter @vdd[dc] = $level
   alter @vpd[pwl] = [ 0 $level 1u $level 1.002u 0 ]
-  tran 10n 25u
+  tran 20n 25u
   meas tran vref_avg avg v(vref) from=20u to=25u
   meas tran vbg_avg avg v(xdut.vbg) from=20u to=25u
   meas tran replica_avg avg i(vr3_replica) from=20u to=25u

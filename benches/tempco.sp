@@ -27,7 +27,7 @@ let cores = vector(8)
 let k = 0
 foreach t -40 -15 10 27 50 75 100 125
   option temp=$t
-  tran 10n 25u
+  tran 20n 25u
   meas tran vref_avg avg v(vref) from=20u to=25u
   meas tran vbg_avg avg v(xdut.vbg) from=20u to=25u
   meas tran replica_avg avg i(vr3_replica) from=20u to=25u
