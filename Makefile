@@ -120,6 +120,7 @@ SPREAD := $(RUN)
 .PHONY: datasheet
 
 datasheet:
+	@test -d $(RUN)/spec || { echo "no sign-off run in $(RUN): run make signoff first, or name a run with RUN="; exit 1; }
 	python3 -m doc.plots $(RUN) --spread $(SPREAD) --config $(CONFIG) --out doc
 
 # CHECKS
