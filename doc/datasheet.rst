@@ -367,9 +367,10 @@ draws them again and they came out byte for byte the same.
 .. figure:: model_wakeup.png
 
    Wake-up of the Verilog-A model against the transistors at each corner, under one stimulus with
-   the sequencer acting (``model``, model and extracted). The model is fitted to the wake-up time,
-   not to the waveform: its core fraction rises from the start, while the transistors hold VREF
-   near 0 V until the start-up hands over.
+   the sequencer acting (``model``, model and extracted). This curve was drawn from the run of
+   commit 6b7e23f, before the model had its dead time, rise points and input threshold. Its core
+   fraction rises from the start, while the transistors hold VREF near 0 V until vbg passes the
+   buffer's input threshold. The next ``make datasheet`` draws the present model.
 
 .. figure:: loop_core.png
 
@@ -470,12 +471,39 @@ Verilog-A model
 
 ``model/safestartref.va`` has the macro's six pins and is compiled by OpenVAF (``make model``
 writes ``build/safestartref.osdi``). VREF settles to a cubic in temperature and a line in supply.
-The wake-up is continuous: the core's current fraction rises through four first-order lags while
-PD is low, and the buffer output follows vbg through a linear term with the normal-mode time
-constant, plus a pull that FASTCHG enables beyond a smooth dead zone, limited to the enhancer's
-slew rate. PD takes every state back to zero through a smooth function of its level. The model
-draws ``iactive`` from VDD when running and ``ipd`` in power-down. It has no events, so it runs in
-any transient analysis.
+The wake-up is a set of continuous states with no event function, so the model runs in any
+transient analysis. The core's current fraction has three parts:
+
+- A dead-time state, a first-order lag that crosses one half exactly ``dead_time`` after PD
+  falls. A difference of two softplus terms turns that crossing into a step that starts the rise.
+- The rise, a lag that aims at ``overdrive`` (above one) with the time constant ``tau_core`` and
+  is clipped at one. The clipped rise takes the core fraction up to the knee (90%) at a finite
+  time.
+- A last settling stage with its own time constant ``tau_settle``, which takes the core fraction
+  from the knee into the band once the rise has reached it.
+
+The buffer output follows vbg through a linear term with the normal-mode time constant, plus a
+pull that FASTCHG enables beyond a smooth dead zone, limited to the enhancer's slew rate. Both act
+only once vbg is above ``input_min``, because below that level the buffer's NMOS input pair has no
+headroom and VREF stays near 0 V while vbg rises. This threshold, not the core, holds VREF at 0 V
+for the first 2 us at typical and 5.5 us at slow_cold. KICK changes the dead time and the rise time
+constant to ``dead_kick`` and ``tau_kick``. PD takes every state back to zero through a smooth
+function of its level. The model draws ``ipd`` in power-down and ``iactive`` times the core
+fraction when running.
+
+The ``model`` bench fits the parameters at its corner from block benches on the same netlists:
+
+- ``dead_time``, ``tau_core`` and ``overdrive`` meet the times at which vbg reaches 10, 50 and 90%
+  of its final value after PD falls, in the core start with KICK low, and ``tau_settle`` meets the
+  time into the 0.5% band. The four are found together by a simplex search, and the fit stops
+  the bench if any of the four times is missed by more than 15%.
+- ``dead_kick`` and ``tau_kick`` are fitted the same way to the core start with KICK high, keeping
+  ``overdrive`` and ``tau_settle``.
+- ``input_min`` comes from the buffer driven by the core start's own vbg and biased by its
+  ``ibuf``, with FASTCHG high. It is the level at which the model's buffer reaches half its input
+  when the transistors' buffer is halfway from its starting level to its input.
+- The buffer's time constant, pull, dead zone and slew come from a 20 mV step in normal mode and
+  a 200 mV step with FASTCHG, as before.
 
 In ngspice, load the compiled model before the netlist is parsed and give it a parameter card:
 
@@ -487,15 +515,20 @@ In ngspice, load the compiled model before the netlist is parsed and give it a p
 
    nref vdd 0 pd kick fastchg vref safestartref_fit
    .model safestartref_fit safestartref
-   + vref0=0.59664087 tc1=-1.3220242e-05 tc2=-4.5212743e-08 tc3=1.1721925e-09
-   + supply_slope=0.001640854 tnom=27 vnom=1.2
-   + tau_core=3.4864467e-07 tau_kick=3.4864467e-07 tau_buffer=3.0851637e-07
-   + pull=5.3895617e+08 dead_zone=0.042 dead_width=0.005 slew_limit=676628.43
+   + vref0=0.59664087 tc1=-1.3224504e-05 tc2=-4.5244504e-08 tc3=1.1729276e-09
+   + supply_slope=0.0016413302 tnom=27 vnom=1.2
+   + dead_time=4.3783686e-07 dead_kick=4.378368e-07 tau_core=1.3863538e-06
+   + tau_kick=1.3863546e-06 overdrive=1.1824792 tau_settle=2.9376455e-07
+   + knee=0.9 gate_step=0.02 gate_width=0.002
+   + tau_buffer=3.0851637e-07 pull=5.3895617e+08 dead_zone=0.042 dead_width=0.005
+   + slew_limit=676628.43 input_min=0.43982629 input_width=0.01
    + iactive=4.3130452e-05 ipd=3.0030322e-09
 
-This card is the one that the model bench fitted at typical in the run above, and each corner's
-card is in that run's folder (``spec/model/CORNER/model.spice``). The fitted parameters at each
-corner are:
+This card was fitted at typical by ``signoff sim signoff/safestartref.toml model --corner
+typical``, and each corner's card is written to its run folder (``spec/model/CORNER/model.spice``).
+The figures below come from one such run at each of the four corners on this model, with the
+drawn ``bandgap`` from its extracted layout and the other blocks from their schematics. They are
+figures of the model, compared with the transistors under the same stimulus.
 
 .. list-table::
    :header-rows: 1
@@ -516,11 +549,31 @@ corner are:
      - -0.17 mV/V
      - 3.97 mV/V
      - 3.15 mV/V
-   * - Core lag (``tau_core``, each of four)
-     - 0.35 us
+   * - Dead time (``dead_time``, ``dead_kick``)
+     - 0.44 us
      - 0.61 us
-     - 0.42 us
-     - 0.21 us
+     - 0.47 us
+     - 0.30 us
+   * - Rise (``tau_core``, ``tau_kick``)
+     - 1.39 us
+     - 1.83 us
+     - 3.23 us
+     - 0.91 us
+   * - Overdrive (``overdrive``)
+     - 1.18
+     - 1.06
+     - 1.75
+     - 1.26
+   * - Settling stage (``tau_settle``)
+     - 0.29 us
+     - 0.35 us
+     - 0.47 us
+     - 0.22 us
+   * - Buffer's input threshold (``input_min``)
+     - 0.440 V
+     - 0.549 V
+     - 0.368 V
+     - 0.326 V
    * - Buffer time constant (``tau_buffer``)
      - 0.31 us
      - 0.32 us
@@ -536,20 +589,61 @@ corner are:
      - 0.63 V/us
      - 0.56 V/us
      - 0.68 V/us
-   * - Model wake-up against transistors
-     - 4.23 against 4.37 us
-     - 6.98 against 7.23 us
-     - 5.39 against 5.63 us
-     - 2.87 against 3.09 us
+
+The core start's four times are met to within 0.001% at every corner. The model's wake-up against
+the transistors' in the same runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (model against transistors)
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - PD falling to VREF within 0.5%
+     - 4.29 against 4.37 us
+     - 7.03 against 7.24 us
+     - 5.45 against 5.63 us
+     - 2.91 against 3.09 us
+   * - Error (``wakeup_error_pct``, -15 to 15%)
+     - -1.9%
+     - -2.8%
+     - -3.2%
+     - -6.0%
+   * - PD falling to VREF at half its final value
+     - 2.25 against 2.24 us
+     - 5.82 against 5.77 us
+     - 2.35 against 2.63 us
+     - 1.11 against 1.14 us
+   * - Error (``half_error_pct``, -15 to 15%)
+     - +0.5%
+     - +1.0%
+     - -10.6%
+     - -2.5%
+
+The half-rise row is the project's own (``model_half_rise``). Because the transistors' VREF leaves
+0 V only when vbg passes the buffer's threshold, the half-rise time depends on where the core
+crosses that level. The rise is a clipped lag through the three fitted points, while the core at
+slow_hot creeps at a partial current between 50 and 90%, so the model reaches the threshold early
+there and its half-rise time is 10.6% short.
+
+The ``model`` bench took 170 s a corner at typical and slow_cold run side by side (``-j 2``),
+against 370 and 393 s for the bench before this model on the same machine. The temperature and
+supply points of the core run with a 25 ns step instead of 5 ns, which moves their settled vbg by
+under 0.3 uV. The whole-macro wake-up ends at 16 us instead of 22 us and steps at 10 ns instead of
+5 ns, which moves the transistors' wake-up time by under 0.02% and their half-rise time by under
+0.01%.
 
 In a chip-level simulation, take the card of the corner being run, since the temperature and supply
-terms of one card are fitted around its own corner. The model's wake-up time is 3 to 7% early at
-every corner, within the 15% of the specification. Its waveform is not the transistors' (see the
-curve above), so it suits timing a system's wake-up and its use of READY, not the shape of VREF
-during the first microseconds. KICK has the same time constant as the plain start (``tau_kick`` =
-``tau_core``), because KICK drives no circuit in this release. The model has no noise, mismatch,
-supply ripple rejection or load regulation beyond its 10 ohm output resistance, and it is not
-fitted below 1.08 V.
+terms of one card are fitted around its own corner. The model suits timing a system's wake-up and
+its use of READY. KICK drives nothing in the start-up of this release, so the core starts with
+KICK high and low are the same and ``dead_kick`` and ``tau_kick`` equal ``dead_time`` and
+``tau_core``. The model holds VREF at exactly 0 V below the input threshold, while the transistors'
+buffer at 125 C sits some tens of millivolts above it. The model has no noise, mismatch, supply
+ripple rejection or load regulation beyond its 10 ohm output resistance, and it is not fitted below
+1.08 V.
 
 Open items
 ----------

@@ -371,3 +371,43 @@ is a stack of three short NMOS with its gate held at VSS by a bleed (0.13 mV bet
 With 100 pF instead of the specified 10 pF, the enhancer overshoots VREF by about 74 mV during the
 wake-up at typical, and VREF settles by 7.95 us. No row covers a 100 pF wake-up, and the enhancer is
 kept at full strength for the specified load.
+
+Model
+-----
+
+**The model's VREF rose from the moment PD fell.** The first model took its core fraction through
+four equal lags fitted to the core's settling time, so its wake-up time agreed (-3.3% at typical,
+-3.5% at slow_cold) while its VREF reached half of its final value at 1.37 us against 2.24 us at
+typical and at 2.34 us against 5.77 us at slow_cold (-39% and -59%, ``model`` bench of commit
+1683127, model and extracted). vbg itself starts after only 0.4 to 0.6 us. VREF stays near 0 V
+until vbg reaches 0.41 V (typical) to 0.55 V (slow_cold), because below that the buffer's NMOS input
+pair has no headroom and the enhancer holds nothing up. Fix: a dead-time state, a rise fitted at
+10, 50 and 90% of final vbg, a last settling stage, and the buffer's input threshold
+``input_min``. The half-rise errors are now +0.5% at typical and +1.0% at slow_cold.
+
+**A clipped rise with a plain lag behind it left no room for the settling stage.** The first fit
+put the settling lag in series after a rise clipped at one and fitted the four times together.
+The settling time constant went to 0.4 ns at typical and 0.5 ns at slow_cold, because the clipped
+rise alone already took as long from 90% to 100% as the core takes into the band, and at slow_cold
+the 90% point still came 10% early (5.01 against 5.55 us), since a lag slows down no more than an
+exponential before 90%. Fix: the rise is clipped at the knee (90%) and the settling stage starts
+there, so the three rise points set the dead time, the rise time constant and the overdrive, and
+the band sets ``tau_settle``. These figures come from the fit alone, run on the core records of
+the ``model`` bench at both corners.
+
+**The input threshold read at half the input failed at 125 C.** The threshold was first read on a
+ramp of the buffer's input from 0 to 0.6 V in 4 us, FASTCHG high, where the output reached half
+the input. At slow_hot and fast_hot the boosted output sits at 92 and 71 mV before the ramp, so it
+is above half the input at the foot, and the ``model`` bench stopped with "the buffer output
+already follows at the foot of the ramp". Fix, at the time: the level was read where the output is
+halfway from that foot to the input, which moved it by less than 0.1 mV at typical and slow_cold.
+
+**A threshold read on a slow ramp left the model's VREF early at 125 C.** With that ramp the
+thresholds were 0.343 V at slow_hot and 0.209 V at fast_hot, and the model reached half of VREF
+15.3% and 20.0% early (2.23 against 2.63 us and 0.92 against 1.14 us, ``model`` bench). At 125 C
+the output creeps up from a low input, and the ramp gave it 2 us to do so with the full bias,
+while in the wake-up vbg passes that level faster and ``ibuf`` is still below its final value.
+Fix: the buffer is driven by the core start's own vbg and biased by its ``ibuf``, and
+``input_min`` is set where the model's buffer reaches half its input at the same time as the
+transistors' buffer (0.368 V at slow_hot, 0.326 V at fast_hot). The half-rise errors are now
+-10.6% and -2.5%.

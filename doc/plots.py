@@ -160,9 +160,12 @@ def model_wakeups(run, corners):
     for corner in corners:
         found = table(run.run("model", corner) / "wakeup.txt", names)
         time, vref, model, pd, fastchg, ready = (found[name] for name in names)
-        traces[corner] = (time, vref, model, pd,
-                          measured(wakeup.figures, time, vref, pd, fastchg, ready),
-                          measured(wakeup.figures, time, model, pd, fastchg, ready))
+        found = []
+        for trace in (vref, model):
+            figures = measured(wakeup.figures, time, trace, pd, fastchg, ready)
+            figures["half_us"] = measured(wakeup.half_rise_us, time, trace, pd)
+            found.append(figures)
+        traces[corner] = (time, vref, model, pd, *found)
     return traces
 
 
@@ -364,17 +367,20 @@ def draw_model_wakeup(traces, footer, path):
         released = measured(wakeup.last_fall, time, pd, pd.max() / 2)
         microseconds = (time - released) * 1e6
         error = 100 * (fitted["wakeup_us"] - transistors["wakeup_us"]) / transistors["wakeup_us"]
+        half_error = 100 * (fitted["half_us"] - transistors["half_us"]) / transistors["half_us"]
         final = transistors["vref_v"]
         side.axhspan(final * (1 - wakeup.BAND) * 1e3, final * (1 + wakeup.BAND) * 1e3, color="tab:blue", alpha=0.12)
         side.plot(microseconds, vref * 1e3, color="tab:blue", lw=1.5, label="transistors")
         side.plot(microseconds, model * 1e3, color="tab:red", lw=1.2, ls="--", label="Verilog-A model")
         side.axvline(transistors["wakeup_us"], color="tab:blue", ls=":", lw=1)
         side.axvline(fitted["wakeup_us"], color="tab:red", ls=":", lw=1)
+        side.plot([transistors["half_us"], fitted["half_us"]], [final * 500] * 2, "o", ms=3, color="k")
         side.set_xlim(-0.5, min(microseconds[-1], 1.5 * max(transistors["wakeup_us"], fitted["wakeup_us"]) + 1))
         side.set_ylim(-20, final * 1.1e3)
         side.set_ylabel("VREF (mV)")
-        side.set_title(f"{corner}: transistors {transistors['wakeup_us']:.2f} us, model {fitted['wakeup_us']:.2f} us "
-                       f"({error:+.1f}%)", fontsize=9)
+        side.set_title(f"{corner}: into the band {transistors['wakeup_us']:.2f} us (model {fitted['wakeup_us']:.2f}, "
+                       f"{error:+.1f}%), to half {transistors['half_us']:.2f} us (model {fitted['half_us']:.2f}, "
+                       f"{half_error:+.1f}%)", fontsize=8)
         side.grid(alpha=0.3)
     axes[0][0].legend(fontsize=7, loc="lower right")
     axes[-1][0].set_xlabel("Time after PD falls (us)")

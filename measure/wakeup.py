@@ -4,6 +4,7 @@ from .table import MeasureError, main, read
 from .waveform import crossing, settled_at, window_mean
 
 BAND = 0.005         # of the final value
+HALF = 0.5           # of the final value, for the rise time
 FINAL_WINDOW = 1e-6  # averaged at the end of the run
 STEP_WINDOW = 0.5e-6 # after FASTCHG falls
 
@@ -15,6 +16,28 @@ def last_fall(time, pd, level):
     if not falls:
         raise MeasureError(f"PD never falls through {level:g}")
     return crossing(time, pd, level, rising=False, after=time[falls[-1] - 1])
+
+
+def rise_time(time, vref, released, final, fraction=HALF):
+    """PD falling to VREF's first rise through a fraction of its final value."""
+    if not final > 0:
+        raise MeasureError(f"no positive final value to rise to ({final:g} V)")
+    if vref[time >= released][0] >= fraction * final:
+        raise MeasureError(f"VREF is above {fraction:.0%} of its final value when PD falls")
+    return crossing(time, vref, fraction * final, rising=True, after=released) - released
+
+
+def half_rise_us(time, vref, pd):
+    """PD falling to VREF at half its final value, in microseconds."""
+    high = pd.max()
+    if not high > 0:
+        raise MeasureError("PD never rises")
+    released = last_fall(time, pd, high / 2)
+    end = time[-1]
+    if end - released < 3 * FINAL_WINDOW:
+        raise MeasureError("the run ends too soon after PD falls")
+    final = window_mean(time, vref, end - FINAL_WINDOW, end)
+    return rise_time(time, vref, released, final) * 1e6
 
 
 def figures(time, vref, pd, fastchg, ready):

@@ -1,4 +1,4 @@
-safestartref output buffer steps at unity gain, normal and with FASTCHG
+safestartref output buffer steps at unity gain, normal and with FASTCHG, and the core's start replayed
 
 .include ${header}
 .include ${netlist}
@@ -10,7 +10,7 @@ rpd pd 0 10k
 rpdb vdd pdb 10k
 vfastchg fastchg_source 0 0
 rfastchg fastchg_source fastchg 1k
-ibias 0 ibias ${ibias}
+ibias 0 ibias pwl(0 ${ibias} 1 ${ibias})
 vinp inp 0 pwl(0 ${normal_from} ${step_at} ${normal_from} ${step_end} ${level})
 
 * BUFFER AND LOAD
@@ -29,5 +29,6 @@ alter @vfastchg[dc] = ${vdd}
 alter @vinp[pwl] = [ 0 ${boosted_from} ${step_at} ${boosted_from} ${step_end} ${level} ]
 tran ${tstep} ${stop}
 wrdata buffer_boosted.txt v(vref) v(inp) i(vdd)
+${replay}
 .endc
 .end

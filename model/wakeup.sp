@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vref_model) v(pd) v(fastchg) v(ready) i(vdd_model)
-tran 5n 22u
+tran ${step} ${stop}
 wrdata wakeup.txt v(vref) v(vref_model) v(pd) v(fastchg) v(ready) i(vdd_model)
 .endc
 .end

@@ -12,18 +12,29 @@ CASES = Path(__file__).parent / "cases" / "model"
 RELEASE = 0.5e-6
 CORE_STOP = 10.5e-6
 BUFFER_STOP = 4.5e-6
+RAMP_STOP = 5e-6
+BUFFER = (0.3e-6, 5e8, 0.04, 0.7e6)  # time constant, pull, dead zone, slew
 
 
-def core_record(path, tau, final=0.597, stop=CORE_STOP):
+TYPICAL = (0.44e-6, 1.39e-6, 1.18, 0.29e-6)      # dead time, rise, overdrive, settling stage
+SLOW = (0.61e-6, 1.83e-6, 1.06, 0.35e-6)
+
+
+def core_record(path, parameters=TYPICAL, final=0.597, stop=CORE_STOP):
     time = np.linspace(0, stop, 4201)
-    fraction = fit.chain_response(time - RELEASE, tau)
-    vbg = final * fraction
+    fraction = np.zeros_like(time)
+    after = time >= RELEASE
+    fraction[after] = fit.core_response(time[after] - RELEASE, *parameters)
     return write_table(path, {
         "time": time,
-        "v(vbg)": vbg,
+        "v(vbg)": final * fraction,
         "i(vdd)": -(0.1e-6 + 15e-6 * fraction),
         "i(vibuf)": 2.4e-6 * fraction,
     })
+
+
+def read_core(path):
+    return fit.read_record(path, fit.CORE_COLUMNS, CORE_STOP)
 
 
 def buffer_record(path, tau, pull, dead, slew, boost, start, level=0.6, offset=-1e-4):
@@ -61,21 +72,66 @@ def test_core_points_cover_the_corner_and_the_far_supply():
     assert points[1][3] and not points[0][3]
 
 
-# CORE CHAIN
+# CORE START
 
-def test_chain_settle_factor_of_one_lag_is_log_of_the_band():
-    assert fit.chain_settle_factor(1, 0.005) == pytest.approx(math.log(200), rel=1e-6)
+def test_core_response_has_its_dead_time_and_reaches_one():
+    time = np.arange(0, 8e-6, 5e-9)
+    fraction = fit.core_response(time, *TYPICAL)
+    assert np.all(fraction[time < 0.9 * TYPICAL[0]] < 1e-6)
+    assert fraction[time > 0.95 * TYPICAL[0]][:40].max() > 1e-4
+    assert fraction[-1] == pytest.approx(1.0, abs=1e-5)
+    assert np.all(np.diff(fraction) >= -1e-12)
 
 
-@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
-def test_chain_fit_returns_the_time_constant(tmp_path, tau):
-    table = fit.read_record(core_record(tmp_path / "core.txt", tau), fit.CORE_COLUMNS, CORE_STOP)
-    assert fit.fit_chain(fit.start_time(table, RELEASE)) == pytest.approx(tau, rel=0.02)
+def test_settling_stage_sets_the_time_from_the_knee_to_the_band():
+    fast = fit.response_times(TYPICAL, 10e-6)
+    slow = fit.response_times(TYPICAL[:3] + (2 * TYPICAL[3],), 10e-6)
+    assert fast[:3] == pytest.approx(slow[:3], rel=0.02)
+    assert (slow[3] - slow[2]) / (fast[3] - fast[2]) == pytest.approx(2.0, rel=0.05)
+    assert fast[3] - fast[2] == pytest.approx(TYPICAL[3] * math.log(20), rel=0.05)
+
+
+@pytest.mark.parametrize("known", [TYPICAL, SLOW])
+def test_start_fit_recovers_dead_time_rise_and_settling(tmp_path, known):
+    times = fit.start_times(read_core(core_record(tmp_path / "core.txt", known)), RELEASE)
+    found = fit.fit_start(times)
+    assert found["dead_time"] == pytest.approx(known[0], rel=0.03)
+    assert found["tau_core"] == pytest.approx(known[1], rel=0.03)
+    assert found["overdrive"] == pytest.approx(known[2], rel=0.01)
+    assert found["tau_settle"] == pytest.approx(known[3], rel=0.03)
+    assert found["start_miss"] < 0.005
+
+
+def test_kick_fit_recovers_a_shorter_dead_time_and_rise(tmp_path):
+    kicked = (0.2e-6, 0.7e-6) + TYPICAL[2:]
+    times = fit.start_times(read_core(core_record(tmp_path / "kick.txt", kicked)), RELEASE)
+    found = fit.fit_kick(times, *TYPICAL[2:])
+    assert found["dead_kick"] == pytest.approx(0.2e-6, rel=0.03)
+    assert found["tau_kick"] == pytest.approx(0.7e-6, rel=0.03)
+    plain = fit.start_times(read_core(core_record(tmp_path / "core.txt")), RELEASE)
+    assert fit.fit_kick(plain, *TYPICAL[2:])["tau_kick"] == pytest.approx(TYPICAL[1], rel=0.03)
+
+
+def test_start_times_of_a_record(tmp_path):
+    times = fit.start_times(read_core(core_record(tmp_path / "core.txt")), RELEASE)
+    assert times == pytest.approx(fit.response_times(TYPICAL, 10e-6), rel=0.01)
+    assert times[0] > TYPICAL[0]
+
+
+def test_rise_that_speeds_up_cannot_be_fitted():
+    with pytest.raises(MeasureError, match="cannot be fitted"):
+        fit.fit_start(np.array([1.0, 1.9, 2.0, 2.3]) * 1e-6)
+
+
+def test_start_times_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        fit.fit_start(np.array([1.0, 0.9, 2.0, 2.3]) * 1e-6)
+    with pytest.raises(MeasureError):
+        fit.fit_kick(np.array([1.0, 2.0, 3.0, np.nan]) * 1e-6, *TYPICAL[2:])
 
 
 def test_core_point_reads_final_values_and_currents(tmp_path):
-    table = fit.read_record(core_record(tmp_path / "core.txt", 0.4e-6), fit.CORE_COLUMNS, CORE_STOP)
-    point = fit.core_point(table, RELEASE)
+    point = fit.core_point(read_core(core_record(tmp_path / "core.txt")), RELEASE)
     assert point["vbg"] == pytest.approx(0.597, rel=1e-4)
     assert point["active"] == pytest.approx(15.1e-6, rel=1e-3)
     assert point["powerdown"] == pytest.approx(0.1e-6, rel=1e-3)
@@ -83,25 +139,25 @@ def test_core_point_reads_final_values_and_currents(tmp_path):
 
 
 def test_core_that_never_starts_fails(tmp_path):
-    table = fit.read_record(core_record(tmp_path / "core.txt", 0.4e-6, final=0.0), fit.CORE_COLUMNS, CORE_STOP)
+    table = read_core(core_record(tmp_path / "core.txt", final=0.0))
     with pytest.raises(MeasureError):
-        fit.start_time(table, RELEASE)
+        fit.start_times(table, RELEASE)
 
 
 def test_missing_core_record_fails(tmp_path):
     with pytest.raises(MeasureError):
-        fit.read_record(tmp_path / "core_start.txt", fit.CORE_COLUMNS, CORE_STOP)
+        read_core(tmp_path / "core_start.txt")
 
 
 def test_garbled_core_record_fails():
     with pytest.raises(MeasureError):
-        fit.read_record(CASES / "garbled_core.txt", fit.CORE_COLUMNS, CORE_STOP)
+        read_core(CASES / "garbled_core.txt")
 
 
 def test_short_core_record_fails(tmp_path):
-    path = core_record(tmp_path / "core.txt", 0.4e-6, stop=6e-6)
+    path = core_record(tmp_path / "core.txt", stop=6e-6)
     with pytest.raises(MeasureError):
-        fit.read_record(path, fit.CORE_COLUMNS, CORE_STOP)
+        read_core(path)
 
 
 # OUTPUT BUFFER
@@ -113,6 +169,23 @@ def test_buffer_tau_from_a_small_step_either_way(tmp_path, tau, start):
     table = fit.read_record(path, fit.BUFFER_COLUMNS, BUFFER_STOP)
     assert fit.buffer_tau(table) == pytest.approx(tau, rel=0.02)
     assert fit.buffer_offset(table) == pytest.approx(-1e-4, abs=5e-5)
+
+
+def ramp_record(path, threshold, stop=RAMP_STOP, foot=0.0):
+    """Output held at its foot until the input passes threshold, then following 35 mV below it."""
+    time = np.arange(0, stop + 0.5e-9, 2e-9)
+    vin = np.clip((time - 0.5e-6) / 4e-6, 0, 1) * 0.6
+    following = np.clip((vin - threshold) / 0.02, 0, 1)
+    vout = foot + following * (vin - 0.035 - foot)
+    return write_table(path, {"time": time, "v(vref)": vout, "v(inp)": vin})
+
+
+def replay_record(path, threshold, buffer=BUFFER):
+    """The model's own buffer driven by a core start, as the replay run records it."""
+    time = np.arange(0, RAMP_STOP, 5e-9)
+    vin = 0.597 * fit.core_response(time, *TYPICAL)
+    vout = fit.buffer_response(time, vin, 0.0, *buffer, 1.0, threshold=threshold)
+    return write_table(path, {"time": time, "v(vref)": vout, "v(inp)": vin})
 
 
 def test_buffer_fit_returns_the_enhancer(tmp_path):
@@ -129,6 +202,40 @@ def test_buffer_fit_returns_the_enhancer(tmp_path):
     assert found["residual"] < 0.5e-3
 
 
+@pytest.mark.parametrize("threshold", [0.2, 0.45])
+@pytest.mark.parametrize("foot", [0.0, 0.09])
+def test_halfway_from_the_foot_to_the_input(tmp_path, threshold, foot):
+    table = fit.read_record(ramp_record(tmp_path / "ramp.txt", threshold, foot=foot), fit.REPLAY_COLUMNS, RAMP_STOP)
+    level = np.interp(fit.halfway(table["time"], table["v(vref)"], table["v(inp)"]), table["time"], table["v(inp)"])
+    assert level == pytest.approx(threshold + 0.01, abs=0.004)
+
+
+@pytest.mark.parametrize("threshold", [0.36, 0.48])
+def test_threshold_fit_recovers_input_min(tmp_path, threshold):
+    table = fit.read_record(replay_record(tmp_path / "replay.txt", threshold), fit.REPLAY_COLUMNS, RAMP_STOP)
+    names = ["tau_buffer", "pull", "dead_zone", "slew"]
+    assert fit.fit_threshold(table, dict(zip(names, BUFFER))) == pytest.approx(threshold, abs=0.003)
+
+
+def test_buffer_that_never_follows_fails(tmp_path):
+    table = fit.read_record(ramp_record(tmp_path / "ramp.txt", 0.7), fit.REPLAY_COLUMNS, RAMP_STOP)
+    with pytest.raises(MeasureError):
+        fit.halfway(table["time"], table["v(vref)"], table["v(inp)"])
+
+
+def test_input_that_falls_fails(tmp_path):
+    table = fit.read_record(ramp_record(tmp_path / "ramp.txt", 0.3), fit.REPLAY_COLUMNS, RAMP_STOP)
+    with pytest.raises(MeasureError):
+        fit.halfway(table["time"], 0.6 - table["v(vref)"], 0.6 - table["v(inp)"])
+
+
+def test_garbled_replay_record_fails(tmp_path):
+    path = ramp_record(tmp_path / "ramp.txt", 0.3)
+    path.write_text(path.read_text().replace("e-01", "e-0l", 3))
+    with pytest.raises(MeasureError):
+        fit.read_record(path, fit.REPLAY_COLUMNS, RAMP_STOP)
+
+
 def test_buffer_input_that_does_not_step_fails(tmp_path):
     path = buffer_record(tmp_path / "normal.txt", 0.3e-6, 20e6, 0.03, 0.6e6, 0.0, 0.6)
     with pytest.raises(MeasureError):
@@ -143,13 +250,18 @@ def test_buffer_record_without_supply_current_fails():
 # MODEL CARD AND BENCH
 
 def test_model_card_lists_every_parameter():
-    parameters = {"vref0": 0.6, "tc1": 0.0, "tc2": 0.0, "tc3": 0.0, "supply_slope": 0.0, "tau_core": 1e-6,
-                  "tau_kick": 1e-6, "tau_buffer": 3e-7, "pull": 2e7, "dead_zone": 0.03, "slew_limit": 6e5,
+    parameters = {"vref0": 0.6, "tc1": 0.0, "tc2": 0.0, "tc3": 0.0, "supply_slope": 0.0, "dead_time": 0.4e-6,
+                  "dead_kick": 0.3e-6, "tau_core": 1e-6, "tau_kick": 1e-6, "overdrive": 1.2, "tau_settle": 0.3e-6,
+                  "tau_buffer": 3e-7, "pull": 2e7, "dead_zone": 0.03, "slew_limit": 6e5, "input_min": 0.4,
                   "iactive": 4e-5, "ipd": 1e-7}
     card = fit.model_card("safestartref_fit", parameters)
     assert card.startswith(".model safestartref_fit safestartref\n")
-    assert "+ tau_buffer=3e-07" in card and "+ tnom=27" in card
+    assert "+ tau_buffer=3e-07" in card and "+ tnom=27" in card and "+ knee=0.9" in card
+    assert "+ dead_kick=3e-07" in card
     del parameters["tau_kick"]
+    with pytest.raises(MeasureError):
+        fit.model_card("safestartref_fit", parameters)
+    parameters["tau_kick"] = float("nan")
     with pytest.raises(MeasureError):
         fit.model_card("safestartref_fit", parameters)
 

@@ -109,6 +109,49 @@ def test_wakeup_reads_its_table(tmp_path):
         wakeup.compute(tmp_path)
 
 
+# HALF RISE
+
+def test_half_rise_of_a_first_order_settling():
+    time, vref, pd, _, _ = wake_waveforms()
+    assert wakeup.half_rise_us(time, vref, pd) == pytest.approx(0.5 * math.log(2), rel=0.005)
+
+
+def test_half_rise_follows_a_dead_time_and_the_last_release():
+    time, vref, pd, _, _ = wake_waveforms()
+    late = np.interp(time - 1e-6, time, vref, left=0.0)
+    assert wakeup.half_rise_us(time, late, pd) == pytest.approx(1 + 0.5 * math.log(2), rel=0.005)
+    pulsed = np.where((time > 0.5e-6) & (time < 0.7e-6), 0.0, pd)
+    assert wakeup.half_rise_us(time, late, pulsed) == pytest.approx(1 + 0.5 * math.log(2), rel=0.005)
+
+
+def test_half_rise_needs_a_rise_and_a_falling_pd():
+    time, vref, pd, _, _ = wake_waveforms()
+    falling = 1.2 - vref
+    with pytest.raises(MeasureError):
+        wakeup.half_rise_us(time, falling, pd)
+    with pytest.raises(MeasureError):
+        wakeup.half_rise_us(time, vref, 1.2 - pd)
+    with pytest.raises(MeasureError):
+        wakeup.half_rise_us(time, -vref, pd)
+
+
+def test_half_rise_needs_a_settled_tail():
+    time, vref, pd, _, _ = wake_waveforms()
+    short = time < 4e-6
+    with pytest.raises(MeasureError):
+        wakeup.half_rise_us(time[short], vref[short], pd[short])
+    with pytest.raises(MeasureError):
+        wakeup.half_rise_us(time, vref, np.zeros_like(pd))
+
+
+def test_half_rise_from_a_garbled_table(tmp_path):
+    time, vref, pd, _, _ = wake_waveforms()
+    path = write_table(tmp_path / "wakeup.txt", {"time": time, "v(vref)": vref, "v(pd)": pd})
+    path.write_text(path.read_text().replace("e-01", "e-0l", 1))
+    with pytest.raises(MeasureError):
+        read(path, ["time", "v(vref)", "v(pd)"])
+
+
 # TEMPERATURE COEFFICIENT
 
 def test_box_method_of_a_line():

@@ -180,6 +180,8 @@ def test_model_and_transistor_wakeups_are_told_apart(run):
         transistors, model = traces[corner][-2:]
         assert transistors["wakeup_us"] == pytest.approx(TAU * np.log(200) * 1e6, abs=0.03)
         assert model["wakeup_us"] == pytest.approx(0.8 * TAU * np.log(200) * 1e6, abs=0.03)
+        assert transistors["half_us"] == pytest.approx(TAU * np.log(2) * 1e6, abs=0.01)
+        assert model["half_us"] == pytest.approx(0.8 * TAU * np.log(2) * 1e6, abs=0.01)
 
 
 def test_model_run_without_model_column_fails(run):
