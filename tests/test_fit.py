@@ -272,3 +272,17 @@ def test_bench_without_a_corner_fails(monkeypatch, tmp_path):
         monkeypatch.delenv(name, raising=False)
     assert bench.main(["buffer_fit"]) == 1
     assert bench.main(["nothing"]) == 2
+
+
+def test_replay_drives_the_buffer_with_the_core_start(tmp_path):
+    record = read_core(core_record(tmp_path / "core.txt"))
+    lines, stop = bench.replay_lines(record)
+    vinp, ibias, tran, write = lines.splitlines()
+    assert vinp.startswith("alter @vinp[pwl] = [ 0 0 ") and ibias.startswith("alter @ibias[pwl] = [ 0 0 ")
+    pairs = np.array(vinp.split("= [")[1].split("]")[0].split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(pairs[:, 0]) > 0)
+    assert pairs[-1, 1] == pytest.approx(0.597, rel=1e-3)
+    assert np.interp(bench.BUFFER_STEP_AT + 1.5e-6, *pairs.T) == pytest.approx(
+        0.597 * fit.core_response(np.arange(0, 1.5e-6 + 1e-9, 1e-9), *TYPICAL)[-1], abs=2e-3)
+    assert stop == pytest.approx(bench.BUFFER_STEP_AT + fit.start_times(record, RELEASE)[3] + bench.REPLAY_TAIL)
+    assert write == "wrdata buffer_replay.txt v(vref) v(inp)"
