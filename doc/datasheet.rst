@@ -515,14 +515,14 @@ In ngspice, load the compiled model before the netlist is parsed and give it a p
 
    nref vdd 0 pd kick fastchg vref safestartref_fit
    .model safestartref_fit safestartref
-   + vref0=0.59664087 tc1=-1.3224504e-05 tc2=-4.5244504e-08 tc3=1.1729276e-09
-   + supply_slope=0.0016413302 tnom=27 vnom=1.2
-   + dead_time=4.3783686e-07 dead_kick=4.378368e-07 tau_core=1.3863538e-06
-   + tau_kick=1.3863546e-06 overdrive=1.1824792 tau_settle=2.9376455e-07
+   + vref0=0.5966409 tc1=-1.3225009e-05 tc2=-4.5251637e-08 tc3=1.173024e-09
+   + supply_slope=0.0016411034 tnom=27 vnom=1.2
+   + dead_time=4.3798282e-07 dead_kick=4.3798284e-07 tau_core=1.3853836e-06
+   + tau_kick=1.3853833e-06 overdrive=1.1821814 tau_settle=2.9390617e-07
    + knee=0.9 gate_step=0.02 gate_width=0.002
    + tau_buffer=3.0851637e-07 pull=5.3895617e+08 dead_zone=0.042 dead_width=0.005
-   + slew_limit=676628.43 input_min=0.43982629 input_width=0.01
-   + iactive=4.3130452e-05 ipd=3.0030322e-09
+   + slew_limit=676628.43 input_min=0.43983775 input_width=0.01
+   + iactive=4.3130452e-05 ipd=3.0030893e-09
 
 This card was fitted at typical by ``signoff sim signoff/safestartref.toml model --corner
 typical``, and each corner's card is written to its run folder (``spec/model/CORNER/model.spice``).
@@ -571,7 +571,7 @@ figures of the model, compared with the transistors under the same stimulus.
      - 0.22 us
    * - Buffer's input threshold (``input_min``)
      - 0.440 V
-     - 0.549 V
+     - 0.550 V
      - 0.368 V
      - 0.326 V
    * - Buffer time constant (``tau_buffer``)
@@ -614,27 +614,28 @@ the transistors' in the same runs:
      - -6.0%
    * - PD falling to VREF at half its final value
      - 2.25 against 2.24 us
-     - 5.82 against 5.77 us
+     - 5.83 against 5.77 us
      - 2.35 against 2.63 us
      - 1.11 against 1.14 us
    * - Error (``half_error_pct``, -15 to 15%)
      - +0.5%
-     - +1.0%
+     - +1.1%
      - -10.6%
      - -2.5%
 
 The half-rise row is the project's own (``model_half_rise``). Because the transistors' VREF leaves
 0 V only when vbg passes the buffer's threshold, the half-rise time depends on where the core
-crosses that level. The rise is a clipped lag through the three fitted points, while the core at
-slow_hot creeps at a partial current between 50 and 90%, so the model reaches the threshold early
-there and its half-rise time is 10.6% short.
+crosses that level. The rise is a clipped lag through the three fitted points, which slows down
+steadily. The core at slow_hot slows down between 50 and 67% of its final vbg and then speeds up
+again before 90%, so the model passes the threshold (61% of final vbg there) about 0.2 us early and
+its half-rise time is 10.6% short.
 
-The ``model`` bench took 170 s a corner at typical and slow_cold run side by side (``-j 2``),
-against 370 and 393 s for the bench before this model on the same machine. The temperature and
-supply points of the core run with a 25 ns step instead of 5 ns, which moves their settled vbg by
-under 0.3 uV. The whole-macro wake-up ends at 16 us instead of 22 us and steps at 10 ns instead of
-5 ns, which moves the transistors' wake-up time by under 0.02% and their half-rise time by under
-0.01%.
+The ``model`` bench took 282 s at typical, against 464 s for the bench before this model run
+beside it on the same machine. The core starts step at 10 ns instead of 5 ns, which moves their
+four times by under 0.02%. The temperature and supply points of the core step at 25 ns, which moves
+their settled vbg by under 0.3 uV. The whole-macro wake-up ends at 16 us instead of 22 us and steps
+at 10 ns instead of 5 ns, which moves the transistors' wake-up time by under 0.02% and their
+half-rise time by under 0.01%.
 
 In a chip-level simulation, take the card of the corner being run, since the temperature and supply
 terms of one card are fitted around its own corner. The model suits timing a system's wake-up and

@@ -383,7 +383,7 @@ typical and at 2.34 us against 5.77 us at slow_cold (-39% and -59%, ``model`` be
 until vbg reaches 0.41 V (typical) to 0.55 V (slow_cold), because below that the buffer's NMOS input
 pair has no headroom and the enhancer holds nothing up. Fix: a dead-time state, a rise fitted at
 10, 50 and 90% of final vbg, a last settling stage, and the buffer's input threshold
-``input_min``. The half-rise errors are now +0.5% at typical and +1.0% at slow_cold.
+``input_min``. The half-rise errors are now +0.5% at typical and +1.1% at slow_cold.
 
 **A clipped rise with a plain lag behind it left no room for the settling stage.** The first fit
 put the settling lag in series after a rise clipped at one and fitted the four times together.

@@ -19,7 +19,7 @@ TEMPERATURES = (-40, 27, 70, 125)
 SUPPLIES = (1.08, 1.32)
 RELEASE = 0.5e-6
 CORE_RUN = 10e-6
-CORE_STEP = 5e-9
+CORE_STEP = 10e-9
 STATIC_STEP = 25e-9     # the temperature and supply points, read only once settled
 
 BUFFER_BIAS = 2.4e-6            # typical ibuf, for the buffer bench alone
