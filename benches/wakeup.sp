@@ -7,6 +7,7 @@ safestartref wake-up from power-down, sequencer through d_cosim
 .param release=2u
 .param pd_pulse=0
 .param pulse_at=12u
+.param cload=10p
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -29,7 +30,7 @@ xpd_driver pd pd_in vdd 0 sg13g2_buf_1
 
 * MACRO AND LOAD
 xdut vdd 0 pd kick fastchg vref safestartref
-cload vref 0 10p
+cload vref 0 {cload}
 rload vref 0 100k
 
 .control

@@ -368,6 +368,33 @@ is a stack of three short NMOS with its gate held at VSS by a bleed (0.13 mV bet
 **The enhancer's tail switch moved the 23 uA sink.** Opening MNBSW dipped ibias by 1.5 mV for about
 20 ns, and VREF rose 0.25 mV. Fix: a narrower MNBSW with a half-size dummy (0.04 mV at typical).
 
-With 100 pF instead of the specified 10 pF, the enhancer overshoots VREF by about 74 mV during the
-wake-up at typical, and VREF settles by 7.95 us. No row covers a 100 pF wake-up, and the enhancer is
-kept at full strength for the specified load.
+**With 100 pF the wake-up peaked 19.7% high and took 8.36 us at slow_cold** (``signoff sim
+signoff/safestartref.toml wakeup --corner slow_cold --at cload=1e-10``). The enhancer slewed VREF
+at about 1 V/us whatever the load, so with 100 pF MPOUT carried 70 to 100 uA above its quiescent
+current when the enhancer let go, and only Cc brought x back. Fix: the drive clamp described in the
+entries below.
+
+**A clamp acting on the enhancer alone still overshot by 2.97% at typical with 100 pF.** The first
+clamp compared a sixteenth of MPOUT (2.5 um) with three ibias units and only pulled ssink down. The
+same command at typical and slow_cold gave 5.37 us with 2.97% and 9.01 us with 2.42%. The first
+stage alone pulls x down with its 1.2 uA tail through Cc, which asks about 23 uA of surplus of
+100 pF, and that part was beyond the clamp's reach. Fix: the clamp also lifts x through a PMOS
+mirror (MPCLAMP), and a wider replica (3 um) trips about 20 uA above the quiescent current. With it
+the same command gave 6.03 us with 2.09% at typical. A 3.5 um replica gave 6.73 us with 1.19% there
+(the deck of that run, rerun with ``ngspice -b`` on the changed netlist), and was not taken because
+it also slows the 10 pF wake-up at slow_hot and fast_hot.
+
+**A switched replica moved VREF by 0.7 to 1.6 mV when FASTCHG fell.** The replica was first
+switched off outside FASTCHG, by a 2 um PMOS in its source on fastchg_b and then by an NMOS in its
+drain on fastchg. Either way a terminal of the replica swung by about 1 V at the release and
+coupled into x through its gate capacitance (x moved 5.6 mV at typical). The NMOS switch also had
+too little gate drive at 1.08 V and -40 C, and the 100 pF overshoot there rose to 6.2%. Fix: the
+replica is always on, which costs about 2.5 uA, so nothing switches on x.
+
+**The lifting path pulled VREF 67 mV low at fast_hot.** The clamp node idles near 0.08 V, and a
+short 2 by 0.5 um pull under it conducted enough at 125 C to lift x against the loop. A bleed and a
+0.5 by 0.5 um pull still left VREF 1.6 mV low. Fix: the pull matches the long diode (0.3 by 2 um),
+the PMOS mirror is 2 um long and a weak bleed holds its gate at VDD, which leaves 0.3 mV.
+
+The figures of the last two entries come from a transient of the buffer alone (vbg ramped through 100 kohm, 2.4 uA into ibias, ``ngspice -b`` on a deck outside the
+project) and were not repeated on the project's benches.
