@@ -616,3 +616,5 @@ The items below are listed in ``signoff/pending`` and printed by every CI run:
   out of the stability runs.
 - The wake-up with 100 pF takes 9.70 us at slow_cold against 8 us, because the core start holds
   VREF at 0 V for 5.6 us there.
+- With 100 pF the wake-up overshoots 3.07% at ff, 1.32 V and -40 C, a crossing outside the
+  row's corners.

@@ -396,5 +396,12 @@ short 2 by 0.5 um pull under it conducted enough at 125 C to lift x against the 
 0.5 by 0.5 um pull still left VREF 1.6 mV low. Fix: the pull matches the long diode (0.3 by 2 um),
 the PMOS mirror is 2 um long and a weak bleed holds its gate at VDD, which leaves 0.3 mV.
 
-The figures of the last two entries come from a transient of the buffer alone (vbg ramped through 100 kohm, 2.4 uA into ibias, ``ngspice -b`` on a deck outside the
-project) and were not repeated on the project's benches.
+**With 100 pF the wake-up overshoots 3.07% at ff, 1.32 V and -40 C** (``signoff sim
+signoff/safestartref.toml wakeup --corner fast_hot --at cload=1e-10``, its run at -40 C). This
+crossing lies outside the four corners of the 100 pF rows, which all hold (1.08 to 2.09%). With
+10 pF the same crossing gives 0.56%, so part of the excess is the core's own. Not mended yet: a
+3.5 um replica is the next step, and the case is on the pending list.
+
+The figures of the entries on the switched replica and the lifting path come from a transient of
+the buffer alone (vbg ramped through 100 kohm, 2.4 uA into ibias, ``ngspice -b`` on a deck outside
+the project) and were not repeated on the project's benches.
