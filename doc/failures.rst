@@ -132,6 +132,24 @@ are 7 by 14 um, half the 200 um2 that the budget assumed. The total, 0.97%, is i
 limit but above the 0.90% budget. The load was sized for its pole near 500 kHz. The fix, a load of
 twice the area with the loop margins run again, is not made yet, and it stands on the pending list.
 
+**The tied amplifier set the level where the start stopped.** While core_ok was low the amplifier's
+output stage, tied as a diode with its sink, loaded pgate with 38.5 uA/V and came to rest at 83%
+(ff, 1.08 V, 125 C) to 128% (ss, 1.32 V, -40 C) of the nominal vbg, because its sink follows VDD
+through the bias string. A start-up servo of 12.7 uA/V could not move that level (design review
+R34 and R35, DC sweeps of the extracted bandgap with pgate forced). Fix: the output stage sits on a
+node of its own (``stage``) with o1 and x1 tied to it, and a transmission gate joins it to pgate
+only when o1 and y are let go, so the start-up alone moves pgate and the stage joins balanced.
+
+**The amplifier took 1.5 us to wake.** Its bias came from 100 rppd units of 0.5 by 85 um (4.4
+Mohm), whose own capacitance delayed nref by 0.3 us after PD fell and left it at 79% after 1.0 us
+and 96% after 1.5 us at slow_cold. Its first stage settled 1.5 to 2 us after PD, and a hand-over
+before then let o1 fall to 0.35 V and MP5 lift pgate, which ran the core down. The figures come
+from the amplifier alone with its inputs held at 0.70 V, run with ``ngspice -b`` on a deck outside
+the project. Fix: 24 units (1.06 Mohm) into a reference diode four times as wide, the same bias
+current in the tail and sink within 5%, so nref is at 86% 0.1 us after PD and settled at 0.2 us.
+The core loop's margin is unchanged (66.5 and 63.2 deg at slow_cold and fast_hot, ``ea_loop``;
+63.2 deg for the drawn block at fast_hot).
+
 Start-up and power-down
 -----------------------
 
