@@ -26,7 +26,7 @@ xpd_driver pd pd_in vdd 0 sg13g2_buf_1
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .include $ROOT/benches/sequencer_pins.inc
 
-.tran 5n {pd_pulse > 0 ? 32u : 22u}
+.tran 5n {pd_pulse > 0 ? 28u : 16u}
 
 * MACRO AND LOAD
 xdut vdd 0 pd kick fastchg vref safestartref
