@@ -471,17 +471,11 @@ def amp(layout):
         drop(cell, x, 200.0, 219.0)
 
     # BIAS AND DELAY STRINGS
-    rppd_string(cell, RREF_X, 24, 0.5, 85, 0.9, RBODY_Y)
+    rppd_string(cell, RREF_X, 100, 0.5, 85, 0.9, RBODY_Y)
     rppd_string(cell, RDLY_X, 20, 0.5, 85, 0.9, RBODY_Y)
     head = RBODY_Y + 85 + TOP_HEAD
     rect(cell, "Metal1", 3.3, head - 0.15, RREF_X + 0.3, head + 0.15)
-    # The string's end leaves east on Metal2 below the degeneration strings' links.
-    nref_end = RREF_X + 23 * 0.9 + 0.25
-    via(cell, "Metal1", "Metal2", nref_end, head)
-    rect(cell, "Metal2", nref_end - 0.145, head - 0.145, 35.145, head + 0.145)
-    drop(cell, 35.0, head, OVER_BIAS["nref"], start="Metal2")
-    stops.append((35.0, OVER_BIAS["nref"]))
-    runs += [(3.5, head, ABOVE_PAIR["rtop"]),
+    runs += [(3.5, head, ABOVE_PAIR["rtop"]), (RREF_X + 99 * 0.9 + 0.25, head, OVER_BIAS["nref"]),
              (RDLY_X + 0.25, head, OVER_BIAS["late"])]
     okb = RDLY_X + 19 * 0.9 + 0.25
     via(cell, "Metal1", "Metal2", okb, head)
@@ -526,7 +520,7 @@ def amp(layout):
     runs += [(36.45, gate, OVER_BIAS["pdb"]), (37.15, y + 0.5, BELOW_PAIR["tail"])]
     gate = finger(cell, "nmos", 4, 4, 38.5, y, 40.84)
     runs.append((40.84, gate, OVER_BIAS["nref"]))
-    gate = finger(cell, "nmos", 4, 4, 44.5, y, 46.84)
+    gate = finger(cell, "nmos", 1, 4, 44.5, y, 46.84)
     runs.append((46.84, gate, OVER_BIAS["nref"]))
     gate = finger(cell, "nmos", 1, 0.3, 50.5, y, 50.99)
     runs.append((50.99, gate, OVER_BIAS["pd"]))
@@ -543,8 +537,8 @@ def amp(layout):
     runs += [(73.45, gate, ABOVE_PAIR["okd"]), (74.15, y + 2, OVER_BIAS["stage"]), (74.66, y + 2, OVER_BIAS["out"])]
     wires(cell, [
         ("Metal1", 37.58, y + 0.05, 38.73, y + 0.3),  # tailfoot
-        ("Metal1", 46.64, y + 4.25, 49.11, y + 4.55),  # diode
-        ("Metal1", 48.95, y + 0.9, 49.11, y + 4.55),
+        ("Metal1", 46.64, y + 1.25, 49.11, y + 1.55),  # diode
+        ("Metal1", 48.95, y + 0.9, 49.11, y + 1.55),
         ("Metal1", 48.95, y + 0.05, 50.73, y + 0.3),  # nref to its reset switch
         ("Metal1", 53.07, y - 0.8, 63.73, y - 0.5),  # sinkfoot
         ("Metal1", 53.07, y - 0.8, 53.23, y + 0.1),

@@ -18,13 +18,13 @@ C {lab_pin.sym} 60 -374 0 1 {name=l9 lab=rtop}
 C {lab_pin.sym} 20 -404 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 60 -434 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 60 -404 0 1 {name=l12 lab=VDD}
-T {24 units from VDD set about 0.7 uA, so the bias
-does not follow pgate and settles 0.15 us after PD} 340 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 380 -378 0 0 {name=RREF[0:23] w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 -408 0 1 {name=l13 lab=rtop,r[1:23]}
-C {lab_pin.sym} 380 -348 0 1 {name=l14 lab=r[1:23],nref}
-T {reference diode, one bias unit} 768 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 808 -404 0 0 {name=MNREF l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {100 units from VDD set about 0.28 uA, so the
+amplifier's bias does not follow pgate} 340 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 -378 0 0 {name=RREF[0:99] w=0.5u l=85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 -408 0 1 {name=l13 lab=rtop,r[1:99]}
+C {lab_pin.sym} 380 -348 0 1 {name=l14 lab=r[1:99],nref}
+T {reference diode, a quarter of a bias unit} 768 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 808 -404 0 0 {name=MNREF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 828 -434 0 1 {name=l15 lab=nref}
 C {lab_pin.sym} 788 -404 0 0 {name=l16 lab=nref}
 C {lab_pin.sym} 828 -374 0 1 {name=l17 lab=VSS}
