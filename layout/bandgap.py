@@ -352,11 +352,11 @@ TOP_HEAD, BOTTOM_HEAD = 0.28, -0.28  # rppd contact heads about the body ends
 
 # M3 tracks, one a net in each channel
 BELOW_PAIR = {"tail": 164.8, "s2": 165.6, "s1": 166.4, "inp": 168.0, "inn": 170.6}
-ABOVE_PAIR = {"out": 187.8, "stage": 188.5, "x1": 189.2, "o1": 190.0, "z1": 190.8, "y": 191.6, "pdb": 192.4,
+ABOVE_PAIR = {"out": 187.8, "x1": 189.2, "o1": 190.0, "z1": 190.8, "y": 191.6, "pdb": 192.4,
               "core_ok": 193.2, "okb": 194.0, "late": 194.8, "okd": 195.6, "okdb": 196.4,
               "pd": 197.2, "rtop": 198.0}
-OVER_BIAS = {"out": 101.2, "late": 102.0, "nref": 103.0, "stage": 103.8, "pdb": 104.6, "pd": 105.4}
-EAST = {"y": 110.0, "out": 110.8, "pdb": 111.6, "pd": 112.4, "late": 113.2, "okb": 114.0, "stage": 114.8}
+OVER_BIAS = {"late": 102.0, "nref": 103.0, "out": 103.8, "pdb": 104.6, "pd": 105.4}
+EAST = {"y": 110.0, "out": 110.8, "pdb": 111.6, "pd": 112.4, "late": 113.2, "okb": 114.0}
 NORTH = {"pdb": 101.0, "core_ok": 105.0, "pd": 109.0}
 
 # (device, w, l, x, gate, left strip, right strip)
@@ -367,22 +367,21 @@ SWITCHES = [
     ("pmos", 1, 0.3, 13.5, "pdb", "VDD", "o1"),  # MSO1
     ("pmos", 1, 0.3, 16.0, "pd", "VDD", "rtop"),  # MPREN
     ("pmos", 1, 0.3, 26.61, "pdb", "VDD", None),  # MSTAIL, drain straight down to tail
-    ("pmos", 4, 2, 35.0, "o1", "VDD", "stage"),  # MP5
+    ("pmos", 4, 2, 35.0, "o1", "VDD", "out"),  # MP5
     ("pmos", 0.3, 0.5, 40.0, "core_ok", "VDD", "okb"),  # MOKP
     ("pmos", 0.5, 0.13, 43.0, "core_ok", "VDD", "late"),  # MSET
     ("pmos", 0.3, 0.13, 50.5, "late", "VDD", "okd"),  # MLI1P
     ("pmos", 0.3, 0.13, 53.0, "okd", "VDD", "okdb"),  # MLI2P
-    ("pmos", 1, 0.5, 56.0, "core_ok", "x1", "stage"),  # MTXP
-    ("pmos", 1, 0.5, 59.0, "okd", "o1", "stage"),  # MTOP
+    ("pmos", 1, 0.5, 56.0, "core_ok", "x1", "out"),  # MTXP
+    ("pmos", 1, 0.5, 59.0, "okd", "o1", "out"),  # MTOP
     ("pmos", 1, 0.5, 62.0, "okd", "y", "z1"),  # MTYP
-    ("pmos", 4, 0.13, 66.0, "okdb", "stage", "out"),  # MTSP
 ]
 LOGIC = [
     ("nmos", 0.3, 0.5, 93.5, "core_ok", "VSS", "okb"),  # MOKN
     ("nmos", 0.3, 0.13, 96.0, "late", "VSS", "okd"),  # MLI1N
     ("nmos", 0.3, 0.13, 98.5, "okd", "VSS", "okdb"),  # MLI2N
-    ("nmos", 1, 0.5, 101.0, "okb", "x1", "stage"),  # MTXN
-    ("nmos", 1, 0.5, 104.0, "okdb", "o1", "stage"),  # MTON
+    ("nmos", 1, 0.5, 101.0, "okb", "x1", "out"),  # MTXN
+    ("nmos", 1, 0.5, 104.0, "okdb", "o1", "out"),  # MTON
     ("nmos", 1, 0.5, 107.0, "okdb", "y", "z1"),  # MTYN
 ]
 
@@ -528,13 +527,9 @@ def amp(layout):
     rect(cell, "GatPoly", 53.34, y + 4.12, 61.72, y + 4.55)
     via(cell, "GatPoly", "Metal1", 57.53, y + 4.4)
     rect(cell, "Metal1", 55.14, y + 4.25, 57.73, y + 4.55)
-    runs += [(55.34, y + 4.4, OVER_BIAS["nref"]), (57.53, y + 2, OVER_BIAS["stage"])]
+    runs += [(55.34, y + 4.4, OVER_BIAS["nref"]), (57.53, y + 2, OVER_BIAS["out"])]
     gate = finger(cell, "nmos", 1, 0.13, 63.5, y, 63.905)
     runs.append((63.905, gate, OVER_BIAS["pdb"]))
-
-    # OUTPUT STAGE JOIN, NMOS HALF
-    gate = finger(cell, "nmos", 4, 0.13, 74.0, y, 73.45)
-    runs += [(73.45, gate, ABOVE_PAIR["okd"]), (74.15, y + 2, OVER_BIAS["stage"]), (74.66, y + 2, OVER_BIAS["out"])]
     wires(cell, [
         ("Metal1", 37.58, y + 0.05, 38.73, y + 0.3),  # tailfoot
         ("Metal1", 46.64, y + 1.25, 49.11, y + 1.55),  # diode
@@ -608,7 +603,7 @@ def amp(layout):
     via(cell, "Metal2", "Metal5", 118.25, 110.3, 2, 2)
     drop(cell, EAST["y"], 150.0, ABOVE_PAIR["y"], start="Metal2")
     stops.append((EAST["y"], ABOVE_PAIR["y"]))
-    for net in ("out", "stage", "pdb", "pd", "late"):
+    for net in ("out", "pdb", "pd", "late"):
         drop(cell, EAST[net], OVER_BIAS[net], ABOVE_PAIR[net], start="Metal3")
         stops += [(EAST[net], OVER_BIAS[net]), (EAST[net], ABOVE_PAIR[net])]
 
