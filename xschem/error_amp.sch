@@ -36,7 +36,7 @@ C {lab_pin.sym} 1195 -404 0 0 {name=l20 lab=nref}
 C {lab_pin.sym} 1235 -374 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1235 -404 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1435 -404 0 0 {name=MNSINK l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1455 -434 0 1 {name=l23 lab=stage}
+C {lab_pin.sym} 1455 -434 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 1415 -404 0 0 {name=l24 lab=nref}
 C {lab_pin.sym} 1455 -374 0 1 {name=l25 lab=sinkfoot}
 C {lab_pin.sym} 1455 -404 0 1 {name=l26 lab=VSS}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 280 60 0 1 {name=l62 lab=VDD}
 T {second stage at the load's current density,
 so o1 sits at x1 and pgate} 560 -62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l63 lab=stage}
+C {lab_pin.sym} 620 90 0 1 {name=l63 lab=out}
 C {lab_pin.sym} 580 60 0 0 {name=l64 lab=o1}
 C {lab_pin.sym} 620 30 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 620 60 0 1 {name=l66 lab=VDD}
@@ -158,12 +158,12 @@ first} 3402 -62 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3442 60 0 0 {name=MTXP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3462 90 0 1 {name=l101 lab=x1}
 C {lab_pin.sym} 3422 60 0 0 {name=l102 lab=core_ok}
-C {lab_pin.sym} 3462 30 0 1 {name=l103 lab=stage}
+C {lab_pin.sym} 3462 30 0 1 {name=l103 lab=out}
 C {lab_pin.sym} 3462 60 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3662 60 0 0 {name=MTXN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3682 30 0 1 {name=l105 lab=x1}
 C {lab_pin.sym} 3642 60 0 0 {name=l106 lab=okb}
-C {lab_pin.sym} 3682 90 0 1 {name=l107 lab=stage}
+C {lab_pin.sym} 3682 90 0 1 {name=l107 lab=out}
 C {lab_pin.sym} 3682 60 0 1 {name=l108 lab=VSS}
 T {release delay near 0.3 us, 20 units into 0.6
 pF} 0 376 0 0 0.2 0.2 {}
@@ -200,16 +200,16 @@ C {lab_pin.sym} 1652 442 0 1 {name=l129 lab=okdb}
 C {lab_pin.sym} 1612 472 0 0 {name=l130 lab=okd}
 C {lab_pin.sym} 1652 502 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1652 472 0 1 {name=l132 lab=VSS}
-T {o1 on the output stage until x1 has settled} 1932 376 0 0 0.2 0.2 {}
+T {o1 on pgate until x1 has settled} 1932 376 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1972 472 0 0 {name=MTOP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1992 502 0 1 {name=l133 lab=o1}
 C {lab_pin.sym} 1952 472 0 0 {name=l134 lab=okd}
-C {lab_pin.sym} 1992 442 0 1 {name=l135 lab=stage}
+C {lab_pin.sym} 1992 442 0 1 {name=l135 lab=out}
 C {lab_pin.sym} 1992 472 0 1 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2192 472 0 0 {name=MTON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2212 442 0 1 {name=l137 lab=o1}
 C {lab_pin.sym} 2172 472 0 0 {name=l138 lab=okdb}
-C {lab_pin.sym} 2212 502 0 1 {name=l139 lab=stage}
+C {lab_pin.sym} 2212 502 0 1 {name=l139 lab=out}
 C {lab_pin.sym} 2212 472 0 1 {name=l140 lab=VSS}
 T {y on z1 so Cc holds its operating charge} 2492 376 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2532 472 0 0 {name=MTYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -222,15 +222,3 @@ C {lab_pin.sym} 2772 442 0 1 {name=l145 lab=y}
 C {lab_pin.sym} 2732 472 0 0 {name=l146 lab=okdb}
 C {lab_pin.sym} 2772 502 0 1 {name=l147 lab=z1}
 C {lab_pin.sym} 2772 472 0 1 {name=l148 lab=VSS}
-T {output stage apart from pgate until the hand-over,
-so the start-up alone moves pgate} 2932 376 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3012 472 0 0 {name=MTSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3032 502 0 1 {name=l190 lab=out}
-C {lab_pin.sym} 2992 472 0 0 {name=l191 lab=okdb}
-C {lab_pin.sym} 3032 442 0 1 {name=l192 lab=stage}
-C {lab_pin.sym} 3032 472 0 1 {name=l193 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3232 472 0 0 {name=MTSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3252 442 0 1 {name=l194 lab=stage}
-C {lab_pin.sym} 3212 472 0 0 {name=l195 lab=okd}
-C {lab_pin.sym} 3252 502 0 1 {name=l196 lab=out}
-C {lab_pin.sym} 3252 472 0 1 {name=l197 lab=VSS}
