@@ -80,10 +80,9 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 build/crossings/%.txt: all
 	@mkdir -p build/crossings
 	{ $(call SIM_CROSSING,wakeup,$*,--at pd_pulse=0 --at vddd=$(call crossing_vdd,$*) --at cload=1e-11$(,)1e-10); \
-	  $(call SIM_CROSSING,core_start,$*,--at cycles=0$(,)80); \
+	  $(call SIM_CROSSING,core_start,$*); \
 	  $(call SIM_CROSSING,ea_loop,$*); \
 	  $(call SIM_CROSSING,buffer_loop,$*); \
-	  $(call SIM_CROSSING,startup_loop,$*); \
 	  $(call SIM_CROSSING,current,$*); \
 	  $(call SIM_CROSSING,ramp,$*,--at ramp=1e-5$(,)1e-3); } > $@.part
 	mv $@.part $@
