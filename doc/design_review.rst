@@ -195,11 +195,9 @@ against the cases above before it went in, and the runs named cover it.
   ``core_ok`` tells the error amplifier when it has handed over. A current pull either lost
   against the amplifier's PMOS output stage or overshot the core into a collapse. Covered by the
   ``wakeup``, ``ramp`` and ``spread`` rows.
-- While ``core_ok`` is low the error amplifier ties o1 and x1 to its output stage and y to its twin
-  z1, so that the hand-over starts from the operating point, and it lets x1 go about 0.3 us before
-  o1 and y. Its output stage (MP5 and the sink) sits on a node of its own until o1 and y are let
-  go, and only then joins pgate, so that a tied amplifier never sets the level of pgate (R34,
-  R35). Covered by the ``wakeup``, ``error_amp_margin`` and ``drawn_core_loop_margin`` rows.
+- While ``core_ok`` is low the error amplifier ties o1 and x1 to pgate and y to its twin z1, so that
+  the hand-over starts from the operating point, and it lets x1 go about 0.3 us before o1 and y.
+  Covered by the ``wakeup`` and ``error_amp_margin`` rows.
 - The error amplifier takes its bias from its own rppd reference from VDD instead of from the
   core's bias branch. Any bias taken from the core follows pgate, and either fed pgate back
   positively or, through a filter, left a slow state in the loop. The core's fourth mirror
@@ -219,11 +217,11 @@ Fast start
 
 The third round read the landed macro and the plan's next version (fast start, model, whole macro
 drawn, production trim, sampled-and-held output). Its findings R22 to R33 are below with what was
-done about each. The start-up's own plan (the start-up page, as first written) was then broken by a
-reviewer who had no part in it, with DC, AC and mismatch runs of the extracted bandgap and the
-planned servo built from kit devices. Those findings are R34 to R42. The figures in the "Covered
-by" column are the rows that hold each case. Their values are in the README's results and in the
-start-up page.
+done about each. The start-up's own plan was then broken by a reviewer who had no part in it, with
+DC, AC and mismatch runs of the extracted bandgap and the planned servo built from kit devices.
+Those findings are R34 to R42. The rebuilt start-up that followed was tried in two rounds and not
+taken (start-up page), so the fixes of R22, R25 and R34 to R42 were applied in that trial only, and
+the rows that would cover them stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +237,9 @@ start-up page.
        while the comparator's 3.3 Mohm replica creeps and the servo's integrator runs the wrong
        way. The wake-up is 7.23 us.
      - serious
-     - The start-up is rebuilt (start-up page). No node that the hand-over reads lags the core by
-       more than 0.3 us, the servo's path by more than 0.1 us, and no integrator is left.
-     - ``core_start`` (KICK low) and ``core_start_kick`` rows, ``wakeup_fast`` at every corner,
-       ``wakeup_mismatch`` at slow_cold.
+     - Not fixed in the product. The rebuilt start-up (start-up page) cut the slow_cold wake-up to
+       3.48 us but overshot 26.7% at ff, 1.32 V, -40 C and was not taken.
+     - ``core_start`` row (pending), ``wakeup_mismatch`` at slow_cold.
    * - R23
      - With 100 pF the wake-up at slow_cold peaks 19.7% high and takes 8.36 us, because the slew
        enhancer drives the output PMOS 70 to 100 uA above its quiescent current.
@@ -259,9 +256,9 @@ start-up page.
    * - R25
      - A KICK pull stopped by a reading that lags 0.3 us runs ``pgate`` about 200 mV past its level.
      - serious
-     - Every pull of the start-up tapers to zero at its own stop, and KICK multiplies the pulls
-       without moving any stop. The servo's crossover and margin are measured.
-     - ``startup_loop_margin`` row (KICK low and high), both ``core_start`` rows.
+     - Planned and tried (start-up page): every pull tapers to zero at its own stop and KICK
+       multiplies the pulls. Not in the product, where KICK still drives nothing.
+     - ``kick_function`` on the pending list.
    * - R26
      - A trim tap above the nominal would move every figure that reads vbg.
      - serious
@@ -308,17 +305,16 @@ start-up page.
      - The planned servo never reaches a loop gain of 1: the tied amplifier loads ``pgate`` with
        38.5 uA/V against the servo's 12.7 uA/V (K of 6) at the slow_cold landing.
      - serious
-     - The amplifier's output stage sits on its own node until the hand-over, so during the start
-       ``pgate`` carries only gates and Cc and the start-up alone moves it. A transmission gate
-       joins the stage to ``pgate`` when the ties release, with the stage balanced.
-     - ``startup_loop_margin`` row, which prints the loop's crossover and margin with KICK low and
-       high, and ``error_amp_margin`` and ``drawn_core_loop_margin`` on the changed amplifier.
+     - In the trial the amplifier's output stage sat on its own node until the hand-over (drawn,
+       DRC and LVS clean, core loop margin unchanged). It returns with the next start-up.
+     - ``loop_bench_startup`` and ``core_start`` on the pending list.
    * - R35
      - The level where the core stops is set by the tied amplifier's VDD-dependent bias: 83%
        (ff, 1.08 V, 125 C) to 128% (ss, 1.32 V, -40 C) of nominal vbg, the same 0.77 V as the
        overshoot recorded in R14.
      - serious
-     - As R34: the tied amplifier no longer loads ``pgate``.
+     - As R34 in the trial. The product's start-up overrides the tied amplifier's rest with its
+       pre-bias and servo.
      - ``wakeup_overshoot`` at every corner, ``make crossings`` at ss_cold_high and ff_hot_low.
    * - R36
      - The hand-over is not robust to mismatch: the servo's current ratio has 7.8% sigma, so a 0.85
@@ -326,41 +322,43 @@ start-up page.
        running parts.
      - serious
      - Threshold set with three sigma of margin both ways, more copy units, hysteresis on
-       ``core_ok`` (start-up page).
+       ``core_ok`` (start-up page). Applied in the trial cell only.
      - ``wakeup_mismatch`` and ``ramp_startup_mismatch`` at slow_cold, ``vref_spread`` samples.
    * - R37
      - The servo's net current peaks at 23 to 49 nA, so its pull is 0.14 to 0.29 uA, not 3 uA, and
        the dead-zone pull fades with nothing behind it.
      - serious
      - Pulls sized from the measured currents, every pull tapering to zero at its own stop, start
-       budget rebuilt (start-up page).
+       budget rebuilt (start-up page). Applied in the trial cell only.
      - Both ``core_start`` rows at every corner, ``make crossings``.
    * - R38
      - A 0.85 ratio maps to Q1 at 75% of balance, vbg 0.50 to 0.55 V, below ``core_start``'s
        0.54 V at the hot corners.
      - minor
      - Hand-over point given per corner as vbg, and the amplifier's staged release counted in the
-       budget.
+       budget. Applied in the trial cell only (start-up page).
      - ``core_start`` at slow_hot and fast_hot.
    * - R39
      - Live servo collectors and comparison copies draw 0.52 to 0.76 uA after the start, over the
        0.5 uA budget.
      - minor
-     - Scaled comparison copies (start-up page states the after-start current).
+     - Scaled comparison copies (start-up page states the after-start current). Applied in the trial
+       cell only (start-up page).
      - ``active_current`` row, and the start-up's current printed by the start-up page's runs.
    * - R40
      - RT of 5.3 R1 lands at 100.6% of nominal, not below.
      - minor
-     - RT set from the target landing.
+     - RT set from the target landing. Applied in the trial cell only (start-up page).
      - ``core_start`` and the servo's landing in the start-up page.
    * - R41
      - The dead zone ends near 60% at slow_cold, ``pgate`` is 2.6 to 3.5 pF above its edge and 19
        to 21 pF at it, and at fast_hot the start crosses the dead zone before KICK can rise.
      - minor
-     - The start budget uses these values, and KICK is not credited at the fast corners.
+     - The start budget uses these values, and KICK is not credited at the fast corners. Applied in
+       the trial cell only (start-up page).
      - ``core_start_kick`` against ``core_start`` at every corner.
    * - R42
      - da/dpgate is 0.73 V/V at slow_cold, not 1.
      - minor
-     - Loop sized with the measured value.
+     - Loop sized with the measured value. Applied in the trial cell only (start-up page).
      - ``startup_loop_margin`` row.

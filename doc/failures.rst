@@ -132,24 +132,6 @@ are 7 by 14 um, half the 200 um2 that the budget assumed. The total, 0.97%, is i
 limit but above the 0.90% budget. The load was sized for its pole near 500 kHz. The fix, a load of
 twice the area with the loop margins run again, is not made yet, and it stands on the pending list.
 
-**The tied amplifier set the level where the start stopped.** While core_ok was low the amplifier's
-output stage, tied as a diode with its sink, loaded pgate with 38.5 uA/V and came to rest at 83%
-(ff, 1.08 V, 125 C) to 128% (ss, 1.32 V, -40 C) of the nominal vbg, because its sink follows VDD
-through the bias string. A start-up servo of 12.7 uA/V could not move that level (design review
-R34 and R35, DC sweeps of the extracted bandgap with pgate forced). Fix: the output stage sits on a
-node of its own (``stage``) with o1 and x1 tied to it, and a transmission gate joins it to pgate
-only when o1 and y are let go, so the start-up alone moves pgate and the stage joins balanced.
-
-**The amplifier took 1.5 us to wake.** Its bias came from 100 rppd units of 0.5 by 85 um (4.4
-Mohm), whose own capacitance delayed nref by 0.3 us after PD fell and left it at 79% after 1.0 us
-and 96% after 1.5 us at slow_cold. Its first stage settled 1.5 to 2 us after PD, and a hand-over
-before then let o1 fall to 0.35 V and MP5 lift pgate, which ran the core down. The figures come
-from the amplifier alone with its inputs held at 0.70 V, run with ``ngspice -b`` on a deck outside
-the project. Fix: 24 units (1.06 Mohm) into a reference diode four times as wide, the same bias
-current in the tail and sink within 5%, so nref is at 86% 0.1 us after PD and settled at 0.2 us.
-The core loop's margin is unchanged (66.5 and 63.2 deg at slow_cold and fast_hot, ``ea_loop``;
-63.2 deg for the drawn block at fast_hot).
-
 Start-up and power-down
 -----------------------
 
@@ -336,6 +318,163 @@ pass again with the 10 by 10 um capacitor. None of the three is kept, and the st
 before. What holds the start back is the pgate slew on 2 uA and the comparator's replica (3.3
 Mohm), which settles over microseconds while the hand-over waits for it. A faster start needs the
 stronger gated pull that KICK was meant to drive (see the pending list), so the row stays pending.
+
+Fast start, tried and not taken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up was rebuilt in two rounds to the start-up page's plan, together with two changes to
+the error amplifier. The notes below are those rounds' failures in the order they were met. The
+rebuilt cell started the core at every corner and cut the wake-up at slow_cold from 7.21 to
+3.48 us, but it was not taken into the product, because it left faults open that the present cell
+does not have (the last two notes): the wake-up overshoots 26.7% in the fast_hot run at -40 C
+(ff, 1.32 V), where the present cell stays under 1.5% at every crossing, and two runs with KICK
+high stop with "timestep too small". The start-up page gives the plan, the review and what the next
+round must change.
+
+**The tied amplifier set the level where the start stopped.** While core_ok was low the amplifier's
+output stage, tied as a diode with its sink, loaded pgate with 38.5 uA/V and came to rest at 83%
+(ff, 1.08 V, 125 C) to 128% (ss, 1.32 V, -40 C) of the nominal vbg, because its sink follows VDD
+through the bias string. A start-up servo of 12.7 uA/V could not move that level (design review
+R34 and R35, DC sweeps of the extracted bandgap with pgate forced). Fix, in the trial: the output stage
+sat on a node of its own (``stage``) with o1 and x1 tied to it, and a transmission gate joined it
+to pgate only when o1 and y were let go. It went out with the rebuilt start-up (see below), and the
+product keeps the tied stage, whose level the present start-up's pre-bias and servo override
+(1.42% the largest overshoot over the crossings).
+
+**The amplifier took 1.5 us to wake.** Its bias came from 100 rppd units of 0.5 by 85 um (4.4
+Mohm), whose own capacitance delayed nref by 0.3 us after PD fell and left it at 79% after 1.0 us
+and 96% after 1.5 us at slow_cold. Its first stage settled 1.5 to 2 us after PD, and a hand-over
+before then let o1 fall to 0.35 V and MP5 lift pgate, which ran the core down. The figures come
+from the amplifier alone with its inputs held at 0.70 V, run with ``ngspice -b`` on a deck outside
+the project. Fix, in the trial: 24 units (1.06 Mohm) into a reference diode four times as wide, the same
+bias current in the tail and sink within 5%, so nref was at 86% 0.1 us after PD and settled at
+0.2 us, with the core loop's margin unchanged (66.5 and 63.2 deg at slow_cold and fast_hot,
+``ea_loop``; 63.2 deg for the drawn block at fast_hot). It went out with the rebuilt start-up,
+because the present start-up's hand-over was timed against the slower amplifier and the change was
+not run with it.
+
+**The old start-up no longer started the core once the amplifier's output stage left pgate**
+(``signoff sim signoff/safestartref.toml core_start --corner slow_cold --schematic``). With the
+stage on its own node until okd, the pre-bias string and its servo were the only load on pgate and
+vbg never reached 0.54 V in the 14 us run, at both KICK settings. Fix: the start-up below.
+
+The attempts on the way to the rebuilt cell were run on scratch copies of the ``core_start`` deck
+(ngspice, schematic, KICK low or high from 0.27 us after PD, 12 us), at typical, slow_cold,
+fast_hot and the crossings ss, 1.32 V, -40 C and ff, 1.08 V, -40 C:
+
+- A coarse pull on a pgate copy against a PMOS bias of 0.15 by 20 um with its gate on pd tapered
+  above the operating point. vbg reached 0.90 V before core_ok at typical and 0.96 V at slow_cold,
+  and the amplifier then ran the core down to zero current. The bias was made smaller and the copy
+  a twelfth of a mirror device.
+- The collectors of QC and QT rose above VDD while a charged (qt_col reached 1.38 V at typical and
+  1.27 V at slow_cold), so their PMOS mirrors passed nothing and the servo was dead for up to 4 us
+  at slow_cold. Fix: bleeds from the pgate copy on both collectors while the start-up runs.
+- A dead-zone pull that grew with the pgate copy and tapered on QC's current ran vbg to 1.0 V at
+  slow_cold, because a lags the pull by about 0.3 us in the dead zone (R2a against Q1's
+  capacitance). Dropped.
+- At fast_hot the hand-over comparator read a running core with both currents zero, because its
+  NMOS mirror leaks about 30 nA/um at ff and 125 C, and core_ok rose at vbg 0.23 V. Fix: the set
+  is gated by the low detector (pgate copy against a second bias) and core_ok is a latch that the
+  detector resets.
+- A coarse pull of 16 times its bias with a KICK finger of the same size overshot by 22% at
+  typical and 58% at fast_hot with KICK high, and a servo of 16 times s overshot by 39% at fast_hot
+  with KICK low. The copy's diode node lags pgate by a few tens of nanoseconds, which is 20 to 60 mV
+  at the pull's slew on the 3 pF that pgate has above the dead zone. The coarse pull is now 8 times
+  its bias, the servo 6 times s, and KICK adds half to each.
+
+**The amplifier ran the core down when core_ok came early.** With pgate held at its operating point
+through a switch that opened at core_ok (scratch deck, typical, slow_cold, fast_hot), core_ok 0.5 us
+after PD fell collapsed the core at all three corners, 1.0 us after PD sagged vbg to 0.24 V
+(typical) and left it at 0 V (slow_cold), and 1.5 us (2.0 us at slow_cold) held vbg within 1.5%.
+At okd the first stage has not settled since x1 was released: o1 falls to 0.35 V, MP5 lifts pgate
+by 0.35 V, and the released y couples into pgate through Cc. The amplifier's internal start also
+moves y and z1 by about 0.3 V 1.2 to 1.5 us after PD, which pushes pgate up by 40 to 60 mV through
+Cc while the start-up alone holds it. The first fix delayed the latch's set by about 1 us after the
+comparator fired (20 rppd units into a 30 by 30 um MIM capacitor). ``signoff sim
+signoff/safestartref.toml wakeup --corner C --schematic --samples 0`` then gave 3.59, 6.72, 7.16 and
+3.72 us at typical, slow_cold, slow_hot and fast_hot, with 3.70% overshoot at slow_cold and 6.89%
+at fast_hot, and ``current`` at fast_hot stopped at 16.5 us ("timestep too small" in Q1), so the
+power-down current was not read. The delay added a full microsecond where the comparator fires
+late. Fix: the hold-off is timed from PD falling (the same string into a 42 by 42 um capacitor,
+charged from pdb), so core_ok waits for the later of the comparator and about 1.3 us. The
+amplifier itself is not changed here.
+
+**The loop benches lost their operating point with the rebuilt start-up in place** (design review
+R15). ``ea_loop`` with the start-up on pgate, its latch held set by nodesets, stopped at typical
+(``signoff sim signoff/safestartref.toml ea_loop --corner typical --schematic``: "Transient op
+failed, timestep too small"). Both loop benches keep their core_ok source for now.
+
+**The current bench stops at fast_hot and slow_hot with the rebuilt start-up** (``signoff sim
+signoff/safestartref.toml current --corner C --schematic --samples 0``): "timestep too small" in
+Q1 of the core, 0.9 us after PD falls at fast_hot and 2.6 us at slow_hot, so the power-down current
+at fast_hot is not read. The same cell runs through ``wakeup`` and ``core_start`` at those corners.
+With the replica start-up below the bench runs through, with 0.328 uA in power-down and 55.9 uA
+active at fast_hot, and 0.033 and 45.4 uA at slow_hot.
+
+**Parts of the rebuilt start-up.** The cell it replaces held 48 npn13G2 units, 195 rppd units, 65
+MOS devices and 2 MIM capacitors. The rebuilt cell holds 10 npn13G2 units (QC and QT), 86 rppd units
+(RT and the hold-off string), 69 MOS devices and one MIM capacitor. With the replica it holds 11
+npn13G2 units, 93 rppd units (RT, RX and a 6-unit hold-off string), 71 MOS devices and one MIM
+capacitor.
+
+**The start-up loop bench finds only the latched state.** The latch has two stable states at every
+pgate voltage past the low detector, and the operating point of ``startup_loop`` settles in the set
+one (core_ok high, pulls off) whatever the nodesets, so the servo's loop gain is below 1 and no
+margin is measured. Not fixed.
+
+**The coarse pull's level followed VDD at cold.** Its stop was the pgate copy against a PMOS bias
+from VDD, which put it between 22% of the nominal current (slow_hot) and 72% (ss, 1.32 V, -40 C).
+At slow_cold the core then waited inside its dead zone (vbg 0.24 V at 0.7 us after PD, with node a
+creeping from 0.14 to 0.60 V over 2 us), and at cold with a high VDD it landed above its operating
+point before the hand-over. The wake-up overshoot was 3.91% at slow_cold, 13.7% in the typical
+run at -40 C and 50% in the fast_hot run at -40 C. Fix: the coarse pull is stopped by a VBE-over-R
+replica (a half-size pgate copy into RX and QX), and the VDD bias sets only its strength.
+
+The replica took three tries, each run as ``signoff sim signoff/safestartref.toml core_start
+--corner C --samples 0`` (extracted bandgap) or on a scratch copy of that deck:
+
+- A bias of 0.15 by 10 um (an 8.6 uA pull at slow_cold) with a quarter-size copy into 36 RX units
+  started the core in 1.45 us at slow_cold with KICK low but 4.27 us with KICK, and vbg reached
+  0.99 V (slow_cold) and 0.82 V (fast_hot) before core_ok. At that slew the 1.6 Mohm string lets
+  pgate coast some tens of millivolts past the stop, and a scratch DC sweep of pgate (latch held
+  reset) put the stop itself at 85 to 94% at slow_cold.
+- A half-size copy into 14 units, to cut the string's lag, stopped at 104% at slow_cold and at
+  ss, 1.32 V, -40 C, and at about 70% at slow_hot and fast_hot (the same DC sweep). QX needs a full
+  VBE at the bias current. Fix: 21 units.
+- With 21 units a bias of 0.15 by 20 um still ran vbg to 0.755 V at slow_cold with KICK (3.15 us to
+  0.54 V). The bias went back to 0.15 by 40 um, which gives 2.72 us and a peak of 0.606 V.
+
+**Shortening the hold-off did not shorten the slow start.** With 6, 12 and 20 hold-off units
+core_ok rose 1.80 us after PD at slow_cold with KICK in every case, and the core reached 0.54 V at
+2.72 us (scratch copies of ``core_start``, cycles=80). The comparator, not the hold-off, sets the
+hand-over at slow_cold, because it reads a, which lags the pull. At fast_hot core_ok rose at 0.94 us
+with 20 units, and the start took 1.68 us against 1.57 us with 6. The hold-off is now 6 units
+(about 0.4 us), above the 0.15 us that the amplifier's bias needs.
+
+**The -40 C wake-up runs still overshoot with the replica start-up** (``signoff sim
+signoff/safestartref.toml wakeup --corner C --samples 0``): 26.7% in the fast_hot run at -40 C
+and 6.1% in the typical run at -40 C, against 50% and 13.7% before. VREF peaks 1.4 us after PD,
+before the hand-over. A DC sweep of ``pgate`` at ff, 1.32 V, -40 C shows the servo still pulling
+0.09 uA at 100.6% of the nominal current and stopping near 110%, all of it from the QT bleed.
+With the bleed's switch held open the same sweep shows no servo pull above 71%. Not fixed.
+
+**The fast_hot wake-up with the sequencer on 1.08 V stops** 0.64 us after PD falls ("timestep too
+small" in a Q2 unit of the extracted core), in the same ``wakeup`` run at fast_hot, so
+``wakeup_vddd_low`` is not read. The runs with the sequencer on 1.32 V and every other run at
+fast_hot go through. ``core_start`` at slow_hot with cycles=80 stops the same way 2.04 us after
+PD falls. Both runs have KICK high while the pulls act. Not fixed.
+
+**The core start cannot reach 1.5 us at slow_cold without overdriving the core.** In the dead zone
+node a is R2a (about 460 kohm) against Q1's sixteen units, its wiring and the error amplifier's
+400 um2 input gate. We estimate that time constant at 1 to 1.5 us at slow_cold, which matches the
+2 us creep of node a seen in the first round's slow_cold run (above), and a must reach a VBE before
+Q1 conducts. By the same estimate, even with pgate held at its operating point from PD falling, a
+reaches 0.70 V only after about one time constant, since the branch current times R2a is about
+1.06 V there. Both
+rounds measured 2.7 to 2.9 us at slow_cold, and every pull strong enough to cross the dead zone
+faster overshot (the first round's coarse pulls and the replica's first try). A faster start
+needs the core driven above its operating point through the dead zone and handed to an amplifier
+that wakes within 0.2 us, which is the next round's plan.
 
 Output buffer
 -------------
