@@ -30,16 +30,21 @@ microamps. The amplifier has its own rppd bias reference, so no bias inside the 
 `pgate` while the core is off, and holds the amplifier's stages tied (`core_ok` low) until the core
 runs. The pre-bias is set by a servo on node a (a copy of Q1 against a twin of Q2), which lands the
 core a few percent below its operating point whatever the supply, so VREF does not overshoot when the
-amplifier takes over. KICK drives nothing in the start-up for now (see the pending list). A
-two-stage Miller buffer drives VREF. While FASTCHG is high a slew enhancer, which has no
-output within 25 to 40 mV of balance, pulls the buffer's output stage on, so releasing FASTCHG
-moves nothing. The power-down cell clamps every node to a rail.
+amplifier takes over. KICK drives nothing in the start-up yet: a start-up that KICK drives and
+that waits on nothing slower than the core was planned, reviewed and tried, and is not in this
+release (doc/startup.rst). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew
+enhancer, which has no output within 25 to 40 mV of balance, pulls the buffer's output stage on,
+so releasing FASTCHG moves nothing. A replica clamp caps that drive about 20 uA above the output
+stage's quiescent current, so that a 100 pF load is slewed at about 0.2 V/us and not overdriven.
+The power-down cell clamps every node to a rail.
 
 The sequencer (`rtl/sequencer.sv`) has a self-checking testbench and a reset test in Icarus
 (`tests/logic/`) and goes through the stock OpenROAD flow on sg13g2_stdcell (`flow/`). A Verilog-A
 model (`model/safestartref.va`) gives VREF against temperature and supply and the wake-up as
-continuous dynamics. The `model` bench fits it at each corner from block benches and compares its
-wake-up with the transistors'. The datasheet is doc/datasheet.rst.
+continuous dynamics: a dead time, a rise fitted at 10, 50 and 90% of the core's start, a last
+settling stage and the buffer's input threshold. The `model` bench fits it at each corner from
+block benches and compares its wake-up, and the time VREF reaches half its final value, with the
+transistors'. The datasheet is doc/datasheet.rst.
 
 ## Use
 
@@ -144,7 +149,7 @@ asserted for `cycles` clock cycles and `ready` rises four cycles after they fall
 | `layout/` | the KLayout script that draws `bandgap_core`, `error_amp` and `bandgap`, the PNG's generator, the own rule check and the `selft=0` step |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the fit and the curve generator, the sequencer's testbench and reset test (`tests/logic/`), planted faults (`tests/faults/`) |
-| `doc/` | datasheet and its curves (with their generator `doc/plots.py`), design review, design failures, crossings, mismatch breakdown, schematic against extracted, schematics |
+| `doc/` | datasheet and its curves (with their generator `doc/plots.py`), start-up, design review, design failures, crossings, mismatch breakdown, schematic against extracted, schematics |
 
 ## Tools
 
