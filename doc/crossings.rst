@@ -51,149 +51,197 @@ each block's shortest bench and the wake-up at eleven more corners, defined in
      - typical
 
 The shortest bench of each block is ``ea_loop`` for the core and error amplifier, ``buffer_loop`` for
-the output buffer (10 pF and 100 pF, both modes), ``current`` for the power-down cell and ``ramp`` with
-a 10 us ramp for the start-up alone. Each ran once at the corner's own temperature, with no mismatch
-samples and, for ``wakeup``, no PD pulse.
+the output buffer (10 pF and 100 pF, both modes), ``current`` for the power-down cell, and
+``core_start`` and ``ramp`` (a 10 us and a 1 ms supply ramp) for the start-up. Each ran once at the
+corner's own temperature, with no mismatch samples and, for ``wakeup``, no PD pulse.
 
 Results
 -------
 
-The wake-up, ``current`` and ``ramp`` figures were made at commit 4f41a6e and the loop margins at
-e5b0c32 (the loop benches' nodesets had named a start-up node that the servo pre-bias removed), by::
+The figures below were made by::
 
    make -j3 crossings
 
-and, for the loop benches alone, the same ``signoff sim benches/crossings.toml ea_loop`` and
-``buffer_loop`` commands that the target runs. The logs are in ``build/crossings/``. The drawn block
-(core, error amplifier and their assembly) ran from its extracted layout with ``selft=0``, and the
-start-up, output buffer and power-down cells from their schematics. Loop margins are the lower of
-the normal and boosted modes and, for the buffer, of 10 pF and 100 pF (100 pF is the lower
-everywhere).
+on commit COMMIT (the present start-up and the output buffer with its drive clamp), with the logs in
+``build/crossings/``. The drawn block (core, error amplifier and their assembly) ran from its
+extracted layout with ``selft=0``, and the start-up, output buffer and power-down cells from their
+schematics. Each wake-up ran with 10 pF and with 100 pF, with the sequencer on the corner's own
+supply. Loop margins are the lower of the normal and boosted modes and, for the buffer, of 10 pF and
+100 pF. The ramp columns give the settled VREF after a 10 us and a 1 ms supply ramp.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wake-up (us)
-     - Overshoot (%)
+     - Wake-up, 10 pF (us)
+     - Overshoot, 10 pF (%)
+     - Wake-up, 100 pF (us)
+     - Overshoot, 100 pF (%)
+     - Core start (us)
      - VREF (V)
      - Core loop PM (deg)
      - Buffer PM (deg)
      - Power-down (uA)
      - Active (uA)
-     - VREF after ramp (V)
+     - VREF, 10 us ramp (V)
+     - VREF, 1 ms ramp (V)
    * - ss_cold_high
-     - 4.86
-     - 0.12
+     - 4.88
+     - 0.11
+     - 6.94
+     - 2.15
+     - 3.88
      - 0.5995
      - 63.7
-     - 57.0
+     - 56.9
      - 0.002
-     - 45.1
+     - 47.6
      - 0.5995
+     - 0.5994
    * - ff_hot_low
-     - 3.95
-     - 0.59
-     - 0.5926
+     - 3.82
+     - 0.50
+     - 5.38
+     - 1.61
+     - 2.44
+     - 0.5923
      - 64.4
-     - 53.6
-     - 0.145
-     - 51.0
-     - 0.5925
+     - 54.0
+     - 0.161
+     - 54.0
+     - 0.5922
+     - 0.5922
    * - ff_cold_low
      - 5.45
-     - 1.42
+     - 1.41
+     - 6.43
+     - 3.29
+     - 3.88
      - 0.5953
      - 55.0
-     - 47.7
+     - 47.6
      - 0.004
-     - 52.5
+     - 55.6
+     - 0.5953
      - 0.5953
    * - ff_wcs_cold
      - 4.29
      - 0.24
+     - 5.89
+     - 1.97
+     - 3.35
      - 0.5992
      - 62.9
-     - 55.5
+     - 55.4
      - 0.009
-     - 46.1
+     - 48.7
      - 0.5992
+     - 0.5991
    * - ff_wcs_hot
-     - 4.41
-     - 0.04
-     - 0.6004
+     - 4.43
+     - 0.03
+     - 6.13
+     - 0.88
+     - 2.02
+     - 0.6001
      - 70.6
-     - 60.3
-     - 0.172
-     - 45.0
-     - 0.6004
+     - 60.6
+     - 0.190
+     - 47.5
+     - 0.6001
+     - 0.6001
    * - ss_bcs_cold
      - 6.55
-     - 0.66
+     - 0.67
+     - 8.52
+     - 3.03
+     - 4.82
      - 0.5953
      - 55.1
-     - 49.1
+     - 49.0
      - 0.001
-     - 51.2
+     - 54.2
      - 0.5953
+     - stopped
    * - ss_bcs_hot
-     - 4.48
-     - 0.53
+     - 4.49
+     - 0.54
+     - 6.03
+     - 2.09
+     - 2.59
      - 0.5931
      - 65.8
-     - 54.3
-     - 0.021
-     - 49.9
+     - 54.2
+     - 0.022
+     - 52.7
+     - 0.5930
      - 0.5930
    * - sf_cold
      - 5.52
-     - 0.50
+     - 0.49
+     - 6.82
+     - 2.58
+     - 4.32
      - 0.5969
      - 59.8
-     - 53.0
+     - 52.8
      - 0.002
-     - 47.6
+     - 50.3
+     - 0.5969
      - 0.5969
    * - sf_hot
-     - 4.12
+     - 4.13
      - 0.02
-     - 0.5966
+     - 5.64
+     - 1.42
+     - 2.05
+     - 0.5965
      - 68.1
      - 58.1
-     - 0.054
-     - 47.5
+     - 0.059
+     - 50.1
      - 0.5965
-   * - fs_cold
-     - 7.15
-     - 0.86
-     - 0.5968
-     - 58.5
-     - 51.8
-     - 0.002
-     - 47.9
-     - 0.5968
+     - 0.5965
    * - fs_hot
      - 4.07
-     - 0.04
+     - 0.03
+     - 5.77
+     - 1.57
+     - 2.11
      - 0.5965
      - 67.8
-     - 57.2
-     - 0.075
-     - 47.8
+     - 57.1
+     - 0.083
+     - 50.4
+     - 0.5965
      - 0.5965
 
-Every block works at every crossing, and every figure meets its row. The wake-up is at most
-7.15 us (fs_cold) against 8 us, the overshoot at most 1.42% (ff_cold_low) against the project's 3%,
-VREF stays within 0.5925 to 0.6004 V, the core loop keeps at least 55.0 deg (ff_cold_low) and the
-buffer at least 47.7 deg (ff_cold_low, 100 pF), the power-down current is at most 0.17 uA and the
-active current at most 52.5 uA. The 10 us ramp starts the core everywhere.
+With 10 pF every block works at every crossing and every figure meets its row. The wake-up is at
+most 6.55 us (ss_bcs_cold) against 8 us, the overshoot at most 1.41% (ff_cold_low), VREF stays
+within 0.5923 to 0.6001 V, the core loop keeps at least 55.0 deg and the buffer at least 47.6 deg
+(ff_cold_low and ss_cold_high, 100 pF), the power-down current is at most 0.19 uA and the active
+current at most 55.6 uA.
 
-Two margins are thin and are watched rather than mended: the buffer's 47.7 deg at ff_cold_low with
-100 pF, 2.7 deg above the limit, and the wake-up of 7.15 us at fs_cold. The logs also print two rows
-that do not apply at these corners: ``vref_typical`` (0.594 to 0.606 V) holds at the typical corner
-only and reads 0.5925 V at ff_hot_low and 0.5931 V at ss_bcs_hot, both within the 0.582 to 0.618 V
-of ``vref_corners``, and the stretch row ``wakeup_stretch`` holds at typical only.
+Four cases miss, and each stands on the pending list:
+
+- With 100 pF the overshoot is 3.29% at ff_cold_low and 3.03% at ss_bcs_cold against the project's
+  3% (``buffer_100pf_cold_crossing``), and the wake-up takes 8.52 us at ss_bcs_cold against 8 us,
+  where the core start of this release holds VREF at 0 V for the longest (``wakeup_100pf``, which
+  misses at slow_cold as well).
+- The 1 ms ramp at ss_bcs_cold stopped 0.72 ms into the run with "timestep too small" in a Q2 unit
+  of the extracted core, while VDD passed 0.8 V and the core and start-up cycled at a few
+  microseconds. The same run with a 0.1 us step limit stopped at 0.81 ms and with a tighter
+  truncation tolerance (``trtol=1``) at 0.86 ms, so it is not mended (``ramp_cold_crossing``). The
+  10 us ramp there settles at 0.5953 V.
+- The core start misses its 1.5 us budget at every crossing (2.0 to 4.8 us), as at the four
+  corners (``core_start``).
+
+The logs also print rows that do not apply at these corners, such as ``vref_typical`` (0.594 to
+0.606 V), which holds at the typical corner only and reads 0.5923 V at ff_hot_low, within the
+0.582 to 0.618 V of ``vref_corners``.
 
 The first run of the crossings, on the schematic with the start-up's string pre-bias (commit
 a10d281), found the wake-up overshooting by 3.70% at ff_wcs_hot and 7.11% at ss_bcs_cold. That is
-what led to the servo pre-bias (see the design failures).
+what led to the servo pre-bias (see the design failures). A run at commit 4f41a6e, before the
+buffer's drive clamp and without the 1 ms ramps and the 100 pF wake-ups, met every row at every
+crossing.

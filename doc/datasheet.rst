@@ -151,7 +151,7 @@ project.
      - Status
    * - Wake-up, PD falling to VREF within 0.5%, sequencer acting
      - at most 8 us
-     - 7.23 us
+     - 7.21 us
      - slow_cold
      - extracted
      - met
@@ -163,13 +163,13 @@ project.
      - missed, not binding
    * - Wake-up after a 100 ns PD pulse on a running core
      - at most 8 us
-     - 6.66 us
+     - 6.64 us
      - slow_cold
      - extracted
      - met
    * - READY after VREF's last entry into the band
      - at least 0 us
-     - 1.39 us
+     - 1.41 us
      - slow_cold
      - extracted
      - met
@@ -181,14 +181,50 @@ project.
      - met
    * - VREF step when FASTCHG falls
      - at most 1 mV
-     - 0.21 mV
+     - 0.22 mV
      - slow_cold
      - extracted
      - met
    * - VREF drift over the end of the wake-up run
      - -0.3 to 0.3 mV
-     - -0.004 mV
+     - -0.011 mV
      - slow_hot
+     - extracted
+     - met
+   * - Wake-up, 10 mismatch samples
+     - at most 8 us
+     - 7.66 us
+     - slow_cold
+     - extracted
+     - met
+   * - VREF overshoot, 10 mismatch samples
+     - at most 3%
+     - 0.31%
+     - slow_cold
+     - extracted
+     - met
+   * - Wake-up, sequencer on 1.08 V and VDD at 1.32 V
+     - at most 8 us
+     - 3.11 us
+     - fast_hot
+     - extracted
+     - met
+   * - Wake-up, sequencer on 1.32 V and VDD at 1.08 V
+     - at most 8 us
+     - 7.20 us
+     - slow_cold
+     - extracted
+     - met
+   * - Wake-up with 100 pF
+     - at most 8 us
+     - 9.70 us
+     - slow_cold
+     - extracted
+     - missed, pending
+   * - VREF overshoot with 100 pF
+     - at most 3%
+     - 2.08%
+     - typical
      - extracted
      - met
    * - VREF at typical
@@ -199,19 +235,19 @@ project.
      - met
    * - VREF at -40 and 125 C
      - 0.582 to 0.618 V
-     - 0.5935 V
+     - 0.5932 to 0.6002 V
      - fast_hot, 125 C
      - extracted
      - met
    * - Temperature coefficient, box method, -40 to 125 C
      - at most 100 ppm/C
-     - 21.0 ppm/C
+     - 21.6 ppm/C
      - fast_hot
      - extracted
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 40 ppm/C
-     - 12.3 ppm/C
+     - 11.8 ppm/C
      - typical
      - extracted
      - met
@@ -229,13 +265,13 @@ project.
      - met
    * - Active supply current, load included
      - at most 70 uA
-     - 47.9 uA
+     - 50.5 uA
      - typical
      - extracted
      - met
    * - Power-down current, sequencer excluded
      - at most 0.5 uA
-     - 0.172 uA
+     - 0.190 uA
      - fast_hot
      - extracted
      - met
@@ -247,7 +283,7 @@ project.
      - met
    * - Buffer phase margin, 10 pF and 100 pF, both modes
      - at least 45 deg
-     - 53.7 deg
+     - 53.9 deg
      - fast_hot, 100 pF
      - extracted
      - met
@@ -283,8 +319,14 @@ project.
      - missed, pending
    * - Model wake-up against the transistors'
      - -15 to 15%
-     - -7.3%
-     - fast_hot
+     - -2.8%
+     - slow_hot
+     - model
+     - met
+   * - Model's time to half of VREF against the transistors'
+     - -15 to 15%
+     - -10.4%
+     - slow_hot
      - model
      - met
    * - Buffer's normal-mode time constant

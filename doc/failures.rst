@@ -563,6 +563,18 @@ The figures of the entries on the switched replica and the lifting path come fro
 the buffer alone (vbg ramped through 100 kohm, 2.4 uA into ibias, ``ngspice -b`` on a deck outside
 the project) and were not repeated on the project's benches.
 
+**With the drive clamp in place a 1 ms supply ramp stopped at ff, 1.32 V, -40 C** (``ramp`` at
+fast_hot, the run at -40 C): "timestep too small" in a Q2 unit of the extracted core 0.49 ms into
+the ramp, while VDD passed 0.65 V and the core and start-up cycled at a few microseconds. The same
+deck with the earlier buffer ran through, so the clamp only moved the trajectory onto a point the
+npn13G2 model cannot step past. A second gmin, maxord=2, method=trap, tighter abstol and vntol,
+cshunt and itl4 each stopped later in the same way, while a 0.1 us step limit and a tighter
+truncation tolerance (``trtol=1``) each ran through (scratch copies of the run's deck, ``ngspice
+-b``). Fix: the ramp deck sets ``trtol=1`` (``signoff sim signoff/safestartref.toml ramp --corner
+fast_hot`` then gives 0.5932 to 0.5952 V over its four runs). The same stop at the crossing
+ss_bcs_cold (0.72 ms) was not mended by either setting (0.81 and 0.86 ms), and it is listed as a
+miss of the crossings.
+
 Model
 -----
 
