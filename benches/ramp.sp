@@ -21,13 +21,6 @@ rload vref 0 100k
 * one mismatch sample at slow_cold (timestep too small).
 .tran {ramp/1000} {ramp+30u} 0 {min(ramp/500, 0.2u)}
 
-* The core and start-up cycle at a few microseconds while VDD passes 0.6 to
-* 0.8 V, and at ff, 1.32 V, -40 C a 1 ms ramp stopped there in a Q2 unit
-* (timestep too small) with the default truncation tolerance, whatever the
-* gmin or integration order. A tighter tolerance follows the
-* cycling.
-.option trtol=1
-
 .control
 set num_threads=1
 set wr_singlescale

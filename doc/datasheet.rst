@@ -215,18 +215,6 @@ project.
      - slow_cold
      - extracted
      - met
-   * - Wake-up with 100 pF
-     - at most 8 us
-     - 9.70 us
-     - slow_cold
-     - extracted
-     - missed, pending
-   * - VREF overshoot with 100 pF
-     - at most 3%
-     - 2.08%
-     - typical
-     - extracted
-     - met
    * - VREF at typical
      - 0.594 to 0.606 V
      - 0.5966 V
@@ -469,56 +457,12 @@ after the buffer has charged VREF: its release moves VREF by at most 0.21 mV. KI
 in this release, so its timing does not matter.
 
 While FASTCHG is high, the slew enhancer pulls the output stage's gate down until VREF is within
-25 to 40 mV of vbg. A drive clamp limits that pull. A replica of the output PMOS, compared with
-three units of the bias current, cuts the enhancer's drive and lifts the gate once the output stage
-carries about 20 uA above its quiescent current, so the slew is that surplus over the load. With
-10 pF the compensation capacitor sets the slew as before (near 1 V/us), and with 100 pF it is about
-0.2 V/us, so the output stage has little excess left to coast on when the enhancer lets go. The
-replica is on in both modes and nothing in the clamp switches when FASTCHG falls (the release
-moves VREF by at most 0.22 mV with 10 pF, in the runs below). The clamp adds about
-2.6 uA to the active current (50.5 uA at typical, ``signoff sim signoff/safestartref.toml current
---corner typical``), which the table of electrical characteristics above, from an earlier run,
-does not include.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner
-     - Wake-up, 10 pF
-     - Overshoot, 10 pF
-     - Wake-up, 100 pF
-     - Overshoot, 100 pF
-   * - typical
-     - 4.37 us
-     - 0.19%
-     - 6.03 us
-     - 2.09%
-   * - slow_cold
-     - 7.21 us
-     - 0.15%
-     - 9.70 us (missed)
-     - 1.97%
-   * - slow_hot
-     - 5.63 us
-     - 0.03%
-     - 7.48 us
-     - 1.08%
-   * - fast_hot
-     - 3.11 us
-     - 0.04%
-     - 4.90 us
-     - 1.67%
-
-These figures are from ``signoff sim signoff/safestartref.toml wakeup --corner CORNER``, where the
-100 pF rows (``wakeup_100pf`` and ``wakeup_overshoot_100pf``) run beside the 10 pF ones. The buffer,
-start-up and power-down cells ran from their schematics and the bandgap from its extraction. The
-100 pF wake-up time includes the core start of this release, which holds VREF at 0 V for 2.1 us at
-typical and 5.6 us at slow_cold. From the moment VREF leaves 0 V, the buffer needs 3.9 to 5.1 us to
-bring a 100 pF load into the band at the four corners, so the slow_cold miss comes from the core
-start. At slow_cold FASTCHG also falls before VREF is in the band. The power-down current at
-fast_hot is 0.190 uA with the clamp (``signoff sim signoff/safestartref.toml current --corner
-fast_hot``).
+25 to 40 mV of vbg, which slews VREF at about 1 V/us whatever the load. With 100 pF the output
+stage then carries 70 to 100 uA above its quiescent current when the enhancer lets go, and the
+wake-up at slow_cold peaks 19.7% high and takes 8.36 us. The buffer is stable with 100 pF in both
+modes, but its wake-up is specified with 10 pF only. A drive clamp that caps the surplus was built
+and not taken into this release (design failures, output buffer), and the case stays on the
+pending list.
 
 Power-down
 ----------
@@ -751,7 +695,9 @@ The items below are listed in ``signoff/pending`` and printed by every CI run:
   spread is 0.55% against its 0.40% budget (the total spread meets its row).
 - The loop-gain benches hold ``core_ok`` from a source, so the start-up's gates on pgate are left
   out of the stability runs.
-- The wake-up with 100 pF takes 9.70 us at slow_cold against 8 us, because the core start holds
-  VREF at 0 V for 5.6 us there.
-- With 100 pF the wake-up overshoots 3.07% at ff, 1.32 V and -40 C, a crossing outside the
-  row's corners.
+- With 100 pF the wake-up at slow_cold peaks 19.7% high and takes 8.36 us, because the slew
+  enhancer's drive is not capped in this release.
+- The start-up that KICK drives, with a 5 us wake-up at every corner, was tried and is not in this
+  release (the start-up page).
+- The crossings were last run with the buffer's drive clamp, which is not in this release, and the
+  1 ms ramps at the crossings are not run on this release's buffer.

@@ -528,8 +528,8 @@ is a stack of three short NMOS with its gate held at VSS by a bleed (0.13 mV bet
 **With 100 pF the wake-up peaked 19.7% high and took 8.36 us at slow_cold** (``signoff sim
 signoff/safestartref.toml wakeup --corner slow_cold --at cload=1e-10``). The enhancer slewed VREF
 at about 1 V/us whatever the load, so with 100 pF MPOUT carried 70 to 100 uA above its quiescent
-current when the enhancer let go, and only Cc brought x back. Fix: the drive clamp described in the
-entries below.
+current when the enhancer let go, and only Cc brought x back. Fix tried: the drive clamp of the
+entries below, which was not taken (the last entry).
 
 **A clamp acting on the enhancer alone still overshot by 2.97% at typical with 100 pF.** The first
 clamp compared a sixteenth of MPOUT (2.5 um) with three ibias units and only pulled ssink down. The
@@ -570,10 +570,13 @@ deck with the earlier buffer ran through, so the clamp only moved the trajectory
 npn13G2 model cannot step past. A second gmin, maxord=2, method=trap, tighter abstol and vntol,
 cshunt and itl4 each stopped later in the same way, while a 0.1 us step limit and a tighter
 truncation tolerance (``trtol=1``) each ran through (scratch copies of the run's deck, ``ngspice
--b``). Fix: the ramp deck sets ``trtol=1`` (``signoff sim signoff/safestartref.toml ramp --corner
-fast_hot`` then gives 0.5932 to 0.5952 V over its four runs). The same stop at the crossing
-ss_bcs_cold (0.72 ms) was not mended by either setting (0.81 and 0.86 ms), and it is listed as a
-miss of the crossings.
+-b``). With ``trtol=1`` in the ramp deck, ``signoff sim signoff/safestartref.toml ramp --corner
+fast_hot`` gave 0.5932 to 0.5952 V over its four runs, but the same command at slow_cold stopped
+the 1 ms ramp at -40 C (0.81 ms), which the default tolerance runs through, and the stop at the
+crossing ss_bcs_cold (0.72 ms) was not mended by either setting (0.81 and 0.86 ms). The clamp was
+therefore taken out of the release, the ramp deck keeps its default tolerance, and the 100 pF
+wake-up stays on the pending list. A start-up that does not cycle below VDD's range is the way
+back for the clamp.
 
 Model
 -----

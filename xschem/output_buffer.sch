@@ -343,65 +343,3 @@ C {lab_pin.sym} 812 4764 0 1 {name=l215 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 972 4734 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 972 4704 0 1 {name=l216 lab=smid}
 C {lab_pin.sym} 972 4764 0 1 {name=l217 lab=VSS}
-T {enhancer drive clamp, a replica of MPOUT holds x once MPOUT runs about 20 uA over its
-quiescent current, so the slew is that surplus over the load} 0 4844 0 0 0.3 0.3 {}
-T {0.6 of an MPOUT finger, always on so that
-nothing switches on x when FASTCHG falls} 0 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 5000 0 0 {name=MPREPLICA l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 5030 0 1 {name=l226 lab=clamp}
-C {lab_pin.sym} 20 5000 0 0 {name=l227 lab=x}
-C {lab_pin.sym} 60 4970 0 1 {name=l228 lab=VDD}
-C {lab_pin.sym} 60 5000 0 1 {name=l229 lab=VDD}
-T {three units, about 20 uA over quiescent because
-the replica's larger VSD reads high near 0.6 V} 340 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 5000 0 0 {name=MNCLREF l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 4970 0 1 {name=l230 lab=clamp}
-C {lab_pin.sym} 360 5000 0 0 {name=l231 lab=ibias}
-C {lab_pin.sym} 400 5030 0 1 {name=l232 lab=VSS}
-C {lab_pin.sym} 400 5000 0 1 {name=l233 lab=VSS}
-T {takes the replica's excess, long so that
-clamp rises well above its idle 0.08 V} 680 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 5000 0 0 {name=MNCLDIODE l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 4970 0 1 {name=l234 lab=clamp}
-C {lab_pin.sym} 700 5000 0 0 {name=l235 lab=clamp}
-C {lab_pin.sym} 740 5030 0 1 {name=l236 lab=VSS}
-C {lab_pin.sym} 740 5000 0 1 {name=l237 lab=VSS}
-T {cuts the enhancer's drive at ssink} 1020 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 5000 0 0 {name=MNCLCOPY l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 4970 0 1 {name=l238 lab=ssink}
-C {lab_pin.sym} 1040 5000 0 0 {name=l239 lab=clamp}
-C {lab_pin.sym} 1080 5030 0 1 {name=l240 lab=VSS}
-C {lab_pin.sym} 1080 5000 0 1 {name=l241 lab=VSS}
-T {matches MNCLDIODE, so its leakage at idle
-stays under the bleed at fast_hot} 1360 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5000 0 0 {name=MNCLPULL l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 4970 0 1 {name=l242 lab=cpull}
-C {lab_pin.sym} 1380 5000 0 0 {name=l243 lab=clamp}
-C {lab_pin.sym} 1420 5030 0 1 {name=l244 lab=VSS}
-C {lab_pin.sym} 1420 5000 0 1 {name=l245 lab=VSS}
-T {long against leakage into x} 1700 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 5000 0 0 {name=MPCLDIODE l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1760 5030 0 1 {name=l246 lab=cpull}
-C {lab_pin.sym} 1720 5000 0 0 {name=l247 lab=cpull}
-C {lab_pin.sym} 1760 4970 0 1 {name=l248 lab=VDD}
-C {lab_pin.sym} 1760 5000 0 1 {name=l249 lab=VDD}
-T {twice MPCLDIODE, lifts x against the
-first stage's 1.2 uA pull} 2040 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 5000 0 0 {name=MPCLAMP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 5030 0 1 {name=l250 lab=x}
-C {lab_pin.sym} 2060 5000 0 0 {name=l251 lab=cpull}
-C {lab_pin.sym} 2100 4970 0 1 {name=l252 lab=VDD}
-C {lab_pin.sym} 2100 5000 0 1 {name=l253 lab=VDD}
-T {weak, holds cpull at VDD against
-MNCLPULL leakage} 2380 4904 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 5000 0 0 {name=MPCLBLEED l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2440 5030 0 1 {name=l254 lab=cpull}
-C {lab_pin.sym} 2400 5000 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 2440 4970 0 1 {name=l256 lab=VDD}
-C {lab_pin.sym} 2440 5000 0 1 {name=l257 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1132 4734 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1132 4704 0 1 {name=l258 lab=clamp}
-C {lab_pin.sym} 1132 4764 0 1 {name=l259 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1292 4734 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1292 4704 0 1 {name=l260 lab=cpull}
-C {lab_pin.sym} 1292 4764 0 1 {name=l261 lab=VSS}

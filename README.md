@@ -34,9 +34,7 @@ amplifier takes over. KICK drives nothing in the start-up yet: a start-up that K
 that waits on nothing slower than the core was planned, reviewed and tried, and is not in this
 release (doc/startup.rst). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew
 enhancer, which has no output within 25 to 40 mV of balance, pulls the buffer's output stage on,
-so releasing FASTCHG moves nothing. A replica clamp caps that drive about 20 uA above the output
-stage's quiescent current, so that a 100 pF load is slewed at about 0.2 V/us and not overdriven.
-The power-down cell clamps every node to a rail.
+so releasing FASTCHG moves nothing. The power-down cell clamps every node to a rail.
 
 The sequencer (`rtl/sequencer.sv`) has a self-checking testbench and a reset test in Icarus
 (`tests/logic/`) and goes through the stock OpenROAD flow on sg13g2_stdcell (`flow/`). A Verilog-A
@@ -78,8 +76,6 @@ datasheet (doc/datasheet.rst) has the same table with its curves.
 | VREF overshoot in the wake-up (project rows) | at most 3% | 0.19%, 0.31% over the mismatch samples | typical, slow_cold | extracted | met |
 | VREF drift over the end of the wake-up run (project row) | -0.3 to 0.3 mV | -0.011 mV | slow_hot | extracted | met |
 | VREF step when FASTCHG falls (project row) | at most 1 mV | 0.22 mV | slow_cold | extracted | met |
-| Wake-up with 100 pF (project row) | at most 8 us | 9.70 us | slow_cold (4.90 to 9.70) | extracted | missed, pending |
-| VREF overshoot in the wake-up with 100 pF (project row) | at most 3% | 2.08% | typical | extracted | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5932 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
 | Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.6 ppm/C, 11.8 at typical | fast_hot | extracted | met |
