@@ -62,8 +62,8 @@ The figures below were made by::
 
    make -j3 crossings
 
-on commit COMMIT (the present start-up and the output buffer with its drive clamp), with the logs in
-``build/crossings/``. The drawn block (core, error amplifier and their assembly) ran from its
+on commit e8afe62 with the output buffer's drive clamp, a candidate that is not in this release
+(design failures, output buffer), and the present start-up. The logs are in ``build/crossings/``. The drawn block (core, error amplifier and their assembly) ran from its
 extracted layout with ``selft=0``, and the start-up, output buffer and power-down cells from their
 schematics. Each wake-up ran with 10 pF and with 100 pF, with the sequencer on the corner's own
 supply. Loop margins are the lower of the normal and boosted modes and, for the buffer, of 10 pF and
@@ -222,17 +222,18 @@ within 0.5923 to 0.6001 V, the core loop keeps at least 55.0 deg and the buffer 
 (ff_cold_low and ss_cold_high, 100 pF), the power-down current is at most 0.19 uA and the active
 current at most 55.6 uA.
 
-Four cases miss, and each stands on the pending list:
+Four cases miss, and each stands on the pending list (under ``crossings_release``,
+``buffer_drive_clamp`` and ``core_start``):
 
 - With 100 pF the overshoot is 3.29% at ff_cold_low and 3.03% at ss_bcs_cold against the project's
-  3% (``buffer_100pf_cold_crossing``), and the wake-up takes 8.52 us at ss_bcs_cold against 8 us,
+  3% and the wake-up takes 8.52 us at ss_bcs_cold against 8 us,
   where the core start of this release holds VREF at 0 V for the longest (``wakeup_100pf``, which
-  misses at slow_cold as well).
+  missed at slow_cold as well).
 - The 1 ms ramp at ss_bcs_cold stopped 0.72 ms into the run with "timestep too small" in a Q2 unit
   of the extracted core, while VDD passed 0.8 V and the core and start-up cycled at a few
   microseconds. The same run with a 0.1 us step limit stopped at 0.81 ms and with a tighter
-  truncation tolerance (``trtol=1``) at 0.86 ms, so it is not mended (``ramp_cold_crossing``). The
-  10 us ramp there settles at 0.5953 V.
+  truncation tolerance (``trtol=1``) at 0.86 ms, so it is not mended. The 10 us ramp there
+  settles at 0.5953 V.
 - The core start misses its 1.5 us budget at every crossing (2.0 to 4.8 us), as at the four
   corners (``core_start``).
 
@@ -242,6 +243,6 @@ The logs also print rows that do not apply at these corners, such as ``vref_typi
 
 The first run of the crossings, on the schematic with the start-up's string pre-bias (commit
 a10d281), found the wake-up overshooting by 3.70% at ff_wcs_hot and 7.11% at ss_bcs_cold. That is
-what led to the servo pre-bias (see the design failures). A run at commit 4f41a6e, before the
-buffer's drive clamp and without the 1 ms ramps and the 100 pF wake-ups, met every row at every
-crossing.
+what led to the servo pre-bias (see the design failures). A run at commit 4f41a6e, with the buffer of this
+release and without the 1 ms ramps and the 100 pF wake-ups, met every row at every crossing. The
+crossings of this release's buffer with the 1 ms ramps have not been run.

@@ -244,8 +244,9 @@ the rows that would cover them stay on the pending list.
      - With 100 pF the wake-up at slow_cold peaks 19.7% high and takes 8.36 us, because the slew
        enhancer drives the output PMOS 70 to 100 uA above its quiescent current.
      - serious
-     - The enhancer's drive of the output stage is capped by a replica clamp on x.
-     - ``wakeup_100pf`` and ``wakeup_overshoot_100pf`` rows at every corner.
+     - A replica clamp on the enhancer's drive was built and not taken (design failures, output
+       buffer).
+     - ``buffer_drive_clamp`` on the pending list.
    * - R24
      - The model's agreement row is fitted from the figure it is judged on, and its waveform has no
        dead time.
