@@ -67,7 +67,9 @@ on commit e8afe62 with the output buffer's drive clamp, a candidate that is not 
 extracted layout with ``selft=0``, and the start-up, output buffer and power-down cells from their
 schematics. Each wake-up ran with 10 pF and with 100 pF, with the sequencer on the corner's own
 supply. Loop margins are the lower of the normal and boosted modes and, for the buffer, of 10 pF and
-100 pF. The ramp columns give the settled VREF after a 10 us and a 1 ms supply ramp.
+100 pF. The ramp columns give the settled VREF after a 10 us and a 1 ms supply ramp. The ramps of
+sf_hot, fs_cold and fs_hot ran with ``trtol=1`` in the ramp deck (design failures, output buffer),
+the others with the default tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +204,19 @@ supply. Loop margins are the lower of the normal and boosted modes and, for the 
      - 50.1
      - 0.5965
      - 0.5965
+   * - fs_cold
+     - 7.15
+     - 0.86
+     - 8.58
+     - 2.28
+     - 5.82
+     - 0.5969
+     - 58.5
+     - 51.7
+     - 0.002
+     - 50.7
+     - 0.5968
+     - 0.5968
    * - fs_hot
      - 4.07
      - 0.03
@@ -217,24 +232,23 @@ supply. Loop margins are the lower of the normal and boosted modes and, for the 
      - 0.5965
 
 With 10 pF every block works at every crossing and every figure meets its row. The wake-up is at
-most 6.55 us (ss_bcs_cold) against 8 us, the overshoot at most 1.41% (ff_cold_low), VREF stays
+most 7.15 us (fs_cold) against 8 us, the overshoot at most 1.41% (ff_cold_low), VREF stays
 within 0.5923 to 0.6001 V, the core loop keeps at least 55.0 deg and the buffer at least 47.6 deg
 (ff_cold_low and ss_cold_high, 100 pF), the power-down current is at most 0.19 uA and the active
 current at most 55.6 uA.
 
-Four cases miss, and each stands on the pending list (under ``crossings_release``,
+Three kinds of case miss, and each stands on the pending list (under ``crossings_release``,
 ``buffer_drive_clamp`` and ``core_start``):
 
 - With 100 pF the overshoot is 3.29% at ff_cold_low and 3.03% at ss_bcs_cold against the project's
-  3% and the wake-up takes 8.52 us at ss_bcs_cold against 8 us,
-  where the core start of this release holds VREF at 0 V for the longest (``wakeup_100pf``, which
-  missed at slow_cold as well).
+  3%, and the wake-up takes 8.52 us at ss_bcs_cold and 8.58 us at fs_cold against 8 us, where the
+  core start holds VREF at 0 V for the longest (it missed at slow_cold as well).
 - The 1 ms ramp at ss_bcs_cold stopped 0.72 ms into the run with "timestep too small" in a Q2 unit
   of the extracted core, while VDD passed 0.8 V and the core and start-up cycled at a few
   microseconds. The same run with a 0.1 us step limit stopped at 0.81 ms and with a tighter
   truncation tolerance (``trtol=1``) at 0.86 ms, so it is not mended. The 10 us ramp there
   settles at 0.5953 V.
-- The core start misses its 1.5 us budget at every crossing (2.0 to 4.8 us), as at the four
+- The core start misses its 1.5 us budget at every crossing (2.0 to 5.8 us), as at the four
   corners (``core_start``).
 
 The logs also print rows that do not apply at these corners, such as ``vref_typical`` (0.594 to
