@@ -369,8 +369,10 @@ project.
 The last two rows belong to ``signoff/bandgap.toml``, which also holds the drawn cells to zero DRC
 violations and an LVS match. The core-start row is a budget of the wake-up, not a limit of the
 specification: the start-up's pre-bias slews pgate on about 2 uA and its comparator waits on a
-3.3 Mohm replica, and the three changes tried (recorded in the design failures) either slowed
-slow_cold or broke a run at -40 C. The wake-up row, which it serves, is met at every corner.
+3.3 Mohm replica. Three changes of this cell either slowed slow_cold or broke a run at -40 C, and a
+rebuilt start-up reached 1.8 to 3.2 us but overshot 26.7% at ff, 1.32 V, -40 C and was not taken
+(the start-up page and the design failures). The wake-up row, which it serves, is met at every
+corner.
 
 Curves
 ------
