@@ -128,9 +128,9 @@ The four corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), s
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``.ci/run`` in a clean clone of commit 6b7e23f: its
-``signoff run signoff/safestartref.toml`` ended SIGNOFF OPEN with the one miss on the pending list,
-and its ``signoff run signoff/bandgap.toml`` ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
+Every figure in this section comes from ``.ci/run`` in a clean clone of commit 84ce503: its
+``signoff run signoff/safestartref.toml`` ended SIGNOFF OPEN with its one missed row on the pending
+list, and its ``signoff run signoff/bandgap.toml`` ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
 ``bandgap`` (core, error amplifier and their joining wires) ran from its extracted layout with
 ``selft=0``, while the start-up, output buffer and power-down cells ran from their schematics.
 *Extracted leaves* means the two drawn leaves alone, broken at pgate. *Model* means a figure of the
@@ -151,7 +151,7 @@ project.
      - Status
    * - Wake-up, PD falling to VREF within 0.5%, sequencer acting
      - at most 8 us
-     - 7.21 us
+     - 7.24 us
      - slow_cold
      - extracted
      - met
@@ -163,13 +163,13 @@ project.
      - missed, not binding
    * - Wake-up after a 100 ns PD pulse on a running core
      - at most 8 us
-     - 6.64 us
+     - 6.66 us
      - slow_cold
      - extracted
      - met
    * - READY after VREF's last entry into the band
      - at least 0 us
-     - 1.41 us
+     - 1.39 us
      - slow_cold
      - extracted
      - met
@@ -181,7 +181,7 @@ project.
      - met
    * - VREF step when FASTCHG falls
      - at most 1 mV
-     - 0.22 mV
+     - 0.21 mV
      - slow_cold
      - extracted
      - met
@@ -193,25 +193,25 @@ project.
      - met
    * - Wake-up, 10 mismatch samples
      - at most 8 us
-     - 7.66 us
+     - 7.67 us
      - slow_cold
      - extracted
      - met
    * - VREF overshoot, 10 mismatch samples
      - at most 3%
-     - 0.31%
+     - 0.89%
      - slow_cold
      - extracted
      - met
    * - Wake-up, sequencer on 1.08 V and VDD at 1.32 V
      - at most 8 us
-     - 3.11 us
+     - 3.10 us
      - fast_hot
      - extracted
      - met
    * - Wake-up, sequencer on 1.32 V and VDD at 1.08 V
      - at most 8 us
-     - 7.20 us
+     - 7.23 us
      - slow_cold
      - extracted
      - met
@@ -223,19 +223,19 @@ project.
      - met
    * - VREF at -40 and 125 C
      - 0.582 to 0.618 V
-     - 0.5932 to 0.6002 V
+     - 0.5935 to 0.6002 V
      - fast_hot, 125 C
      - extracted
      - met
    * - Temperature coefficient, box method, -40 to 125 C
      - at most 100 ppm/C
-     - 21.6 ppm/C
+     - 21.0 ppm/C
      - fast_hot
      - extracted
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 40 ppm/C
-     - 11.8 ppm/C
+     - 12.3 ppm/C
      - typical
      - extracted
      - met
@@ -253,13 +253,13 @@ project.
      - met
    * - Active supply current, load included
      - at most 70 uA
-     - 50.5 uA
+     - 47.9 uA
      - typical
      - extracted
      - met
    * - Power-down current, sequencer excluded
      - at most 0.5 uA
-     - 0.190 uA
+     - 0.172 uA
      - fast_hot
      - extracted
      - met
@@ -271,7 +271,7 @@ project.
      - met
    * - Buffer phase margin, 10 pF and 100 pF, both modes
      - at least 45 deg
-     - 53.9 deg
+     - 53.7 deg
      - fast_hot, 100 pF
      - extracted
      - met
@@ -307,13 +307,13 @@ project.
      - missed, pending
    * - Model wake-up against the transistors'
      - -15 to 15%
-     - -2.8%
-     - slow_hot
+     - -6.0%
+     - fast_hot
      - model
      - met
    * - Model's time to half of VREF against the transistors'
      - -15 to 15%
-     - -10.4%
+     - -10.6%
      - slow_hot
      - model
      - met
@@ -378,8 +378,7 @@ Curves
 ------
 
 Each curve below was drawn by ``make datasheet`` (``doc/plots.py``) from the folder of the
-sign-off run above, ``build/signoff/safestartref``, and names that run in its footer. The CI run
-draws them again and they came out byte for byte the same.
+sign-off run above, ``build/signoff/safestartref``, and names that run in its footer.
 
 .. figure:: vref_temperature.png
 
@@ -399,10 +398,8 @@ draws them again and they came out byte for byte the same.
 .. figure:: model_wakeup.png
 
    Wake-up of the Verilog-A model against the transistors at each corner, under one stimulus with
-   the sequencer acting (``model``, model and extracted). This curve was drawn from the run of
-   commit 6b7e23f, before the model had its dead time, rise points and input threshold. Its core
-   fraction rises from the start, while the transistors hold VREF near 0 V until vbg passes the
-   buffer's input threshold. The next ``make datasheet`` draws the present model.
+   the sequencer acting (``model``, model and extracted). The dots mark the time each reaches half
+   of its final value, which the ``model_half_rise`` row compares.
 
 .. figure:: loop_core.png
 

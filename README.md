@@ -56,10 +56,10 @@ verdict, and only SIGNOFF PASS is signed off. The other commands are listed unde
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of commit 6b7e23f, with an empty HOME, in
-1132 s: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with the one miss on the pending
-list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. Later commits change documents
-only. In the column "From", *extracted* means that the drawn block `bandgap` (core, error
+Every figure below comes from `.ci/run` in a clean clone of commit 84ce503, with an empty HOME, in
+1390 s on 8 cores: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with its one missed
+row on the pending list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. Later commits
+change documents only. In the column "From", *extracted* means that the drawn block `bandgap` (core, error
 amplifier and their joining wires) ran from its extracted layout with `selft=0`, while the
 start-up, output buffer and power-down cells, which are not drawn, ran from their schematics.
 *Model* is a figure of the
@@ -68,31 +68,31 @@ datasheet (doc/datasheet.rst) has the same table with its curves.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
-| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 7.21 us | slow_cold (3.11 to 7.21 over the four corners) | extracted | met |
-| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.64 us | slow_cold | extracted | met |
-| Wake-up, 10 mismatch samples (project row) | at most 8 us | 7.66 us | slow_cold (6.81 to 7.66) | extracted | met |
-| Wake-up with the sequencer on 1.08 V and VDD at 1.32 V, and the reverse (project rows) | at most 8 us | 3.11 us and 7.20 us | fast_hot and slow_cold | extracted | met |
-| READY after VREF's last entry into the band (project row) | at least 0 us | 1.41 us | slow_cold | extracted | met |
-| VREF overshoot in the wake-up (project rows) | at most 3% | 0.19%, 0.31% over the mismatch samples | typical, slow_cold | extracted | met |
+| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 7.24 us | slow_cold (3.10 to 7.24 over the four corners) | extracted | met |
+| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.66 us | slow_cold | extracted | met |
+| Wake-up, 10 mismatch samples (project row) | at most 8 us | 7.67 us | slow_cold (6.81 to 7.67) | extracted | met |
+| Wake-up with the sequencer on 1.08 V and VDD at 1.32 V, and the reverse (project rows) | at most 8 us | 3.10 us and 7.23 us | fast_hot and slow_cold | extracted | met |
+| READY after VREF's last entry into the band (project row) | at least 0 us | 1.39 us | slow_cold | extracted | met |
+| VREF overshoot in the wake-up (project rows) | at most 3% | 0.19%, 0.89% over the mismatch samples | typical, slow_cold | extracted | met |
 | VREF drift over the end of the wake-up run (project row) | -0.3 to 0.3 mV | -0.011 mV | slow_hot | extracted | met |
-| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.22 mV | slow_cold | extracted | met |
+| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.21 mV | slow_cold | extracted | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
-| VREF at both temperature ends | 0.582 to 0.618 V | 0.5932 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
-| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.6 ppm/C, 11.8 at typical | fast_hot | extracted | met |
+| VREF at both temperature ends | 0.582 to 0.618 V | 0.5935 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
+| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.0 ppm/C, 12.3 at typical | fast_hot | extracted | met |
 | VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.79% | typical, 27 C | extracted | met |
 | Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 47.1 dB | slow_hot | extracted | met |
-| Active supply current, load included | at most 70 uA | 50.5 uA | typical | extracted | met |
-| Power-down current | at most 0.5 uA | 0.190 uA | fast_hot, 1.32 V, 125 C | extracted | met |
+| Active supply current, load included | at most 70 uA | 47.9 uA | typical | extracted | met |
+| Power-down current | at most 0.5 uA | 0.172 uA | fast_hot, 1.32 V, 125 C | extracted | met |
 | Core loop phase margin | at least 45 deg | 63.4 deg | fast_hot | extracted leaves | met |
 | Core loop phase margin, drawn cells and kit devices only (analog configuration) | at least 45 deg | 63.3 deg | fast_hot | extracted leaves | met |
-| Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.9 deg | fast_hot, 100 pF | extracted | met |
-| VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | RAMP_FIGURE | RAMP_CORNER | extracted | RAMP_STATUS |
+| Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.7 deg | fast_hot, 100 pF | extracted | met |
+| VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5935 V | fast_hot, 125 C | extracted | met |
 | VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5933 to 0.6090 V | slow_cold | extracted | met |
 | Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | extracted | met |
 | Start-up current into node a, share of the branch current (project row) | at most 0.1% | 0.089% | fast_hot | extracted | met |
 | vbg of the drawn core at its operating point (project row) | 0.582 to 0.618 V | 0.5934 V | fast_hot | extracted leaves | met |
-| Model wake-up against the transistors' | -15 to 15% | -2.8% (-1.8 to -2.8) | slow_hot | model | met |
-| Model's time to half of VREF against the transistors' (project row) | -15 to 15% | -10.4% (-10.4 to +0.9) | slow_hot | model | met |
+| Model wake-up against the transistors' | -15 to 15% | -6.0% (-1.9 to -6.0) | fast_hot | model | met |
+| Model's time to half of VREF against the transistors' (project row) | -15 to 15% | -10.6% (-10.6 to +1.1) | slow_hot | model | met |
 | Buffer's normal-mode time constant, fitted (project row) | at most 0.6 us | 0.48 us | slow_hot | model | met |
 | Sequencer testbench failures, outputs unknown after reset | 0 and 0 | 0 and 0 | Icarus | RTL | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 78.9 ns and 0.126 ns | flow | routed | met |
