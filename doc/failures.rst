@@ -339,7 +339,7 @@ R34 and R35, DC sweeps of the extracted bandgap with pgate forced). Fix, in the 
 sat on a node of its own (``stage``) with o1 and x1 tied to it, and a transmission gate joined it
 to pgate only when o1 and y were let go. It went out with the rebuilt start-up (see below), and the
 product keeps the tied stage, whose level the present start-up's pre-bias and servo override
-(1.42% the largest overshoot over the crossings).
+(1.42% the largest overshoot over the crossings of commit 4f41a6e).
 
 **The amplifier took 1.5 us to wake.** Its bias came from 100 rppd units of 0.5 by 85 um (4.4
 Mohm), whose own capacitance delayed nref by 0.3 us after PD fell and left it at 79% after 1.0 us
