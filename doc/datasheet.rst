@@ -137,7 +137,9 @@ list, and its ``signoff run signoff/bandgap.toml`` ended SIGNOFF PASS. In the co
 Verilog-A model, fitted at that corner from block benches on the same netlists. The worst figure is
 the one closest to its limit over the four corners. The sign-off report labels these runs "met on
 the schematic" all the same, while each run's ``cells.spice`` names ``bandgap`` as extracted by the
-project.
+project. The one exception is the VREF spread, which the specification states on the schematic: its
+figure comes from the all-sources run of the mismatch breakdown (``make mismatch``, 30 samples), and
+the sign-off run's figure on the extracted bandgap stands beside it.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +243,9 @@ project.
      - met
    * - VREF spread, sigma over mean, 30 samples, 27 C
      - at most 1.333% (4% as 3 sigma)
-     - 0.79%
+     - 0.973% (2.92% as 3 sigma), ``make mismatch`` with all sources; 0.79% extracted
      - typical
-     - extracted
+     - schematic
      - met
    * - DC supply rejection, 1.08 to 1.32 V
      - at least 40 dB
@@ -467,10 +469,14 @@ Power-down
 ----------
 
 With PD high, pgate is held at VDD, every bias line and amplifier node is clamped to a rail, the
-start-up is off and VREF is pulled to VSS through an NMOS switch, so the macro always wakes from the
-same state. The analog supply current in power-down is 0.172 uA at fast_hot (ff, 1.32 V, 125 C),
-against 0.5 uA (``current``, extracted). A PD pulse as short as 100 ns on a running core ends in the
-same wake-up, 6.66 us at slow_cold.
+start-up is off and VREF is pulled to VSS through an NMOS switch, so a long power-down always
+leaves the macro in the same state. The analog supply current in power-down is 0.172 uA at fast_hot
+(ff, 1.32 V, 125 C), against 0.5 uA (``current``, extracted).
+
+A PD pulse as short as 100 ns on a running core does not leave that state. The buffer's output
+stage is not yet clamped, so VREF rises at once on release, before the core has restarted, and then
+settles with the core, 6.66 us after the pulse at slow_cold (``wakeup`` with ``pd_pulse``,
+extracted). Use VREF only once READY is high.
 
 Drawn cells
 -----------

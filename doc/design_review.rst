@@ -363,3 +363,9 @@ the rows that would cover them stay on the pending list.
      - minor
      - Loop sized with the measured value. Applied in the trial cell only (start-up page).
      - ``startup_loop_margin`` row.
+   * - R43
+     - The datasheet said a 100 ns PD pulse wakes like a long power-down, and gave the spread row
+       from the extracted view.
+     - minor
+     - Power-down section and spread rows corrected.
+     - ``wakeup`` with ``pd_pulse``, ``make mismatch``.

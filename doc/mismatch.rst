@@ -4,8 +4,9 @@ VREF mismatch breakdown
 We split the VREF spread at 27 C into its sources by running the ``spread`` bench with the mismatch
 of one group of devices switched on and every other device held. All figures are from the
 schematic (the leaf netlists that xschem writes) at the typical corner, with 30 samples a run and
-seeds 1 to 30. The run with every source on is the run of the ``vref_spread`` row and gives the same
-figure.
+seeds 1 to 30. The run with every source on is the ``spread`` bench on the schematic, the view that
+the specification names for the spread. Sign-off's ``vref_spread`` row runs the same bench on the
+extracted bandgap.
 
 Method
 ------

@@ -56,7 +56,7 @@ verdict, and only SIGNOFF PASS is signed off. The other commands are listed unde
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of commit 84ce503, with an empty HOME, in
+Every figure below but the schematic spread comes from `.ci/run` in a clean clone of commit 84ce503, with an empty HOME, in
 1390 s on 8 cores: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with its one missed
 row on the pending list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. Later commits
 change documents only. In the column "From", *extracted* means that the drawn block `bandgap` (core, error
@@ -79,7 +79,7 @@ datasheet (doc/datasheet.rst) has the same table with its curves.
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5935 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
 | Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.0 ppm/C, 12.3 at typical | fast_hot | extracted | met |
-| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.79% | typical, 27 C | extracted | met |
+| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.973% (2.92% as 3 sigma, `make mismatch`, all sources); 0.79% extracted | typical, 27 C | schematic | met |
 | Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 47.1 dB | slow_hot | extracted | met |
 | Active supply current, load included | at most 70 uA | 47.9 uA | typical | extracted | met |
 | Power-down current | at most 0.5 uA | 0.172 uA | fast_hot, 1.32 V, 125 C | extracted | met |
