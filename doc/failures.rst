@@ -279,9 +279,34 @@ let go, below a, so the copy's base-collector junctions pass a few nanoamps from
 wake-up 0.27 mV lower than with the old pre-bias, and the temperature coefficient at fast_hot is
 21.1 ppm/C against 19.8. Not fixed.
 
-**The wake-up at typical takes 4.2 us, against 3.8 us before.** The rise of a lifts the twin's
-collectors above VDD through their junctions, and its mirror passes nothing until the twin has
-drawn that charge off, so the servo starts late. Not fixed.
+**The wake-up over mismatch at slow_cold had a tail past 8 us.** Over 30 mismatch samples at
+slow_cold (``wakeup``, extracted bandgap, sequencer through d_cosim) every sample woke within 6.44
+to 7.87 us, but the mean of 7.24 us and sigma of 0.37 us put mean plus three sigma at 8.34 us, and
+a 64-sample run whose extracted netlist had its lines shuffled found four samples between 8.11 and
+8.69 us. In every sample the core sat at about two thirds of its current for 1.5 to 2.5 us while
+the servo's ``err`` fell. The twin's node is at VDD in power-down, the rise of a lifts it another
+0.25 V through the 32 collector junctions, and its mirror passes nothing until the twin's own
+current, a few nanoamps a unit while Q1 is in its dead zone, has pulled the node 0.75 V down.
+Meanwhile the copy discharges ``err``, so the servo runs backwards and the core stays at the level
+of the string alone. Mismatch of Q1's share at that level moved the end of the wait. Fix: a bleed
+of an eightieth of the pre-bias current on the twin's node and twice that on ``err`` until
+``core_ok``, so that the mirror conducts from the release and the bleed cancels in the servo's
+balance. The attempts, each with ``wakeup`` at the four corners and the samples named:
+
+- Twin's node to VSS in power-down, with the mirror's sources switched off there: 4.86 us at
+  slow_cold, but the twin's charge-up was mirrored into ``err`` as a kick that grew with VDD, and
+  VREF overshot 3.19% at typical and 7.71% at fast_hot.
+- The twin's collectors alone to VSS in power-down, behind a PMOS switch: 5.55 us at slow_cold
+  (not run elsewhere). The switch, with its gate at VSS and its source near 0.6 V, starved the
+  twin, and the servo landed the core at 84% of its current.
+- A bleed of a fortieth: 5.89 to 6.82 us over the 30 slow_cold samples (mean plus three sigma
+  7.02 us), but 30 samples at fast_hot overshot up to 6.46%, six of them above 3%, against at most
+  2.19% without the bleed. Once the twin conducts early, ``err`` integrates while the core crosses
+  its dead zone and the copy lags, and at fast_hot, where the string alone already lands near the
+  operating point, the core overshoots and is handed over at its peak. A twentieth overshot 2.90%
+  without mismatch at fast_hot. An earlier form that switched the bleed devices' common source let
+  ``err`` leak to 0.05 V at 125 C, which moved VREF 1.3 mV down through the copy's collector
+  junctions, so the switch is now in series with the ``err`` side alone and 2 um long.
 
 **Mismatch moves the landing by about 2.3%** (one sigma, 20 samples at typical), mostly through the
 copy against Q1, the twin's mirror and the amplifier's offset, which the servo does not see. No row

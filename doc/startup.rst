@@ -20,6 +20,9 @@ Cell as built
 - The pre-bias level is set by a servo on node a: a copy of Q1 (16 units) against a twin of Q2 (32
   units over R1 units) integrates on ``err`` and pulls the pre-bias down, so the core lands 4 to 8%
   below its operating point whatever the supply.
+- A bleed of an eightieth of the pre-bias current holds the twin's mirror in conduction from the
+  release, and the same current twice is taken from ``err``, so the bleed drops out of the servo's
+  balance. Both stop at ``core_ok``.
 - PD clamps every node of the cell to a rail, so each release starts from the same state.
 - KICK drives nothing in this cell.
 
@@ -28,9 +31,13 @@ figures are in the README's results: the wake-up is 3.1 to 7.2 us over the four 
 core reaches 90% of its current (vbg at 0.54 V, the ``core_start`` row) only after 1.7 to 5.6 us,
 against a budget of 1.5 us, which stays on the pending list.
 
-At slow_cold the core waits at two thirds of its current for about 1.5 us while ``rep`` creeps up
-and the servo's integrator runs the wrong way (design review R22). ``pgate`` itself is near its
-pre-bias level within 1.5 us, so the pull is not the slow part.
+Without the bleed, the twin's node starts at VDD and the rising a lifts it a further 0.25 V through
+the 32 collector junctions. Its mirror then passes nothing until the twin's own current, a few
+nanoamps a unit while Q1 is still in its dead zone, has pulled the node down by about 0.75 V.
+Meanwhile the copy discharges ``err``, the servo runs backwards and the core sits at the level of
+the string alone, two thirds of its current at slow_cold (design review R22). That wait moved with
+mismatch and made the tail of the slow_cold wake-up. ``pgate`` itself is near its pre-bias level
+within 1.5 us, so the pull is not the slow part.
 
 Fast start, planned
 -------------------

@@ -335,17 +335,19 @@ C {lab_pin.sym} 2154 1318 0 1 {name=l215 lab=err}
 C {lab_pin.sym} 2114 1348 0 0 {name=l216 lab=a}
 C {lab_pin.sym} 2154 1378 0 1 {name=l217 lab=ecopy}
 C {lab_pin.sym} 2154 1348 0 1 {name=l218 lab=VSS}
-T {twin of Q2, 32 units on a over 19 R1 units,
-carries half the copy's current a few
-percent below the core's operating point} 2414 1252 0 0 0.2 0.2 {}
+T {twin of Q2, 32 units on a over 20 R1 units,
+carries half the copy's current 5 to 11 percent
+below the core's operating point; with 19 units
+the servo's overshoot in the start reached it
+at fast_hot} 2414 1252 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2454 1400 0 0 {name=QTWIN[0:31] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2474 1370 0 1 {name=l219 lab=twin}
 C {lab_pin.sym} 2434 1400 0 0 {name=l220 lab=a}
 C {lab_pin.sym} 2474 1430 0 1 {name=l221 lab=etwin}
 C {lab_pin.sym} 2474 1400 0 1 {name=l222 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2654 1400 0 0 {name=RTWIN[0:18] w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2654 1370 0 1 {name=l223 lab=etwin,tw[1:18]}
-C {lab_pin.sym} 2654 1430 0 1 {name=l224 lab=tw[1:18],twinfoot}
+C {sg13g2_pr/rppd.sym} 2654 1400 0 0 {name=RTWIN[0:19] w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2654 1370 0 1 {name=l223 lab=etwin,tw[1:19]}
+C {lab_pin.sym} 2654 1430 0 1 {name=l224 lab=tw[1:19],twinfoot}
 T {emitter feet, open from core_ok while the
 amplifier is still tied, so the step this
 puts on a has settled by the hand-over} 2934 1252 0 0 0.2 0.2 {}
@@ -468,3 +470,50 @@ C {lab_pin.sym} 1640 2254 0 1 {name=l302 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 2224 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 2194 0 1 {name=l303 lab=core_ok}
 C {lab_pin.sym} 1800 2254 0 1 {name=l304 lab=VSS}
+T {bleed reference, an eightieth of the pre-bias
+current; a larger bleed speeds the cold start
+but lets the servo wind up past its landing
+at fast_hot} 0 2566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2688 0 0 {name=MBLREF l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2718 0 1 {name=l309 lab=bl}
+C {lab_pin.sym} 240 2688 0 0 {name=l310 lab=pre}
+C {lab_pin.sym} 280 2658 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 280 2688 0 1 {name=l312 lab=VDD}
+T {bleed on twin, so its mirror conducts from
+the release instead of waiting for the twin's
+own few nanoamps to pull 32 collectors down;
+the same current twice on err cancels the
+mirrored bleed} 560 2566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2688 0 0 {name=MBLD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2658 0 1 {name=l313 lab=bl}
+C {lab_pin.sym} 580 2688 0 0 {name=l314 lab=bl}
+C {lab_pin.sym} 620 2718 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 620 2688 0 1 {name=l316 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2688 0 0 {name=MBLT l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2658 0 1 {name=l317 lab=twin}
+C {lab_pin.sym} 800 2688 0 0 {name=l318 lab=bl}
+C {lab_pin.sym} 840 2718 0 1 {name=l319 lab=VSS}
+C {lab_pin.sym} 840 2688 0 1 {name=l320 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2688 0 0 {name=MBLE l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2658 0 1 {name=l321 lab=bled}
+C {lab_pin.sym} 1020 2688 0 0 {name=l322 lab=bl}
+C {lab_pin.sym} 1060 2718 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 1060 2688 0 1 {name=l324 lab=VSS}
+T {long switch, so err keeps its charge after
+core_ok at 125 C} 1340 2566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 2688 0 0 {name=MBLES l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 2658 0 1 {name=l325 lab=err}
+C {lab_pin.sym} 1360 2688 0 0 {name=l326 lab=okb}
+C {lab_pin.sym} 1400 2718 0 1 {name=l327 lab=bled}
+C {lab_pin.sym} 1400 2688 0 1 {name=l328 lab=VSS}
+T {bl to VSS from core_ok and in power-down} 1720 2566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2688 0 0 {name=MBLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2658 0 1 {name=l329 lab=bl}
+C {lab_pin.sym} 1740 2688 0 0 {name=l330 lab=core_ok}
+C {lab_pin.sym} 1780 2718 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 1780 2688 0 1 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 2688 0 0 {name=MBLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 2658 0 1 {name=l333 lab=bl}
+C {lab_pin.sym} 1960 2688 0 0 {name=l334 lab=pd}
+C {lab_pin.sym} 2000 2718 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 2000 2688 0 1 {name=l336 lab=VSS}
