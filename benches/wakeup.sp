@@ -4,9 +4,9 @@ safestartref wake-up from power-down, sequencer through d_cosim
 .include $ROOT/netlist/safestartref.spice
 
 .param cycles=80
-.param release=2u
+.param release=1u
 .param pd_pulse=0
-.param pulse_at=12u
+.param pulse_at=11u
 .param cload=10p
 
 * SUPPLIES
@@ -26,7 +26,7 @@ xpd_driver pd pd_in vdd 0 sg13g2_buf_1
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .include $ROOT/benches/sequencer_pins.inc
 
-.tran 5n {pd_pulse > 0 ? 28u : 16u}
+.tran 10n {pd_pulse > 0 ? 22u : 12u}
 
 * MACRO AND LOAD
 xdut vdd 0 pd kick fastchg vref safestartref

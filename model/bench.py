@@ -32,7 +32,7 @@ REPLAY_STEP = 25e-9     # resampling of the core start for the buffer's input an
 REPLAY_TAIL = 1e-6      # after the core settles
 
 WAKEUP_STEP = 10e-9
-WAKEUP_STOP = 16e-6
+WAKEUP_STOP = 13e-6
 MODEL_NAME = "safestartref_fit"
 
 

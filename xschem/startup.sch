@@ -499,21 +499,27 @@ C {lab_pin.sym} 1060 2658 0 1 {name=l321 lab=bled}
 C {lab_pin.sym} 1020 2688 0 0 {name=l322 lab=bl}
 C {lab_pin.sym} 1060 2718 0 1 {name=l323 lab=VSS}
 C {lab_pin.sym} 1060 2688 0 1 {name=l324 lab=VSS}
-T {long switch, so err keeps its charge after
-core_ok at 125 C} 1340 2566 0 0 0.2 0.2 {}
+T {err side switched off at core_ok, and its
+middle node lifted to VDD then, so nothing
+drains err once the core runs} 1340 2566 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 2688 0 0 {name=MBLES l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 2658 0 1 {name=l325 lab=err}
 C {lab_pin.sym} 1360 2688 0 0 {name=l326 lab=okb}
 C {lab_pin.sym} 1400 2718 0 1 {name=l327 lab=bled}
 C {lab_pin.sym} 1400 2688 0 1 {name=l328 lab=VSS}
-T {bl to VSS from core_ok and in power-down} 1720 2566 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2688 0 0 {name=MBLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 2658 0 1 {name=l329 lab=bl}
-C {lab_pin.sym} 1740 2688 0 0 {name=l330 lab=core_ok}
-C {lab_pin.sym} 1780 2718 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 1780 2688 0 1 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 2688 0 0 {name=MBLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 2658 0 1 {name=l333 lab=bl}
-C {lab_pin.sym} 1960 2688 0 0 {name=l334 lab=pd}
-C {lab_pin.sym} 2000 2718 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 2000 2688 0 1 {name=l336 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2688 0 0 {name=MBLEH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2718 0 1 {name=l337 lab=bled}
+C {lab_pin.sym} 1580 2688 0 0 {name=l338 lab=okb}
+C {lab_pin.sym} 1620 2658 0 1 {name=l339 lab=VDD}
+C {lab_pin.sym} 1620 2688 0 1 {name=l340 lab=VDD}
+T {bl to VSS from core_ok and in power-down} 1900 2566 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 2688 0 0 {name=MBLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 2658 0 1 {name=l329 lab=bl}
+C {lab_pin.sym} 1920 2688 0 0 {name=l330 lab=core_ok}
+C {lab_pin.sym} 1960 2718 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 1960 2688 0 1 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2688 0 0 {name=MBLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 2658 0 1 {name=l333 lab=bl}
+C {lab_pin.sym} 2140 2688 0 0 {name=l334 lab=pd}
+C {lab_pin.sym} 2180 2718 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 2180 2688 0 1 {name=l336 lab=VSS}
