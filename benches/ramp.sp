@@ -18,7 +18,11 @@ rload vref 0 100k
 * The step is held to a five-hundredth of the ramp, at most 0.2 us: the
 * start-up and the core can cycle at a few microseconds while VDD is below
 * its range, and a 0.2 us step on a 10 us ramp let the npn13G2 model stall in
-* one mismatch sample at slow_cold (timestep too small).
+* one mismatch sample at slow_cold (timestep too small). The truncation
+* tolerance is tightened from 7 to 1 for the same cycling: with the default,
+* the 1 ms ramp at typical, -40 C stalled in a Q2 unit as the core collapsed
+* at VDD 0.79 V, and a smaller step alone stalled it earlier.
+.options trtol=1
 .tran {ramp/1000} {ramp+30u} 0 {min(ramp/500, 0.2u)}
 
 .control

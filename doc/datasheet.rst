@@ -460,7 +460,8 @@ in this release, so its timing does not matter.
 While FASTCHG is high, the slew enhancer pulls the output stage's gate down until VREF is within
 25 to 40 mV of vbg, which slews VREF at about 1 V/us whatever the load. With 100 pF the output
 stage then carries 70 to 100 uA above its quiescent current when the enhancer lets go, and the
-wake-up at slow_cold peaks 19.7% high and takes 8.36 us. The buffer is stable with 100 pF in both
+wake-up at slow_cold peaks 19.0% high and takes 7.47 us (``wakeup`` at ``cload`` = 100 pF,
+extracted, run outside sign-off). The buffer is stable with 100 pF in both
 modes, but its wake-up is specified with 10 pF only. A drive clamp that caps the surplus was built
 and not taken into this release (design failures, output buffer), and the case stays on the
 pending list.
@@ -676,9 +677,10 @@ its half-rise time is 10.6% short.
 The ``model`` bench took 282 s at typical, against 464 s for the bench before this model run
 beside it on the same machine. The core starts step at 10 ns instead of 5 ns, which moves their
 four times by under 0.02%. The temperature and supply points of the core step at 25 ns, which moves
-their settled vbg by under 0.3 uV. The whole-macro wake-up ends at 16 us instead of 22 us and steps
-at 10 ns instead of 5 ns, which moves the transistors' wake-up time by under 0.02% and their
-half-rise time by under 0.01%.
+their settled vbg by under 0.3 uV. The whole-macro wake-up steps at 10 ns instead of 5 ns, which
+moved the transistors' wake-up time by under 0.02% and their half-rise time by under 0.01%, and
+it ends 11 us after PD falls. The ``wakeup`` deck, shortened from 14 to 11 us after the release
+in the same way, moved its wake-up time by under 0.002 us at slow_cold and typical.
 
 In a chip-level simulation, take the card of the corner being run, since the temperature and supply
 terms of one card are fitted around its own corner. The model suits timing a system's wake-up and
@@ -700,7 +702,7 @@ The items below are listed in ``signoff/pending`` and printed by every CI run:
   spread is 0.55% against its 0.40% budget (the total spread meets its row).
 - The loop-gain benches hold ``core_ok`` from a source, so the start-up's gates on pgate are left
   out of the stability runs.
-- With 100 pF the wake-up at slow_cold peaks 19.7% high and takes 8.36 us, because the slew
+- With 100 pF the wake-up at slow_cold peaks 19.0% high and takes 7.47 us, because the slew
   enhancer's drive is not capped in this release.
 - The start-up that KICK drives, with a 5 us wake-up at every corner, was tried and is not in this
   release (the start-up page).

@@ -124,7 +124,7 @@ on the simulated schematic added R14 to R21. Nothing in the specification was ea
      - serious
      - The pre-bias lets go of pgate together with the amplifier's o1 and y (a twin of its release
        delay), and ``core_ok`` comes 0.3 us after the comparator. A servo on the core's own node a
-       (a copy of Q1 against a twin of Q2 over R1 units) lands the core 4 to 8% below its operating
+       (a copy of Q1 against a twin of Q2 over R1 units) lands the core 5 to 11% below its operating
        point whatever the supply, where a string from VDD had spanned 0.70 to 1.02 of it.
      - ``wakeup`` prints ``overshoot_pct`` under the project's ``wakeup_overshoot`` row (at most 3%),
        at every corner and in ``make crossings``.
@@ -369,3 +369,9 @@ the rows that would cover them stay on the pending list.
      - minor
      - Power-down section and spread rows corrected.
      - ``wakeup`` with ``pd_pulse``, ``make mismatch``.
+   * - R44
+     - At slow_cold the twin mirror stays dead while its node discharges; the core waits at two
+       thirds current (mean plus three sigma 8.34 us).
+     - minor
+     - Bleed on the twin, twice on ``err``; twin resistor 20 units.
+     - ``wakeup_mismatch_3sigma``.

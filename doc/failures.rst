@@ -50,6 +50,15 @@ unit at 13.5 us, with no abrupt change on any node. A step of 0.02 us, the trape
 1e12 ohm shunt each let it through. Fix: the ramp bench limits the step to a five-hundredth of the
 ramp, at most 0.2 us.
 
+**With the start-up's bleed the 1 ms ramp stopped at typical, -40 C** ("timestep too small" in a Q2
+unit at 0.740 ms, the full sign-off run). Below VDD's range the core runs up past its operating
+point, collapses and restarts every few microseconds (the start-up's cycling, under Start-up and
+power-down below), and the bleed moved that trajectory onto a point the npn13G2 model cannot step
+past. ``itl4=100`` stopped at the same instant and a 0.1 us step limit at 0.661 ms. Fix: the ramp
+bench tightens the truncation tolerance from 7 to 1; ``signoff sim signoff/safestartref.toml ramp``
+then ran all 16 corner runs (0.5935 to 0.6000 V) and the 10 slow_cold mismatch samples (0.5937 to
+0.6098 V) through, extracted bandgap. The cycling itself, the cause, remains.
+
 **The extracted core stalled in the 1 ms ramp at slow_cold** ("timestep too small" in a Q1 unit at
 0.881 ms, design review R17). Magic's netlist carries no instance parameter, so every extracted
 npn13G2 unit, the 52 dummies included, came back with the kit's self-heating on. Fix: ``make
@@ -291,7 +300,8 @@ Meanwhile the copy discharges ``err``, so the servo runs backwards and the core 
 of the string alone. Mismatch of Q1's share at that level moved the end of the wait. Fix: a bleed
 of an eightieth of the pre-bias current on the twin's node and twice that on ``err`` until
 ``core_ok``, so that the mirror conducts from the release and the bleed cancels in the servo's
-balance. The attempts, each with ``wakeup`` at the four corners and the samples named:
+balance, and a twin resistor of 20 units instead of 19. The attempts, each run with the
+``wakeup`` deck saving the start-up's nodes and the samples named:
 
 - Twin's node to VSS in power-down, with the mirror's sources switched off there: 4.86 us at
   slow_cold, but the twin's charge-up was mirrored into ``err`` as a kick that grew with VDD, and
@@ -304,9 +314,19 @@ balance. The attempts, each with ``wakeup`` at the four corners and the samples 
   2.19% without the bleed. Once the twin conducts early, ``err`` integrates while the core crosses
   its dead zone and the copy lags, and at fast_hot, where the string alone already lands near the
   operating point, the core overshoots and is handed over at its peak. A twentieth overshot 2.90%
-  without mismatch at fast_hot. An earlier form that switched the bleed devices' common source let
-  ``err`` leak to 0.05 V at 125 C, which moved VREF 1.3 mV down through the copy's collector
-  junctions, so the switch is now in series with the ``err`` side alone and 2 um long.
+  without mismatch at fast_hot.
+- An eightieth with 19 twin units: at most 4.67% at fast_hot over 30 samples, one above 3%.
+- A hundred-and-sixtieth with 19 twin units: at most 2.92% at fast_hot, but mean plus three
+  sigma 7.85 us over the 30 slow_cold samples, too close to 8 us.
+- An eightieth with 20 twin units, kept: 6.17 to 7.02 us over the 30 slow_cold samples (mean 6.72
+  us, sigma 0.22 us, mean plus three sigma 7.39 us) and at most 1.41% over 30 samples at
+  fast_hot. The landing at the hand-over is 89 to 95% of the final vbg at the four corners and
+  the cold crossings, about 2% lower than before, and the wake-up without mismatch at typical,
+  slow_hot and fast_hot is 0.03 to 0.19 us longer.
+
+With the bleed, ``err`` ends the wake-up at fast_hot near 0.10 V instead of 0.15 V, and VREF
+0.35 mV lower, through the copy's collector junctions from a (the note above). The bleed's switch
+on the ``err`` side is 2 um long to keep that small.
 
 **Mismatch moves the landing by about 2.3%** (one sigma, 20 samples at typical), mostly through the
 copy against Q1, the twin's mirror and the amplifier's offset, which the servo does not see. No row
@@ -599,7 +619,7 @@ truncation tolerance (``trtol=1``) each ran through (scratch copies of the run's
 fast_hot`` gave 0.5932 to 0.5952 V over its four runs, but the same command at slow_cold stopped
 the 1 ms ramp at -40 C (0.81 ms), which the default tolerance runs through, and the stop at the
 crossing ss_bcs_cold (0.72 ms) was not mended by either setting (0.81 and 0.86 ms). The clamp was
-therefore taken out of the release, the ramp deck keeps its default tolerance, and the 100 pF
+therefore taken out of the release, the ramp deck kept its default tolerance then, and the 100 pF
 wake-up stays on the pending list. A start-up that does not cycle below VDD's range is the way
 back for the clamp.
 

@@ -18,7 +18,7 @@ Cell as built
   the operating point. The pre-bias lets go together with the amplifier's o1 and y (a twin of its
   release delay).
 - The pre-bias level is set by a servo on node a: a copy of Q1 (16 units) against a twin of Q2 (32
-  units over R1 units) integrates on ``err`` and pulls the pre-bias down, so the core lands 4 to 8%
+  units over R1 units) integrates on ``err`` and pulls the pre-bias down, so the core lands 5 to 11%
   below its operating point whatever the supply.
 - A bleed of an eightieth of the pre-bias current holds the twin's mirror in conduction from the
   release, and the same current twice is taken from ``err``, so the bleed drops out of the servo's
@@ -26,7 +26,7 @@ Cell as built
 - PD clamps every node of the cell to a rail, so each release starts from the same state.
 - KICK drives nothing in this cell.
 
-The cell holds 48 npn13G2 units, about 195 rppd units, 65 MOS devices and 2 MIM capacitors. Its
+The cell holds 48 npn13G2 units, 196 rppd units, 73 MOS devices and 3 MIM capacitors. Its
 figures are in the README's results: the wake-up is 3.1 to 7.2 us over the four corners, and the
 core reaches 90% of its current (vbg at 0.54 V, the ``core_start`` row) only after 1.7 to 5.6 us,
 against a budget of 1.5 us, which stays on the pending list.

@@ -29,8 +29,9 @@ microamps. The amplifier has its own rppd bias reference, so no bias inside the 
 `pgate`. A self-biased start-up compares node a with a replica of R2 fed from `pgate`, pre-biases
 `pgate` while the core is off, and holds the amplifier's stages tied (`core_ok` low) until the core
 runs. The pre-bias is set by a servo on node a (a copy of Q1 against a twin of Q2), which lands the
-core a few percent below its operating point whatever the supply, so VREF does not overshoot when the
-amplifier takes over. KICK drives nothing in the start-up yet: a start-up that KICK drives and
+core 5 to 11% below its operating point whatever the supply, so VREF does not overshoot when the
+amplifier takes over. A bleed holds the twin's mirror in conduction from the release, so the servo
+does not wait on its own collector node in the cold. KICK drives nothing in the start-up yet: a start-up that KICK drives and
 that waits on nothing slower than the core was planned, reviewed and tried, and is not in this
 release (doc/startup.rst). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew
 enhancer, which has no output within 25 to 40 mV of balance, pulls the buffer's output stage on,
