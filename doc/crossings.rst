@@ -260,3 +260,12 @@ a10d281), found the wake-up overshooting by 3.70% at ff_wcs_hot and 7.11% at ss_
 what led to the servo pre-bias (see the design failures). A run at commit 4f41a6e, with the buffer of this
 release and without the 1 ms ramps and the 100 pF wake-ups, met every row at every crossing. The
 crossings of this release's buffer with the 1 ms ramps have not been run.
+
+With the start-up's bleed as first built (before its ``err`` side was lifted to VDD at ``core_ok``),
+the wake-up alone ran again at the six cold crossings, with typical and slow_hot beside them, in a
+development configuration outside sign-off (the ``wakeup`` deck saving the start-up's nodes,
+extracted bandgap, this release's buffer). With 10 pF the wake-up took 4.27 to 6.25 us (fs_cold)
+and overshot at most 1.28% (ff_cold_low). With 100 pF it took at most 7.28 us (ss_bcs_cold), but
+VREF peaked 33.2% high at ss_bcs_cold, 16.7% at fs_cold and 12.3% at ss_cold_high, the surplus of
+the enhancer that no clamp caps in this release (``buffer_drive_clamp``). The other benches and
+the hot crossings were not run again.

@@ -128,7 +128,7 @@ The four corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), s
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``.ci/run`` in a clean clone of commit 84ce503: its
+Every figure in this section comes from ``.ci/run`` in a clean clone of commit ea206ea: its
 ``signoff run signoff/safestartref.toml`` ended SIGNOFF OPEN with its one missed row on the pending
 list, and its ``signoff run signoff/bandgap.toml`` ended SIGNOFF PASS. In the column "From", *extracted* means that the drawn
 ``bandgap`` (core, error amplifier and their joining wires) ran from its extracted layout with
@@ -153,67 +153,73 @@ the sign-off run's figure on the extracted bandgap stands beside it.
      - Status
    * - Wake-up, PD falling to VREF within 0.5%, sequencer acting
      - at most 8 us
-     - 7.24 us
+     - 6.72 us
      - slow_cold
      - extracted
      - met
    * - Wake-up at typical (stretch)
      - at most 3 us
-     - 4.37 us
+     - 4.40 us
      - typical
      - extracted
      - missed, not binding
    * - Wake-up after a 100 ns PD pulse on a running core
      - at most 8 us
-     - 6.66 us
+     - 6.12 us
      - slow_cold
      - extracted
      - met
    * - READY after VREF's last entry into the band
      - at least 0 us
-     - 1.39 us
+     - 1.91 us
      - slow_cold
      - extracted
      - met
    * - VREF overshoot in the wake-up
      - at most 3%
-     - 0.19%
+     - 0.17%
      - typical
      - extracted
      - met
    * - VREF step when FASTCHG falls
      - at most 1 mV
-     - 0.21 mV
-     - slow_cold
+     - 0.17 mV
+     - fast_hot
      - extracted
      - met
    * - VREF drift over the end of the wake-up run
      - -0.3 to 0.3 mV
-     - -0.011 mV
+     - -0.027 mV
      - slow_hot
      - extracted
      - met
-   * - Wake-up, 10 mismatch samples
+   * - Wake-up, 30 mismatch samples
      - at most 8 us
-     - 7.67 us
+     - 7.12 us
      - slow_cold
      - extracted
      - met
-   * - VREF overshoot, 10 mismatch samples
+   * - Wake-up, mean plus three sigma of the 30 mismatch samples
+     - at most 8 us
+     - 7.36 us
+     - slow_cold
+     - extracted
+     - met
+   * - VREF overshoot, 30 mismatch samples
      - at most 3%
-     - 0.89%
+     - 0.30%
      - slow_cold
      - extracted
      - met
    * - Wake-up, sequencer on 1.08 V and VDD at 1.32 V
      - at most 8 us
-     - 3.10 us
+     - 3.01 us
      - fast_hot
      - extracted
      - met
    * - Wake-up, sequencer on 1.32 V and VDD at 1.08 V
      - at most 8 us
-     - 7.23 us
+     - 6.73 us
      - slow_cold
      - extracted
      - met
@@ -237,13 +243,13 @@ the sign-off run's figure on the extracted bandgap stands beside it.
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 40 ppm/C
-     - 12.3 ppm/C
+     - 11.7 ppm/C
      - typical
      - extracted
      - met
    * - VREF spread, sigma over mean, 30 samples, 27 C
      - at most 1.333% (4% as 3 sigma)
-     - 0.973% (2.92% as 3 sigma), ``make mismatch`` with all sources; 0.79% extracted
+     - 0.973% (2.92% as 3 sigma), ``make mismatch`` with all sources; 0.815% extracted
      - typical
      - schematic
      - met
@@ -261,7 +267,7 @@ the sign-off run's figure on the extracted bandgap stands beside it.
      - met
    * - Power-down current, sequencer excluded
      - at most 0.5 uA
-     - 0.172 uA
+     - 0.217 uA
      - fast_hot
      - extracted
      - met
@@ -285,7 +291,7 @@ the sign-off run's figure on the extracted bandgap stands beside it.
      - met
    * - VREF after a 10 us ramp, 10 mismatch samples
      - 0.582 to 0.618 V
-     - 0.6090 V
+     - 0.6098 V
      - slow_cold
      - extracted
      - met
@@ -297,25 +303,25 @@ the sign-off run's figure on the extracted bandgap stands beside it.
      - met
    * - Start-up current into node a, share of the branch current
      - at most 0.1%
-     - 0.089%
+     - 0.084%
      - fast_hot
      - extracted
      - met
    * - Core at 90% of its nominal current after PD falls
      - at most 1.5 us
-     - 5.56 us
+     - 4.75 us
      - slow_cold
      - extracted
      - missed, pending
    * - Model wake-up against the transistors'
      - -15 to 15%
-     - -6.0%
+     - -5.4%
      - fast_hot
      - model
      - met
    * - Model's time to half of VREF against the transistors'
      - -15 to 15%
-     - -10.6%
+     - -7.2%
      - slow_hot
      - model
      - met
@@ -436,25 +442,30 @@ this count.
      - READY after PD falls
      - READY margin
    * - typical
-     - 4.37 us
+     - 4.40 us
      - 8.63 us
-     - 4.25 us
+     - 4.22 us
    * - slow_cold
-     - 7.23 us
+     - 6.72 us
      - 8.63 us
-     - 1.39 us
+     - 1.91 us
    * - slow_hot
-     - 5.63 us
+     - 5.82 us
      - 8.63 us
-     - 3.00 us
+     - 2.80 us
    * - fast_hot
-     - 3.09 us
+     - 3.01 us
      - 8.63 us
-     - 5.53 us
+     - 5.61 us
 
 The margin is READY's rise less VREF's last entry into the 0.5% band (``wakeup``, extracted). A
-count below 67 would raise READY before VREF settles at slow_cold. FASTCHG may fall at any time
-after the buffer has charged VREF: its release moves VREF by at most 0.21 mV. KICK drives no circuit
+count below 61 would raise READY before VREF settles at slow_cold, and a count below 65 before the
+slowest of the 30 mismatch samples there (7.12 us, ``wakeup_mismatch``). Those rows run the extracted
+bandgap, whose VREF spreads about a fifth less than the schematic's (the mismatch breakdown). With
+every block from its schematic, the same 30 samples at slow_cold woke in 5.96 to 6.92 us (mean
+plus three sigma 7.11 us) and overshot at most 1.41% (``signoff sim`` of the ``wakeup`` bench with
+``--schematic``, a development run outside sign-off). FASTCHG may fall at any time
+after the buffer has charged VREF: its release moves VREF by at most 0.17 mV. KICK drives no circuit
 in this release, so its timing does not matter.
 
 While FASTCHG is high, the slew enhancer pulls the output stage's gate down until VREF is within
@@ -471,12 +482,12 @@ Power-down
 
 With PD high, pgate is held at VDD, every bias line and amplifier node is clamped to a rail, the
 start-up is off and VREF is pulled to VSS through an NMOS switch, so a long power-down always
-leaves the macro in the same state. The analog supply current in power-down is 0.172 uA at fast_hot
+leaves the macro in the same state. The analog supply current in power-down is 0.217 uA at fast_hot
 (ff, 1.32 V, 125 C), against 0.5 uA (``current``, extracted).
 
 A PD pulse as short as 100 ns on a running core does not leave that state. The buffer's output
 stage is not yet clamped, so VREF rises at once on release, before the core has restarted, and then
-settles with the core, 6.66 us after the pulse at slow_cold (``wakeup`` with ``pd_pulse``,
+settles with the core, 6.12 us after the pulse at slow_cold (``wakeup`` with ``pd_pulse``,
 extracted). Use VREF only once READY is high.
 
 Drawn cells
@@ -529,8 +540,9 @@ transient analysis. The core's current fraction has three parts:
 The buffer output follows vbg through a linear term with the normal-mode time constant, plus a
 pull that FASTCHG enables beyond a smooth dead zone, limited to the enhancer's slew rate. Both act
 only once vbg is above ``input_min``, because below that level the buffer's NMOS input pair has no
-headroom and VREF stays near 0 V while vbg rises. This threshold, not the core, holds VREF at 0 V
-for the first 2 us at typical and 5.5 us at slow_cold. KICK changes the dead time and the rise time
+headroom and VREF stays near 0 V while vbg rises. This threshold, not the core, holds VREF below 30 mV
+for the first 2.1 us at typical and 4.8 us at slow_cold (the transistors' runs of the ``model``
+bench). KICK changes the dead time and the rise time
 constant to ``dead_kick`` and ``tau_kick``. PD takes every state back to zero through a smooth
 function of its level. The model draws ``ipd`` in power-down and ``iactive`` times the core
 fraction when running.
@@ -559,18 +571,19 @@ In ngspice, load the compiled model before the netlist is parsed and give it a p
 
    nref vdd 0 pd kick fastchg vref safestartref_fit
    .model safestartref_fit safestartref
-   + vref0=0.5966409 tc1=-1.3225009e-05 tc2=-4.5251637e-08 tc3=1.173024e-09
-   + supply_slope=0.0016411034 tnom=27 vnom=1.2
-   + dead_time=4.3798282e-07 dead_kick=4.3798284e-07 tau_core=1.3853836e-06
-   + tau_kick=1.3853833e-06 overdrive=1.1821814 tau_settle=2.9390617e-07
+   + vref0=0.5966406 tc1=-1.320078e-05 tc2=-4.5572725e-08 tc3=1.1655831e-09
+   + supply_slope=0.0016757897 tnom=27 vnom=1.2
+   + dead_time=4.3347385e-07 dead_kick=4.3347341e-07 tau_core=1.5638112e-06
+   + tau_kick=1.5638129e-06 overdrive=1.2755081 tau_settle=3.6457684e-07
    + knee=0.9 gate_step=0.02 gate_width=0.002
    + tau_buffer=3.0851637e-07 pull=5.3895617e+08 dead_zone=0.042 dead_width=0.005
-   + slew_limit=676628.43 input_min=0.43983775 input_width=0.01
-   + iactive=4.3130452e-05 ipd=3.0030893e-09
+   + slew_limit=676628.43 input_min=0.43761105 input_width=0.01
+   + iactive=4.3131682e-05 ipd=4.0020324e-09
 
-This card was fitted at typical by ``signoff sim signoff/safestartref.toml model --corner
-typical``, and each corner's card is written to its run folder (``spec/model/CORNER/model.spice``).
-The figures below come from one such run at each of the four corners on this model, with the
+This card was fitted at typical by the ``model`` bench in the CI run above, and each corner's card
+is written to its run folder (``spec/model/CORNER/model.spice``; ``signoff sim
+signoff/safestartref.toml model --corner typical`` makes the same run alone). The figures below
+come from that run's four corners, with the
 drawn ``bandgap`` from its extracted layout and the other blocks from their schematics. They are
 figures of the model, compared with the transistors under the same stimulus.
 
@@ -589,35 +602,35 @@ figures of the model, compared with the transistors under the same stimulus.
      - 0.6001 V
      - 0.5948 V
    * - Supply slope (``supply_slope``)
-     - 1.64 mV/V
-     - -0.17 mV/V
-     - 3.97 mV/V
-     - 3.15 mV/V
+     - 1.68 mV/V
+     - -0.12 mV/V
+     - 3.96 mV/V
+     - 3.12 mV/V
    * - Dead time (``dead_time``, ``dead_kick``)
-     - 0.44 us
-     - 0.61 us
-     - 0.47 us
-     - 0.30 us
-   * - Rise (``tau_core``, ``tau_kick``)
-     - 1.39 us
-     - 1.83 us
-     - 3.23 us
-     - 0.91 us
-   * - Overdrive (``overdrive``)
-     - 1.18
-     - 1.06
-     - 1.75
-     - 1.26
-   * - Settling stage (``tau_settle``)
+     - 0.43 us
+     - 0.60 us
+     - 0.49 us
      - 0.29 us
+   * - Rise (``tau_core``, ``tau_kick``)
+     - 1.56 us
+     - 2.07 us
+     - 2.11 us
+     - 1.29 us
+   * - Overdrive (``overdrive``)
+     - 1.28
+     - 1.15
+     - 1.26
+     - 1.58
+   * - Settling stage (``tau_settle``)
+     - 0.36 us
+     - 0.49 us
      - 0.35 us
-     - 0.47 us
-     - 0.22 us
+     - 0.26 us
    * - Buffer's input threshold (``input_min``)
-     - 0.440 V
-     - 0.550 V
-     - 0.368 V
-     - 0.326 V
+     - 0.438 V
+     - 0.547 V
+     - 0.370 V
+     - 0.320 V
    * - Buffer time constant (``tau_buffer``)
      - 0.31 us
      - 0.32 us
@@ -647,32 +660,32 @@ the transistors' in the same runs:
      - slow_hot
      - fast_hot
    * - PD falling to VREF within 0.5%
-     - 4.29 against 4.37 us
-     - 7.03 against 7.24 us
-     - 5.45 against 5.63 us
-     - 2.91 against 3.09 us
+     - 4.30 against 4.40 us
+     - 6.50 against 6.72 us
+     - 5.74 against 5.82 us
+     - 2.85 against 3.01 us
    * - Error (``wakeup_error_pct``, -15 to 15%)
-     - -1.9%
-     - -2.8%
-     - -3.2%
-     - -6.0%
+     - -2.4%
+     - -3.3%
+     - -1.5%
+     - -5.4%
    * - PD falling to VREF at half its final value
-     - 2.25 against 2.24 us
-     - 5.83 against 5.77 us
-     - 2.35 against 2.63 us
-     - 1.11 against 1.14 us
+     - 2.20 against 2.27 us
+     - 4.96 against 4.96 us
+     - 2.43 against 2.62 us
+     - 1.12 against 1.16 us
    * - Error (``half_error_pct``, -15 to 15%)
-     - +0.5%
-     - +1.1%
-     - -10.6%
-     - -2.5%
+     - -2.8%
+     - -0.02%
+     - -7.2%
+     - -3.5%
 
 The half-rise row is the project's own (``model_half_rise``). Because the transistors' VREF leaves
 0 V only when vbg passes the buffer's threshold, the half-rise time depends on where the core
-crosses that level. The rise is a clipped lag through the three fitted points, which slows down
-steadily. The core at slow_hot slows down between 50 and 67% of its final vbg and then speeds up
-again before 90%, so the model passes the threshold (61% of final vbg there) about 0.2 us early and
-its half-rise time is 10.6% short.
+crosses that level. The rise is a clipped lag through the three fitted points, and at slow_hot the
+core's own rise does not keep that shape between them: the model passes the buffer's threshold
+(0.370 V, 62% of the final vbg there) earlier than the transistors, and its half-rise time is
+0.19 us, 7.2%, short.
 
 The ``model`` bench took 282 s at typical, against 464 s for the bench before this model run
 beside it on the same machine. The core starts step at 10 ns instead of 5 ns, which moves their
@@ -696,14 +709,14 @@ Open items
 
 The items below are listed in ``signoff/pending`` and printed by every CI run:
 
-- The core reaches 90% of its current in up to 5.56 us at slow_cold against its 1.5 us budget.
+- The core reaches 90% of its current in up to 4.75 us at slow_cold against its 1.5 us budget.
 - KICK drives nothing in the start-up, because the gated kick legs that were tried overshot.
 - The error amplifier's load is 98 um2 a device against 200 um2 planned, and its share of the VREF
   spread is 0.55% against its 0.40% budget (the total spread meets its row).
 - The loop-gain benches hold ``core_ok`` from a source, so the start-up's gates on pgate are left
   out of the stability runs.
-- With 100 pF the wake-up at slow_cold peaks 19.0% high and takes 7.47 us, because the slew
-  enhancer's drive is not capped in this release.
+- With 100 pF the wake-up at slow_cold peaks 19.0% high and takes 7.47 us, and at the crossing
+  ss_bcs_cold it peaks 33.2% high, because the slew enhancer's drive is not capped in this release.
 - The start-up that KICK drives, with a 5 us wake-up at every corner, was tried and is not in this
   release (the start-up page).
 - The crossings were last run with the buffer's drive clamp, which is not in this release, and the

@@ -291,8 +291,8 @@ wake-up 0.27 mV lower than with the old pre-bias, and the temperature coefficien
 **The wake-up over mismatch at slow_cold had a tail past 8 us.** Over 30 mismatch samples at
 slow_cold (``wakeup``, extracted bandgap, sequencer through d_cosim) every sample woke within 6.44
 to 7.87 us, but the mean of 7.24 us and sigma of 0.37 us put mean plus three sigma at 8.34 us, and
-a 64-sample run whose extracted netlist had its lines shuffled found four samples between 8.11 and
-8.69 us. In every sample the core sat at about two thirds of its current for 1.5 to 2.5 us while
+a 64-sample run of the same circuit outside the project's benches, with the extracted netlist's
+lines shuffled, found four samples between 8.11 and 8.69 us. In every sample the core sat at about two thirds of its current for 1.5 to 2.5 us while
 the servo's ``err`` fell. The twin's node is at VDD in power-down, the rise of a lifts it another
 0.25 V through the 32 collector junctions, and its mirror passes nothing until the twin's own
 current, a few nanoamps a unit while Q1 is in its dead zone, has pulled the node 0.75 V down.
@@ -323,6 +323,20 @@ balance, and a twin resistor of 20 units instead of 19. The attempts, each run w
   fast_hot. The landing at the hand-over is 89 to 95% of the final vbg at the four corners and
   the cold crossings, about 2% lower than before, and the wake-up without mismatch at typical,
   slow_hot and fast_hot is 0.03 to 0.19 us longer.
+
+The bleed's ``err`` side first left the node between its switch and its sink floating once both
+were off. ``err`` drained through them while the core ran, the start-up's current into node a
+rose to 0.190% of the branch current at fast_hot (``startup_leakage``, at most 0.1%), and the 1 ms
+ramp at slow_cold, -40 C stopped with "timestep too small" in a Q2 unit. A PMOS now lifts that
+node to VDD from ``core_ok``, so the switch alone faces ``err``: 0.084%, and the ramp settles at
+0.5993 V.
+
+In the CI run of commit ea206ea, with all of this, the 30 slow_cold samples of sign-off's
+``wakeup_mismatch`` row woke in 6.15 to 7.12 us (mean plus three sigma 7.36 us) and overshot at
+most 0.30%. The ``core_start`` row went from 2.98, 5.56, 3.18 and 1.74 us to 2.80, 4.75, 3.74 and
+1.58 us at typical, slow_cold, slow_hot and fast_hot. At slow_hot it is 18% longer: the core now
+lands just below the row's 0.54 V there (89% of its final vbg) and passes it only at the
+hand-over; with 19 twin units it had been 3.07 us. The row's worst figure, at slow_cold, fell.
 
 With the bleed, ``err`` ends the wake-up at fast_hot near 0.10 V instead of 0.15 V, and VREF
 0.35 mV lower, through the copy's collector junctions from a (the note above). The bleed's switch

@@ -82,3 +82,20 @@ What the figures say:
   by less than 0.001%.
 - The root-sum-square of the sources is 0.879% against 0.973% for all sources together, within the
   sampling error.
+
+The table was made before the start-up took its bleed, and ``make mismatch`` has not been run
+since, so its device counts for the start-up are those of the earlier cell. The bleed is off once
+``core_ok`` is high, so its devices are expected to leave the settled VREF's spread as the rest of
+the start-up does; that is an estimate, not a run.
+
+Extracted against schematic
+---------------------------
+
+Sign-off's ``vref_spread`` row, the same bench on the extracted bandgap with the same seeds, gives
+0.815% (``.ci/run`` of commit ea206ea), about a fifth below the schematic's 0.973%. The order in
+which ngspice draws the devices' mismatch does not make the difference: the ``spread`` bench at
+typical with the lines of the extracted netlist shuffled gave 0.793% over 30 samples (``signoff
+sim``). Its cause is not found. The wake-up rows over mismatch run the extracted bandgap, so the 30
+slow_cold samples were also run with every block from its schematic: 5.96 to 6.92 us, mean plus
+three sigma 7.11 us, against 6.15 to 7.12 us and 7.36 us extracted (the datasheet's wake-up
+section).

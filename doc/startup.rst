@@ -27,8 +27,8 @@ Cell as built
 - KICK drives nothing in this cell.
 
 The cell holds 48 npn13G2 units, 196 rppd units, 73 MOS devices and 3 MIM capacitors. Its
-figures are in the README's results: the wake-up is 3.1 to 7.2 us over the four corners, and the
-core reaches 90% of its current (vbg at 0.54 V, the ``core_start`` row) only after 1.7 to 5.6 us,
+figures are in the README's results: the wake-up is 3.0 to 6.7 us over the four corners, and the
+core reaches 90% of its current (vbg at 0.54 V, the ``core_start`` row) only after 1.6 to 4.8 us,
 against a budget of 1.5 us, which stays on the pending list.
 
 Without the bleed, the twin's node starts at VDD and the rising a lifts it a further 0.25 V through

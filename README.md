@@ -31,9 +31,9 @@ microamps. The amplifier has its own rppd bias reference, so no bias inside the 
 runs. The pre-bias is set by a servo on node a (a copy of Q1 against a twin of Q2), which lands the
 core 5 to 11% below its operating point whatever the supply, so VREF does not overshoot when the
 amplifier takes over. A bleed holds the twin's mirror in conduction from the release, so the servo
-does not wait on its own collector node in the cold. KICK drives nothing in the start-up yet: a start-up that KICK drives and
-that waits on nothing slower than the core was planned, reviewed and tried, and is not in this
-release (doc/startup.rst). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew
+does not wait on its own collector node in the cold. KICK drives nothing in the start-up yet: a
+start-up that KICK drives and that waits on nothing slower than the core was planned, reviewed and
+tried, and is not in this release (doc/startup.rst). A two-stage Miller buffer drives VREF. While FASTCHG is high a slew
 enhancer, which has no output within 25 to 40 mV of balance, pulls the buffer's output stage on,
 so releasing FASTCHG moves nothing. The power-down cell clamps every node to a rail.
 
@@ -52,54 +52,57 @@ make test       # builds the leaves' netlists, then runs every test of the proje
 make signoff    # builds everything, then runs signoff on each configuration in signoff/
 ```
 
-`make signoff` takes about half an hour on 8 cores. Its last line for each configuration is the
+`make signoff` takes about an hour on 8 cores. Its last line for each configuration is the
 verdict, and only SIGNOFF PASS is signed off. The other commands are listed under Tools.
 
 ## Results
 
-Every figure below but the schematic spread comes from `.ci/run` in a clean clone of commit 84ce503, with an empty HOME, in
-1390 s on 8 cores: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with its one missed
-row on the pending list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. Later commits
-change documents only. In the column "From", *extracted* means that the drawn block `bandgap` (core, error
-amplifier and their joining wires) ran from its extracted layout with `selft=0`, while the
-start-up, output buffer and power-down cells, which are not drawn, ran from their schematics.
-*Model* is a figure of the
+Every figure below but the schematic spread comes from `.ci/run` in a clean clone of commit ea206ea,
+with an empty HOME, in 3749 s on 8 cores, with a development simulation at the lowest priority
+beside it: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with its one missed row on
+the pending list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. The clone had no
+locked limits beside it, so the lock check of that run was not applicable; the configurations
+include the project's committed copy of the locked limits. Later commits change documents only. In
+the column "From", *extracted* means that the drawn block `bandgap` (core, error amplifier and
+their joining wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer
+and power-down cells, which are not drawn, ran from their schematics. *Model* is a figure of the
 Verilog-A model fitted at that corner. The sequencer acts through d_cosim in the wake-up runs. The
 datasheet (doc/datasheet.rst) has the same table with its curves.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
-| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 7.24 us | slow_cold (3.10 to 7.24 over the four corners) | extracted | met |
-| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.66 us | slow_cold | extracted | met |
-| Wake-up, 10 mismatch samples (project row) | at most 8 us | 7.67 us | slow_cold (6.81 to 7.67) | extracted | met |
-| Wake-up with the sequencer on 1.08 V and VDD at 1.32 V, and the reverse (project rows) | at most 8 us | 3.10 us and 7.23 us | fast_hot and slow_cold | extracted | met |
-| READY after VREF's last entry into the band (project row) | at least 0 us | 1.39 us | slow_cold | extracted | met |
-| VREF overshoot in the wake-up (project rows) | at most 3% | 0.19%, 0.89% over the mismatch samples | typical, slow_cold | extracted | met |
-| VREF drift over the end of the wake-up run (project row) | -0.3 to 0.3 mV | -0.011 mV | slow_hot | extracted | met |
-| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.21 mV | slow_cold | extracted | met |
+| Wake-up, PD falling to VREF within 0.5% | at most 8 us | 6.72 us | slow_cold (3.01 to 6.72 over the four corners) | extracted | met |
+| Wake-up after a 100 ns PD pulse (project row) | at most 8 us | 6.12 us | slow_cold | extracted | met |
+| Wake-up, 30 mismatch samples (project row) | at most 8 us | 7.12 us | slow_cold (6.15 to 7.12) | extracted | met |
+| Wake-up, mean plus three sigma of the 30 mismatch samples (project row) | at most 8 us | 7.36 us | slow_cold | extracted | met |
+| Wake-up with the sequencer on 1.08 V and VDD at 1.32 V, and the reverse (project rows) | at most 8 us | 3.01 us and 6.73 us | fast_hot and slow_cold | extracted | met |
+| READY after VREF's last entry into the band (project row) | at least 0 us | 1.91 us | slow_cold | extracted | met |
+| VREF overshoot in the wake-up (project rows) | at most 3% | 0.17%, 0.30% over the mismatch samples | typical, slow_cold | extracted | met |
+| VREF drift over the end of the wake-up run (project row) | -0.3 to 0.3 mV | -0.027 mV | slow_hot | extracted | met |
+| VREF step when FASTCHG falls (project row) | at most 1 mV | 0.17 mV | fast_hot | extracted | met |
 | VREF at typical | 0.594 to 0.606 V | 0.5966 V | typical | extracted | met |
 | VREF at both temperature ends | 0.582 to 0.618 V | 0.5935 to 0.6002 V | fast_hot 125 C, slow corners | extracted | met |
-| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.0 ppm/C, 12.3 at typical | fast_hot | extracted | met |
-| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.973% (2.92% as 3 sigma, `make mismatch`, all sources); 0.79% extracted | typical, 27 C | schematic | met |
+| Temperature coefficient, box method | at most 100 ppm/C (stretch 40 at typical) | 21.0 ppm/C, 11.7 at typical | fast_hot | extracted | met |
+| VREF spread, 3 sigma over mean, 30 samples | at most 4% (sigma/mean 1.333%) | sigma/mean 0.973% (2.92% as 3 sigma, `make mismatch`, all sources); 0.815% extracted | typical, 27 C | schematic | met |
 | Supply rejection, DC, 1.08 to 1.32 V | at least 40 dB | 47.1 dB | slow_hot | extracted | met |
 | Active supply current, load included | at most 70 uA | 47.9 uA | typical | extracted | met |
-| Power-down current | at most 0.5 uA | 0.172 uA | fast_hot, 1.32 V, 125 C | extracted | met |
+| Power-down current | at most 0.5 uA | 0.217 uA | fast_hot, 1.32 V, 125 C | extracted | met |
 | Core loop phase margin | at least 45 deg | 63.4 deg | fast_hot | extracted leaves | met |
 | Core loop phase margin, drawn cells and kit devices only (analog configuration) | at least 45 deg | 63.3 deg | fast_hot | extracted leaves | met |
 | Buffer phase margin, 10 pF and 100 pF, both modes | at least 45 deg | 53.7 deg | fast_hot, 100 pF | extracted | met |
 | VREF after a 10 us and a 1 ms supply ramp | 0.582 to 0.618 V | 0.5935 V | fast_hot, 125 C | extracted | met |
-| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5933 to 0.6090 V | slow_cold | extracted | met |
+| VREF after a 10 us ramp, 10 mismatch samples (project row) | 0.582 to 0.618 V | 0.5937 to 0.6098 V | slow_cold | extracted | met |
 | Core branch current, every DC and mismatch run (project rows) | 1.6 to 3.4 uA | 2.16 to 2.68 uA | all corners | extracted | met |
-| Start-up current into node a, share of the branch current (project row) | at most 0.1% | 0.089% | fast_hot | extracted | met |
+| Start-up current into node a, share of the branch current (project row) | at most 0.1% | 0.084% | fast_hot | extracted | met |
 | vbg of the drawn core at its operating point (project row) | 0.582 to 0.618 V | 0.5934 V | fast_hot | extracted leaves | met |
-| Model wake-up against the transistors' | -15 to 15% | -6.0% (-1.9 to -6.0) | fast_hot | model | met |
-| Model's time to half of VREF against the transistors' (project row) | -15 to 15% | -10.6% (-10.6 to +1.1) | slow_hot | model | met |
+| Model wake-up against the transistors' | -15 to 15% | -5.4% (-1.5 to -5.4) | fast_hot | model | met |
+| Model's time to half of VREF against the transistors' (project row) | -15 to 15% | -7.2% (-7.2 to -0.02) | slow_hot | model | met |
 | Buffer's normal-mode time constant, fitted (project row) | at most 0.6 us | 0.48 us | slow_hot | model | met |
 | Sequencer testbench failures, outputs unknown after reset | 0 and 0 | 0 and 0 | Icarus | RTL | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 78.9 ns and 0.126 ns | flow | routed | met |
 | Sequencer violations after detailed routing | 0 | 0 | flow | routed | met |
-| Wake-up at typical, stretch | at most 3 us | 4.37 us | typical | extracted | missed, not binding |
-| Core at 90% of its nominal current after PD falls (project row, wake-up budget) | at most 1.5 us | 5.56 us (1.74 to 5.56) | slow_cold | extracted | missed, pending |
+| Wake-up at typical, stretch | at most 3 us | 4.40 us | typical | extracted | missed, not binding |
+| Core at 90% of its nominal current after PD falls (project row, wake-up budget) | at most 1.5 us | 4.75 us (1.58 to 4.75) | slow_cold | extracted | missed, pending |
 
 Four planted faults are caught: the error amplifier's Cc moved to the first stage (`error_amp_margin`
 fails), the buffer's Cc doubled (`buffer_tau`, a figure of the model, fails), R3's layout tap one
