@@ -470,10 +470,11 @@ C {lab_pin.sym} 1640 2254 0 1 {name=l302 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 2224 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 2194 0 1 {name=l303 lab=core_ok}
 C {lab_pin.sym} 1800 2254 0 1 {name=l304 lab=VSS}
-T {bleed reference, an eightieth of the pre-bias
+T {bleed reference, MBLREF 0.5/10 um against
+MPRE's 40/10 um: an eightieth of the pre-bias
 current; a larger bleed speeds the cold start
 but lets the servo wind up past its landing
-at fast_hot} 0 2566 0 0 0.2 0.2 {}
+at fast_hot} 0 2526 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2688 0 0 {name=MBLREF l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2718 0 1 {name=l309 lab=bl}
 C {lab_pin.sym} 240 2688 0 0 {name=l310 lab=pre}
@@ -483,7 +484,9 @@ T {bleed on twin, so its mirror conducts from
 the release instead of waiting for the twin's
 own few nanoamps to pull 32 collectors down;
 the same current twice on err cancels the
-mirrored bleed} 560 2566 0 0 0.2 0.2 {}
+mirrored bleed; MBLD and MBLT 2/4 um, 4 um long
+as the twin's mirror for matching at tens of nA;
+MBLE two such fingers for twice the current} 560 2506 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2688 0 0 {name=MBLD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2658 0 1 {name=l313 lab=bl}
 C {lab_pin.sym} 580 2688 0 0 {name=l314 lab=bl}
@@ -501,7 +504,9 @@ C {lab_pin.sym} 1060 2718 0 1 {name=l323 lab=VSS}
 C {lab_pin.sym} 1060 2688 0 1 {name=l324 lab=VSS}
 T {err side switched off at core_ok, and its
 middle node lifted to VDD then, so nothing
-drains err once the core runs} 1340 2566 0 0 0.2 0.2 {}
+drains err once the core runs; MBLES 2 um long
+to keep its off leakage into err small, MBLEH
+a minimum switch} 1340 2526 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 2688 0 0 {name=MBLES l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 2658 0 1 {name=l325 lab=err}
 C {lab_pin.sym} 1360 2688 0 0 {name=l326 lab=okb}
@@ -512,7 +517,8 @@ C {lab_pin.sym} 1620 2718 0 1 {name=l337 lab=bled}
 C {lab_pin.sym} 1580 2688 0 0 {name=l338 lab=okb}
 C {lab_pin.sym} 1620 2658 0 1 {name=l339 lab=VDD}
 C {lab_pin.sym} 1620 2688 0 1 {name=l340 lab=VDD}
-T {bl to VSS from core_ok and in power-down} 1900 2566 0 0 0.2 0.2 {}
+T {bl to VSS from core_ok and in power-down,
+minimum switches} 1900 2566 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 2688 0 0 {name=MBLC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 2658 0 1 {name=l329 lab=bl}
 C {lab_pin.sym} 1920 2688 0 0 {name=l330 lab=core_ok}
