@@ -62,7 +62,7 @@ with an empty HOME, in 3749 s on 8 cores, with a development simulation at the l
 beside it: `signoff run signoff/safestartref.toml` ended SIGNOFF OPEN, with its one missed row on
 the pending list, and `signoff run signoff/bandgap.toml` ended SIGNOFF PASS. The clone had no
 locked limits beside it, so the lock check of that run was not applicable; the configurations
-include the project's committed copy of the locked limits. Later commits change documents only. In
+include the project's committed copy of the locked limits. Later commits change documents, schematic text that the netlists do not carry, and the pending list only. In
 the column "From", *extracted* means that the drawn block `bandgap` (core, error amplifier and
 their joining wires) ran from its extracted layout with `selft=0`, while the start-up, output buffer
 and power-down cells, which are not drawn, ran from their schematics. *Model* is a figure of the
